@@ -1,0 +1,53 @@
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+KLAYOUT ?= klayout
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+SIZING := sizing/hrm6p.json
+CELLS := pregain
+NETLISTS := $(CELLS:%=cells/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all venv size-default netlists gds layout check-layout test signoff clean
+
+all: venv netlists layout size-default
+
+venv: $(BIN)/gomsizer
+
+$(BIN)/gomsizer: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+# MAIN JOB ON THE DEFAULT SPECIFICATION
+size-default: venv
+	$(BIN)/gomsizer pregain
+
+netlists: venv
+	$(BIN)/gomsizer netlist --sizing $(SIZING)
+
+layout: gds check-layout
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py $(SIZING)
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd out=$@ -r layout/$*.py
+
+check-layout: $(GDS) venv
+	$(BIN)/python layout/check_pregain.py build/gds/pregain.gds
+
+test: venv netlists layout
+	$(BIN)/pytest -q
+	$(MAKE) signoff
+
+signoff:
+	cat signoff/pending
+	signoff run signoff/hrm6p.toml
+
+clean:
+	rm -rf build

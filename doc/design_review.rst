@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each row below is a fault they showed with a failing case, the fix taken into the plan, and what now covers it. A row whose part is not built yet names the signoff/pending row that waits for it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 6.63 kΩ pre-gain unit 10 % long is a first-stage error, so the resultant moves by only 0.005 to 0.015 % and the planted fault cannot break a 0.5 % resultant row.
+     - high
+     - The ratio figure also holds each baseband phase's pre-gain pair against 2:3, read at labelled pre-gain nodes.
+     - Fault ``rppd_unit_long`` caught by ``spec:pregain_pair_ip`` (doc/pregain.md). The block's ``ratio`` row takes it over later: pending ``hrm6p:spec:ratio``, ``gomsizer:fault_rppd_ratio``.
+   * - 2
+     - The frozen-LO average counts mean(c²) for the RC-filtered resistor noise, which reaches f_LO + 10 MHz only through the fundamental, so it reads 3.2 dB high (-147.7 against -150.0 dBc/Hz at V_FS = 0.68 V).
+     - high
+     - Scale the pre-gain contributions by abs(c1)²/mean(c²), and check the method once against a running-LO transient with fixed-seed trrandom sources.
+     - Pending ``hrm6p:spec:noise``, ``gomsizer:noisecheck``.
+   * - 3
+     - A baseband tone at f_LO/64 sits on the 10 MHz pre-gain pole and loses 1.6 to 5.6 dB that the DC method does not see.
+     - medium
+     - Compare only ratios (HRR, image rejection), and levels after dividing by abs(H(f_BB)) from an ``.ac`` run of the extracted ``pregain``.
+     - The ``pregain`` bench is that ``.ac`` run. The tone comparison waits: pending ``gomsizer:tone_check``.
+   * - 4
+     - Whole-block mismatch transients take 30 to 65 s a sample, so 246 runs need 53 to 99 minutes on 2 cores.
+     - high
+     - Mismatch moves to ``mc``: extracted ``log8`` with its real LO load from a stored locked state, plus frozen-LO path weights; one sample timed before N is fixed.
+     - Pending ``gomsizer:mc_budget``, ``hrm6p:spec:hrr3_3sigma`` and the other ``mc`` rows.
+   * - 5
+     - With eight independent line errors at 3σ = 3.6° and 1 % gain error, HRR3 mean - 3σ is 28.9 dB, and Table I at rms inputs reads 4.9 dB above the power mean.
+     - high
+     - Design the LO to 3σ ≈ 1.2° per line, buffers included; the Table I study feeds σ of the per-quad phase and compares with the power mean.
+     - Pending ``gomsizer:logen``, ``gomsizer:equation_mc``, ``gomsizer:study``.
+   * - 6
+     - With gates at a fixed common mode and no tail, the path current at ff_cold is 1.6 to 1.9 times that at ss_hot, and the total reaches 19.5 to 20.6 mW.
+     - high
+     - VCM comes from IREF through a replica of the transconductor unit; power is budgeted at ff_cold and pout at ss_hot.
+     - Pending ``gomsizer:postgain``, ``hrm6p:spec:power``.
+   * - 7
+     - R1∥R2 is fixed at 7958 Ω, so the resistors alone give -155.4 - 20 log(V_FS) dBc/Hz; at 0.73 V the 3/5 node cuts off an NMOS input at 0.6 V.
+     - high
+     - V_FS of at least 0.75 V and VCM are in the port table; the transconductor unit must stay linear over V_FS.
+     - R1∥R2 = 7957.7 Ω is tested in tests/test_pregain.py. The rest waits: pending ``gomsizer:postgain``, ``hrm6p:spec:noise``.
+   * - 8
+     - Paths (-1, -1) and (+1, +1) cancel yet carry 17 % of the signal current and 20 % of the transconductor noise, and the unequal switch load skews even against odd LO phases by 0.54°.
+     - medium
+     - Leave both paths out and balance every LO pair with current-free dummy quads.
+     - Pending ``gomsizer:hrm6p_core``.
+   * - 9
+     - Cutting the centre segment from 7 to 5 units in the I channel alone leaves HRR3 at 37.9 dB, which passes.
+     - medium
+     - The planted fault cuts both channels (31.6 dB); the single-channel cut stays as a second case, listed as a miss.
+     - Pending ``gomsizer:fault_gm_cut``, ``gomsizer:fault_gm_cut_i``.
+
+The reviewers found the pre-gain values sound (7958 Ω, 19.89 and 13.26 kΩ from five 6.63 kΩ units). tests/test_pregain.py recomputes them from the kit's model file.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. Their parts are not built yet, so none could be simulated; each was checked by working its arithmetic, and each holds for the plan. The rule that each sets for its part is written into the pending row that waits for that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every ``tran`` and ``mc`` run starts from a stored locked state, so a ring that latches at power-up, or drifts 2 % off the reference (29° in four periods, nearly equal on all eight phases and removed by the mean), still passes every row.
+     - high
+     - A gated start-up run at each corner and band edge from unlocked and latched ring states, requiring lock and phase order; ``mc`` fails on drift against the reference.
+     - Pending ``gomsizer:logen_startup``.
+   * - 2
+     - The 0° and 90° outputs of ``div2`` come from opposite edges of the 2 x f_LO reference. At 1728 MHz a 52 % duty cycle moves one edge by 11.6 ps, which is 3.6° at 864 MHz and about 36 dB of HRR3 with no mismatch, and no bench applies it.
+     - high
+     - State a duty-cycle tolerance for LOP and LON, run ``tran`` and ``mc`` at its worst end, and choose N and L/S with that error applied.
+     - Pending ``gomsizer:lo_duty_cycle``.
+   * - 3
+     - Eight 4/8/16 µm buffers in 1 µm units are 224 unit inverters. At 0.03 s per inverter and ns (the measured 5 ps cost times 2.4 for phase-shifted chains), four periods at 432 MHz take about 60 s against the 10 s budget.
+     - high
+     - Budget by device instances at 0.03 s per ns, choose wider units where matching allows, and time the buffers and one ``pc8`` before ``log8`` is drawn.
+     - Pending ``gomsizer:mc_budget``.
+   * - 4
+     - With the baseband at one DC value, LO feedthrough and transconductor offsets land on the same n f_LO line as the signal product; a 2 mV offset at a 2/5 node reads as a 0.7 % path gain error.
+     - high
+     - Run each channel at +V_FS and -V_FS and form G_n and the ``mc`` path weights from half the difference.
+     - Pending ``gomsizer:dc_method``.

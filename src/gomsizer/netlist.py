@@ -1,0 +1,160 @@
+import json
+import os
+import re
+from pathlib import Path
+
+import jinja2
+
+from .kit import GRID_NM
+from .pregain import DIVIDERS, DUMMY, UNITS, divider_nets
+
+TEMPLATE_DIR = Path(__file__).resolve().parents[2] / "templates"
+PREGAIN_TEMPLATE = "pregain.sp.j2"
+UNIT_ENTRY = re.compile(r"^([A-Z]{2}\d{2})\.(\d+)$")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def um(nm):
+    """Whole nanometres as a SPICE length in microns, exact to the last digit."""
+    whole, fraction = divmod(nm, 1000)
+    return f"{whole}.{fraction:03d}".rstrip("0").rstrip(".") + "u"
+
+
+def to_grid_nm(value, name, source):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise NetlistError(f"{source}: pregain.{name} must be a positive number of microns, got {value!r}")
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6 or nm % GRID_NM:
+        raise NetlistError(f"{source}: pregain.{name} = {value} um is off the {GRID_NM} nm grid")
+    return nm
+
+
+# SIZING FILE
+
+def load_pregain(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"sizing file {path} not found; run 'gomsizer pregain --write {path}' first") from None
+    except OSError as error:
+        raise NetlistError(f"cannot read sizing file {path}: {error.strerror}") from None
+    try:
+        document = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"sizing file {path} is not valid JSON: {error}") from None
+    if not isinstance(document, dict) or not isinstance(document.get("pregain"), dict):
+        raise NetlistError(f"sizing file {path} has no 'pregain' section")
+    pregain = document["pregain"]
+
+    required = ("unit_w_um", "unit_l_um", "cap_w_um", "cap_l_um", "dummies_per_end", "dividers", "pattern")
+    missing = [key for key in required if key not in pregain]
+    if missing:
+        raise NetlistError(f"{path}: pregain section lacks {', '.join(missing)}")
+
+    # dividers
+    dividers = pregain["dividers"]
+    if not isinstance(dividers, dict) or list(dividers) != list(DIVIDERS):
+        raise NetlistError(f"{path}: pregain.dividers must name {', '.join(DIVIDERS)} in that order")
+    for name, divider in dividers.items():
+        expected = divider_nets(name)
+        if not isinstance(divider, dict):
+            raise NetlistError(f"{path}: pregain.dividers.{name} is not an object")
+        for key, net in expected.items():
+            if divider.get(key) != net:
+                raise NetlistError(f"{path}: pregain.dividers.{name}.{key} is {divider.get(key)!r}, "
+                                   f"the cell port is {net}")
+        r1, r2 = divider.get("r1_units"), divider.get("r2_units")
+        if not (isinstance(r1, int) and isinstance(r2, int) and r1 >= 1 and r2 >= 1 and r1 + r2 == UNITS):
+            raise NetlistError(f"{path}: pregain.dividers.{name} needs r1_units and r2_units adding to {UNITS}")
+
+    # pattern
+    pattern = pregain["pattern"]
+    ends = pregain["dummies_per_end"]
+    if not isinstance(pattern, list) or not all(isinstance(entry, str) for entry in pattern):
+        raise NetlistError(f"{path}: pregain.pattern must be a list of strings")
+    if not isinstance(ends, int) or ends < 1 or len(pattern) != len(DIVIDERS) * UNITS + 2 * ends:
+        raise NetlistError(f"{path}: pregain.pattern has {len(pattern)} slots, which does not fit "
+                           f"{len(DIVIDERS) * UNITS} units and {ends!r} dummies per end")
+    if any(entry != DUMMY for entry in pattern[:ends] + pattern[len(pattern) - ends:]):
+        raise NetlistError(f"{path}: pregain.pattern must start and end with {ends} dummies")
+    seen = set()
+    for entry in pattern[ends:len(pattern) - ends]:
+        match = UNIT_ENTRY.match(entry)
+        if match is None or match.group(1) not in dividers or not 1 <= int(match.group(2)) <= UNITS:
+            raise NetlistError(f"{path}: pregain.pattern entry {entry!r} is not a divider unit")
+        if entry in seen:
+            raise NetlistError(f"{path}: pregain.pattern holds {entry} twice")
+        seen.add(entry)
+
+    sizes = {key: to_grid_nm(pregain[key], key, path)
+             for key in ("unit_w_um", "unit_l_um", "cap_w_um", "cap_l_um")}
+    return pregain, sizes
+
+
+# RENDERING
+
+def divider_chain(name, divider):
+    """Units from the input end: input - 1 - N1 - 2 - ... - output - ... - common node."""
+    r1 = divider["r1_units"]
+    nodes = [divider["input"]]
+    for k in range(1, UNITS):
+        nodes.append(divider["output"] if k == r1 else f"{name}_N{k}")
+    nodes.append(divider["common"])
+    return [
+        {"instance": f"XR_{name}_{k}", "plus": nodes[k - 1], "minus": nodes[k]}
+        for k in range(1, UNITS + 1)
+    ]
+
+
+def sizing_label(path):
+    path = Path(path)
+    relative = os.path.relpath(path.resolve(), Path.cwd())
+    return path.as_posix() if relative.startswith("..") else Path(relative).as_posix()
+
+
+def render_pregain(sizing_path):
+    pregain, sizes = load_pregain(sizing_path)
+    dividers = [
+        {
+            "name": name,
+            "gain": f"{divider['r2_units']}/{UNITS}",
+            "output": divider["output"],
+            "units": divider_chain(name, divider),
+        }
+        for name, divider in pregain["dividers"].items()
+    ]
+    dummies = [f"XR_DUMMY{n}" for n in range(1, pregain["pattern"].count(DUMMY) + 1)]
+
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATE_DIR),
+        undefined=jinja2.StrictUndefined,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        keep_trailing_newline=True,
+    )
+    try:
+        template = environment.get_template(PREGAIN_TEMPLATE)
+    except jinja2.TemplateNotFound:
+        raise NetlistError(f"template {TEMPLATE_DIR / PREGAIN_TEMPLATE} not found") from None
+    return template.render(
+        sizing=sizing_label(sizing_path),
+        dividers=dividers,
+        dummies=dummies,
+        unit_w=um(sizes["unit_w_um"]),
+        unit_l=um(sizes["unit_l_um"]),
+        cap_w=um(sizes["cap_w_um"]),
+        cap_l=um(sizes["cap_l_um"]),
+    )
+
+
+def write_pregain(sizing_path, out_dir):
+    text = render_pregain(sizing_path)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    target = out_dir / "pregain.spice"
+    target.write_text(text)
+    return target

@@ -1,0 +1,345 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from .kit import GRID_NM, KIT_NAME, snap_nm
+
+PAPER_PARALLEL = 7.96e3  # ohm, R1||R2 quoted with eq. (3) of the white-space transmitter paper
+UNITS = 5
+RTOL = 1e-9  # relative slack on kit limits, so that 8p typed as 8e-12 still passes
+WIRING = 20e-15  # F on each chain node, from the extracted layout
+
+DIVIDERS = ("IP25", "IP35", "IN25", "IN35", "QP25", "QP35", "QN25", "QN35")
+PHASES = {
+    "IP": ("BBIP", "CMI"),
+    "IN": ("BBIN", "CMI"),
+    "QP": ("BBQP", "CMQ"),
+    "QN": ("BBQN", "CMQ"),
+}
+
+# COMMON-CENTROID ROW
+ACTIVE_SLOTS = 40
+DUMMIES_PER_END = 2
+CENTRE_SLOTS = (19, 20, 18, 21, 17, 22, 16, 23)  # odd unit of DIVIDERS, in order
+LEFT_ORDER = (
+    "IP25", "IN25", "QP25", "QN25", "IP35", "IN35", "QP35", "QN35",  # outer pairs
+    "IP35", "IN35", "QP35", "QN35", "IP25", "IN25", "QP25", "QN25",  # inner pairs
+)
+DUMMY = "dummy"
+
+
+class PregainError(ValueError):
+    pass
+
+
+def r1_units(divider):
+    return 3 if divider.endswith("25") else 2
+
+
+def r2_units(divider):
+    return UNITS - r1_units(divider)
+
+
+def divider_nets(divider):
+    source, common = PHASES[divider[:2]]
+    return {"input": source, "output": "A" + divider, "common": common}
+
+
+def common_centroid():
+    """The 44-slot row: 'dummy' or 'DIVIDER.K', unit K counted from the input end."""
+    outer = {name: [] for name in DIVIDERS}
+    inner = {name: [] for name in DIVIDERS}
+    for i, name in enumerate(LEFT_ORDER):
+        group = outer if i < len(LEFT_ORDER) // 2 else inner
+        group[name] += [i, ACTIVE_SLOTS - 1 - i]
+
+    # Chain order keeps the output next to its two units on one side of the row, so the
+    # output track stays short and lightly loaded.
+    active = [None] * ACTIVE_SLOTS
+    for name, centre in zip(DIVIDERS, CENTRE_SLOTS):
+        outer_left, outer_right = outer[name]
+        inner_left, inner_right = inner[name]
+        if r1_units(name) == 3:
+            chain = [outer_left, centre, outer_right, inner_right, inner_left]
+        else:
+            chain = [outer_left, outer_right, inner_right, centre, inner_left]
+        for k, i in enumerate(chain, start=1):
+            if active[i] is not None:
+                raise AssertionError(f"slot {i} taken twice")
+            active[i] = f"{name}.{k}"
+    if None in active:
+        raise AssertionError("empty active slot")
+
+    return [DUMMY] * DUMMIES_PER_END + active + [DUMMY] * DUMMIES_PER_END
+
+
+def centroid(pattern, divider):
+    """Centroid of a divider's units, in unit pitches from the middle of the row."""
+    middle = (len(pattern) - 1) / 2
+    offsets = [s - middle for s, entry in enumerate(pattern) if entry.split(".")[0] == divider]
+    return sum(offsets) / len(offsets)
+
+
+# DIVIDER RESPONSE
+
+def divider_gain(frequency, unit, end_cap, load, r1, wiring=0.0):
+    """V(output)/V(input) of one five-unit divider with its common-mode node at AC ground.
+
+    Every inner node carries the body capacitance of two unit ends and the wiring; the
+    output also carries the load.
+    """
+    omega = 2j * math.pi * frequency
+    nodes = UNITS - 1
+    admittance = np.zeros((nodes, nodes), dtype=complex)
+    current = np.zeros(nodes, dtype=complex)
+    for k in range(nodes):
+        admittance[k, k] = 2 / unit + omega * (2 * end_cap + wiring)
+        if k + 1 == r1:
+            admittance[k, k] += omega * load
+        if k > 0:
+            admittance[k, k - 1] = -1 / unit
+        if k < nodes - 1:
+            admittance[k, k + 1] = -1 / unit
+    current[0] = 1 / unit
+    return np.linalg.solve(admittance, current)[r1 - 1]
+
+
+def divider_cutoff(unit, end_cap, load, r1, wiring=0.0):
+    """Frequency where the gain is 3.01 dB below its DC value."""
+    if not (unit > 0 and load > 0) or r1 not in range(1, UNITS):
+        raise PregainError("divider model needs a positive unit and load, and 1 <= r1 < 5")
+    if not (end_cap >= 0 and wiring >= 0):
+        raise PregainError("body and wiring capacitance must not be negative")
+    dc = (UNITS - r1) / UNITS
+    parallel = unit * r1 * (UNITS - r1) / UNITS
+    guess = 1 / (2 * math.pi * parallel * load)
+
+    def excess(log_frequency):
+        gain = abs(divider_gain(math.exp(log_frequency), unit, end_cap, load, r1, wiring)) / dc
+        return gain - 1 / math.sqrt(2)
+
+    low, high = math.log(guess) - 8, math.log(guess) + 1
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise PregainError(f"no cutoff near {guess / 1e6:g} MHz: the rppd body and wiring capacitance "
+                           f"dwarf the {load * 1e15:g} fF load")
+    return math.exp(brentq(excess, low, high, xtol=1e-12))
+
+
+def load_for_cutoff(fc, unit, end_cap, wiring, c1):
+    """cmim value that puts the mean cutoff of the 2/5 and 3/5 dividers on fc."""
+    def error(load):
+        cutoffs = [divider_cutoff(unit, end_cap, load, r1, wiring) for r1 in (3, 2)]
+        return sum(cutoffs) / len(cutoffs) - fc
+
+    if error(c1) > 0:
+        raise PregainError("the cutoff stays above fc with the whole C1 drawn as cmim")
+    if error(c1 * 1e-3) < 0:
+        raise PregainError(f"the rppd body and {wiring * 1e15:g} fF of wiring alone put the cutoff "
+                           f"below {fc / 1e6:g} MHz")
+    return brentq(error, c1 * 1e-3, c1, xtol=c1 * 1e-9)
+
+
+def cmim_square(cmim, limits, load):
+    """Side in nm and value of the square cmim nearest to load."""
+    side_nm = snap_nm(cmim.square_side(load))
+    if below(side_nm * 1e-9, limits.cmim_min_side):
+        raise PregainError(f"a {load:g} F cmim has a side of {side_nm / 1000:g} um, "
+                           f"below the kit minimum {limits.cmim_min_side * 1e6:g} um")
+    cap = cmim.capacitance(side_nm * 1e-9, side_nm * 1e-9)
+    if above(cap, limits.cmim_max_c):
+        # Rounding to the grid can push a value at the kit maximum just over it, so step down one grid point.
+        side_nm -= GRID_NM
+        cap = cmim.capacitance(side_nm * 1e-9, side_nm * 1e-9)
+    return side_nm, cap
+
+
+# SIZING
+
+@dataclass(frozen=True)
+class Pregain:
+    fc: float
+    c1: float
+    parallel: float  # ohm
+    unit_target: float  # ohm
+    unit_w_nm: int
+    unit_l_nm: int
+    unit: float  # ohm, drawn unit at the kit's sheet and head resistance
+    cap_side_nm: int
+    cap: float  # F, drawn square
+    end_cap: float  # F, rppd body at each unit end
+    wiring: float  # F, allowance on each chain node
+    cutoff_25: float  # Hz, 2/5 divider as drawn
+    cutoff_35: float  # Hz, 3/5 divider as drawn
+    resistor_corner: str
+    capacitor_corner: str
+
+    @property
+    def paper_difference(self):
+        return self.parallel - PAPER_PARALLEL
+
+    @property
+    def unit_error(self):
+        return self.unit - self.unit_target
+
+
+
+def below(value, limit):
+    return value < limit * (1 - RTOL)
+
+
+def above(value, limit):
+    return value > limit * (1 + RTOL)
+
+
+def size(kit, fc=10e6, c1=2e-12, width=2e-6, wiring=WIRING,
+         resistor_corner="res_typ", capacitor_corner="cap_typ"):
+    limits = kit.limits()
+    rppd = kit.rppd(resistor_corner)
+    cmim = kit.cmim(capacitor_corner)
+
+    # inputs
+    if not math.isfinite(fc) or fc <= 0:
+        raise PregainError(f"fc must be a positive frequency, got {fc:g} Hz")
+    if not math.isfinite(c1) or below(c1, limits.cmim_min_c) or above(c1, limits.cmim_max_c):
+        raise PregainError(f"C1 = {c1:g} F is outside the cmim range "
+                           f"{limits.cmim_min_c:g} F to {limits.cmim_max_c:g} F")
+    if not math.isfinite(width) or below(width, limits.rppd_min_w):
+        raise PregainError(f"rppd width {width:g} m is below the kit minimum {limits.rppd_min_w:g} m")
+    if not math.isfinite(wiring) or wiring < 0 or wiring >= c1:
+        raise PregainError(f"wiring allowance {wiring:g} F must lie between 0 and C1")
+    if above(width, limits.rppd_max_w):
+        raise PregainError(f"rppd width {width:g} m is above the kit maximum {limits.rppd_max_w:g} m")
+
+    # resistors
+    parallel = 1 / (2 * math.pi * fc * c1)
+    unit_target = parallel * UNITS / 6  # 3u || 2u = 1.2u
+    unit_w_nm = snap_nm(width)
+    unit_l_nm = snap_nm(rppd.length(unit_target, unit_w_nm * 1e-9))
+    if below(unit_l_nm * 1e-9, limits.rppd_min_l):
+        raise PregainError(f"fc = {fc:g} Hz needs a {unit_target:.1f} ohm unit, whose length "
+                           f"{unit_l_nm / 1000:g} um is below the kit minimum "
+                           f"{limits.rppd_min_l * 1e6:g} um at w = {unit_w_nm / 1000:g} um")
+    if above(unit_l_nm * 1e-9, limits.rppd_max_l):
+        raise PregainError(f"fc = {fc:g} Hz needs a {unit_target:.1f} ohm unit, whose length "
+                           f"{unit_l_nm / 1000:g} um is above the kit maximum "
+                           f"{limits.rppd_max_l * 1e6:g} um at w = {unit_w_nm / 1000:g} um")
+    unit = rppd.resistance(unit_w_nm * 1e-9, unit_l_nm * 1e-9)
+
+    # capacitor: C1 is the whole node, so the cmim gives what the body and wiring leave
+    end_cap = rppd.end_capacitance(unit_w_nm * 1e-9, unit_l_nm * 1e-9)
+    load = load_for_cutoff(fc, unit, end_cap, wiring, c1)
+    cap_side_nm, cap = cmim_square(cmim, limits, load)
+
+    cutoffs = [divider_cutoff(unit, end_cap, cap, r1, wiring) for r1 in (3, 2)]
+
+    return Pregain(fc=fc, c1=c1, parallel=parallel, unit_target=unit_target,
+                   unit_w_nm=unit_w_nm, unit_l_nm=unit_l_nm, unit=unit,
+                   cap_side_nm=cap_side_nm, cap=cap, end_cap=end_cap, wiring=wiring,
+                   cutoff_25=cutoffs[0], cutoff_35=cutoffs[1],
+                   resistor_corner=resistor_corner, capacitor_corner=capacitor_corner)
+
+
+# SIZING FILE
+
+def nm_to_um(nm):
+    return nm / 1000
+
+
+def section(sizing):
+    return {
+        "kit": KIT_NAME,
+        "resistor_corner": sizing.resistor_corner,
+        "capacitor_corner": sizing.capacitor_corner,
+        "fc_hz": sizing.fc,
+        "c1_f": sizing.c1,
+        "parallel_ohm": round(sizing.parallel, 4),
+        "unit_target_ohm": round(sizing.unit_target, 4),
+        "unit_ohm": round(sizing.unit, 4),
+        "unit_w_um": nm_to_um(sizing.unit_w_nm),
+        "unit_l_um": nm_to_um(sizing.unit_l_nm),
+        "cap_w_um": nm_to_um(sizing.cap_side_nm),
+        "cap_l_um": nm_to_um(sizing.cap_side_nm),
+        "cap_f": float(f"{sizing.cap:.6e}"),
+        "end_cap_f": float(f"{sizing.end_cap:.6e}"),
+        "wiring_f": sizing.wiring,
+        "cutoff_25_hz": round(sizing.cutoff_25, 1),
+        "cutoff_35_hz": round(sizing.cutoff_35, 1),
+        "dummies_per_end": DUMMIES_PER_END,
+        "dividers": {
+            name: {**divider_nets(name), "r1_units": r1_units(name), "r2_units": r2_units(name)}
+            for name in DIVIDERS
+        },
+        "pattern": common_centroid(),
+    }
+
+
+def write_section(path, sizing):
+    path = Path(path)
+    document = {}
+    if path.exists():
+        try:
+            document = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise PregainError(f"{path} is not valid JSON ({error}); not overwriting it") from None
+        if not isinstance(document, dict):
+            raise PregainError(f"{path} does not hold a JSON object; not overwriting it")
+    document["pregain"] = section(sizing)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(document, indent=2) + "\n")
+
+
+# REPORT
+
+def format_pattern(pattern, per_line=11):
+    width = max(len(entry) for entry in pattern)
+    lines = []
+    for start in range(0, len(pattern), per_line):
+        row = pattern[start:start + per_line]
+        lines.append(f"  {start:2d}-{start + len(row) - 1:2d}  " + " ".join(f"{e:<{width}}" for e in row))
+    return lines
+
+
+def report(sizing):
+    pattern = common_centroid()
+    difference = sizing.paper_difference
+    lines = [
+        f"pre-gain sizing, {KIT_NAME} {sizing.resistor_corner} / {sizing.capacitor_corner}",
+        "",
+        f"  fc                        {sizing.fc / 1e6:10.4f} MHz",
+        f"  C1                        {sizing.c1 * 1e12:10.4f} pF",
+        f"  R1||R2 = 1/(2 pi fc C1)   {sizing.parallel:10.1f} ohm",
+        f"  paper R1||R2              {PAPER_PARALLEL:10.1f} ohm   "
+        f"difference {difference:+.1f} ohm ({difference / PAPER_PARALLEL * 100:+.3f} %)",
+        f"  unit u = (5/6) R1||R2     {sizing.unit_target:10.1f} ohm",
+        "",
+        "  divider   gain   R1            R2",
+        f"  25        2/5    3u {3 * sizing.unit_target / 1e3:7.2f} kohm  2u {2 * sizing.unit_target / 1e3:7.2f} kohm",
+        f"  35        3/5    2u {2 * sizing.unit_target / 1e3:7.2f} kohm  3u {3 * sizing.unit_target / 1e3:7.2f} kohm",
+        "",
+        f"  rppd unit   w {nm_to_um(sizing.unit_w_nm):8.3f} um   l {nm_to_um(sizing.unit_l_nm):8.3f} um   "
+        f"R {sizing.unit:9.2f} ohm   error {sizing.unit_error:+.2f} ohm "
+        f"({sizing.unit_error / sizing.unit_target * 100:+.4f} %)",
+        f"  rppd body   {sizing.end_cap * 1e15:8.3f} fF at each unit end",
+        f"  wiring      {sizing.wiring * 1e15:8.3f} fF on each chain node",
+        f"  cmim        w {nm_to_um(sizing.cap_side_nm):8.3f} um   l {nm_to_um(sizing.cap_side_nm):8.3f} um   "
+        f"C {sizing.cap * 1e12:9.5f} pF",
+        f"  cutoff      2/5 {sizing.cutoff_25 / 1e6:8.4f} MHz   3/5 {sizing.cutoff_35 / 1e6:8.4f} MHz   "
+        f"with body, wiring and cmim",
+        "",
+        f"  common-centroid row, {len(pattern)} slots, {DUMMIES_PER_END} dummies per end",
+    ]
+    lines += format_pattern(pattern)
+    lines += ["", "  divider  input  output  common  R1 slots        R2 slots        centroid (pitch)"]
+    for name in DIVIDERS:
+        nets = divider_nets(name)
+        slots = {int(e.split(".")[1]): s for s, e in enumerate(pattern) if e.split(".")[0] == name}
+        r1 = ",".join(str(slots[k]) for k in range(1, r1_units(name) + 1))
+        r2 = ",".join(str(slots[k]) for k in range(r1_units(name) + 1, UNITS + 1))
+        lines.append(f"  {name:7}  {nets['input']:5}  {nets['output']:6}  {nets['common']:6}  "
+                     f"{r1:14}  {r2:14}  {centroid(pattern, name):+.2f}")
+    return "\n".join(lines)
+

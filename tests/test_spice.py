@@ -1,0 +1,148 @@
+import json
+
+import pytest
+
+from gomsizer.netlist import render_pregain
+from gomsizer.pregain import section, size
+from gomsizer.spice import SpiceError, run
+
+UNIT_DECK = """\
+rppd unit at the sized w and l
+.lib cornerRES.lib {corner}
+.temp 27
+VTEST a 0 1
+XR a 0 0 rppd w={w}u l={l}u
+.op
+.end
+"""
+
+
+# SECOND METHOD
+
+def test_unit_resistance_against_ngspice(kit, tmp_path):
+    sizing = size(kit)
+    deck = UNIT_DECK.format(corner=sizing.resistor_corner, w=sizing.unit_w_nm / 1000, l=sizing.unit_l_nm / 1000)
+    result = run(deck, kit, tmp_path, name="unit")
+    simulated = -1 / result.operating_point("i(vtest)")
+    print(f"\nrppd w={sizing.unit_w_nm / 1000} um l={sizing.unit_l_nm / 1000} um: "
+          f"computed {sizing.unit:.3f} ohm, ngspice {simulated:.3f} ohm, "
+          f"difference {(simulated - sizing.unit) / sizing.unit * 100:+.5f} %")
+    assert simulated == pytest.approx(sizing.unit, rel=5e-3)
+
+
+@pytest.mark.parametrize("corner", ["res_wcs", "res_bcs"])
+def test_unit_resistance_at_corners(kit, tmp_path, corner):
+    deck = UNIT_DECK.format(corner=corner, w=2, l=51.045)
+    simulated = -1 / run(deck, kit, tmp_path, name=corner).operating_point("i(vtest)")
+    computed = kit.rppd(corner).resistance(2e-6, 51.045e-6)
+    print(f"\n{corner}: computed {computed:.3f} ohm, ngspice {simulated:.3f} ohm")
+    assert simulated == pytest.approx(computed, rel=5e-3)
+
+
+def test_pregain_cell_divides(kit, tmp_path):
+    sizing_file = tmp_path / "hrm6p.json"
+    sizing_file.write_text(json.dumps({"pregain": section(size(kit))}))
+    cell = tmp_path / "pregain.spice"
+    cell.write_text(render_pregain(sizing_file))
+    drive = {"BBIP": 1.0, "BBIN": 0.5, "BBQP": 0.8, "BBQN": 0.2, "CMI": 0.3, "CMQ": 0.6}
+    sources = "\n".join(f"V{net} {net} 0 {volts}" for net, volts in drive.items())
+    deck = f"""pregain divider ratios
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include {cell}
+{sources}
+XPREGAIN BBIP BBIN BBQP BBQN AIP25 AIP35 AIN25 AIN35 AQP25 AQP35 AQN25 AQN35 CMI CMQ 0 pregain
+.op
+.end
+"""
+    result = run(deck, kit, tmp_path, name="pregain")
+    for phase, common in (("IP", "CMI"), ("IN", "CMI"), ("QP", "CMQ"), ("QN", "CMQ")):
+        source = drive["BB" + phase]
+        for divider, gain in (("25", 2 / 5), ("35", 3 / 5)):
+            expected = drive[common] + gain * (source - drive[common])
+            simulated = result.operating_point(f"v(a{phase.lower()}{divider})")
+            assert simulated == pytest.approx(expected, abs=1e-6), f"A{phase}{divider}"
+
+
+# RUNNER FAILURES
+
+def test_error_in_deck_fails(kit, tmp_path):
+    deck = UNIT_DECK.replace("rppd w", "rppdx w").format(corner="res_typ", w=2, l=50)
+    with pytest.raises(SpiceError, match="unknown subckt"):
+        run(deck, kit, tmp_path, name="bad")
+
+
+def test_missing_corner_fails(kit, tmp_path):
+    deck = UNIT_DECK.format(corner="res_nocorner", w=2, l=50)
+    with pytest.raises(SpiceError, match="res_nocorner"):
+        run(deck, kit, tmp_path, name="bad")
+
+
+def test_timeout_fails(kit, tmp_path):
+    deck = """slow transient
+VIN a 0 SIN(0 1 1G)
+R1 a b 1k
+C1 b 0 1p
+.tran 1f 1m
+.end
+"""
+    with pytest.raises(SpiceError, match="timed out"):
+        run(deck, kit, tmp_path, name="slow", timeout=2)
+
+
+def test_missing_ngspice_fails(kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="ngspice not found"):
+        run(UNIT_DECK.format(corner="res_typ", w=2, l=50), kit, tmp_path, name="unit")
+
+
+def test_missing_pdk_root_fails(kit, tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(SpiceError, match="PDK_ROOT"):
+        run(UNIT_DECK.format(corner="res_typ", w=2, l=50), kit, tmp_path, name="unit")
+
+
+def test_one_folder_per_run(kit, tmp_path):
+    deck = UNIT_DECK.format(corner="res_typ", w=2, l=50)
+    first = run(deck, kit, tmp_path, name="unit")
+    second = run(deck, kit, tmp_path, name="unit")
+    assert first.folder != second.folder
+    for result in (first, second):
+        assert (result.folder / ".spiceinit").read_text() == kit.spiceinit.read_text()
+        assert -1 / result.operating_point("i(vtest)") == pytest.approx(6496.25, abs=0.05)
+
+
+def test_operating_point_without_raw_fails(kit, tmp_path):
+    deck = UNIT_DECK.format(corner="res_typ", w=2, l=50)
+    result = run(deck, kit, tmp_path, name="unit")
+    result.raw.unlink()
+    with pytest.raises(SpiceError, match="no raw file"):
+        result.operating_point("i(vtest)")
+
+
+def test_error_line_with_status_zero_fails(kit, tmp_path):
+    # ngspice exits 0 after this bad control line, so only the log shows the failure
+    deck = """control error
+R1 a 0 1k
+V1 a 0 1
+.control
+op
+let y = nofunction(v(a))
+.endc
+.end
+"""
+    with pytest.raises(SpiceError, match="reported errors"):
+        run(deck, kit, tmp_path, name="control")
+
+
+def test_kit_set_for_ngspice_whatever_the_shell_says(kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    monkeypatch.setenv("OMP_NUM_THREADS", "8")
+    deck = UNIT_DECK.format(corner="res_typ", w=2, l=50)
+    assert -1 / run(deck, kit, tmp_path, name="unit").operating_point("i(vtest)") == pytest.approx(6496.25, abs=0.05)
+
+
+def test_missing_trace_fails(kit, tmp_path):
+    result = run(UNIT_DECK.format(corner="res_typ", w=2, l=50), kit, tmp_path, name="unit")
+    with pytest.raises(SpiceError, match="no trace v\\(nowhere\\)"):
+        result.operating_point("v(nowhere)")

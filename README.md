@@ -1,0 +1,43 @@
+# gomsizer
+
+gomsizer sizes a two-stage six-path harmonic-rejection upconverter (6P-HRM) and its 8-phase LO generator on IHP SG13G2 1.2 V CMOS, after the white-space transmitter paper listed below. It proves itself on one block, `hrm6p`, which is laid out, checked in DRC and LVS, extracted and simulated again.
+
+The first cell built is `pregain`, the baseband RC pre-gain array (doc/pregain.md). Every other cell, bench, view and study of the statement of work is still open, and each has a row in signoff/pending.
+
+## Commands
+
+    make          # venv, every netlist and layout from source, then the pre-gain sizing
+    make test     # pytest, then signoff run signoff/hrm6p.toml
+
+`make test` fails when pytest or signoff fails. `.ci/run` makes a fresh venv and calls `make test`.
+
+Other targets: `make netlists` (cells/*.spice from sizing/hrm6p.json), `make layout` (build/gds/*.gds and the common-centroid check), `make signoff`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Python 3.11 | the `gomsizer` package, with numpy, scipy, optuna, pymoo, spicelib, jinja2 and the klayout module |
+| ngspice 45 | batch simulation with the kit's .spiceinit and PDK=ihp-sg13g2 |
+| KLayout | layout scripts (`klayout -zz -r`) with the SG13_dev PCells |
+| `signoff` | the project's sign-off: the kit's DRC and LVS, extraction, the benches on the extracted netlists over corners and mismatch, and the planted faults |
+| IHP SG13G2 | the process kit under $PDK_ROOT |
+
+signoff is a tool that the project needs, installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. While signoff/pending holds a row, the run ends SIGNOFF OPEN at best, which is not a sign-off.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| src/gomsizer | the tool (`gomsizer pregain`, `gomsizer netlist`) |
+| sizing/hrm6p.json | sizes written by the tool; every netlist and layout is built from it |
+| templates, cells | Jinja2 netlist templates and the netlists rendered from them |
+| layout | KLayout scripts and the layout checks |
+| benches | ngspice benches that signoff runs |
+| signoff | the configuration, the locked limits and the pending list |
+| tests | pytest cases; tests/faults holds the planted faults |
+| doc | cell notes and the design review table |
+
+## Reference
+
+K.-F. Un, P.-I. Mak and R. P. Martins, "A 53-to-75-mW, 59.3-dB HRR, TV-Band White-Space Transmitter Using a Low-Frequency Reference LO in 65-nm CMOS", IEEE Journal of Solid-State Circuits, DOI 10.1109/JSSC.2013.2264139.
