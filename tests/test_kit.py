@@ -96,6 +96,7 @@ def test_pdk_root_without_kit_refused(monkeypatch, tmp_path):
     ("cornerRES_garbled.lib", MODEL_DIR / "cornerRES.lib", "rppd", "cannot read the value '26O.0'"),
     ("cornerRES_no_rppd.lib", MODEL_DIR / "cornerRES.lib", "rppd", "no parameter rsh_rppd"),
     ("resistors_mod_no_rzspec.lib", MODEL_DIR / "resistors_mod.lib", "rppd", "no rzspec"),
+    ("resistors_mod_no_cax.lib", MODEL_DIR / "resistors_mod.lib", "rppd", "no cax"),
     ("resistors_mod_weff.lib", MODEL_DIR / "resistors_mod.lib", "rppd", "expected w\\+OFFSET"),
     ("resistors_mod_no_ends.lib", MODEL_DIR / "resistors_mod.lib", "rppd", "has no .ends"),
     ("capacitors_mod_no_cjsw.lib", MODEL_DIR / "capacitors_mod.lib", "cmim", "no parameter cjsw"),
@@ -110,6 +111,7 @@ def test_damaged_kit_file_fails(kit_copy, case, target, reader, message):
 
 def test_undamaged_copy_reads(kit_copy):
     assert kit_copy.rppd().sheet == 260.0
+    assert kit_copy.rppd().end_capacitance(2e-6, 51.01e-6) == pytest.approx(6.01505e-15, rel=1e-5, abs=0)
     assert kit_copy.cmim().area == pytest.approx(1.5e-15, rel=1e-6, abs=0)
     assert kit_copy.limits().cmim_max_c == pytest.approx(8e-12, rel=1e-6, abs=0)
 

@@ -11,7 +11,7 @@ from .kit import GRID_NM, KIT_NAME, snap_nm
 PAPER_PARALLEL = 7.96e3  # ohm, R1||R2 quoted with eq. (3) of the white-space transmitter paper
 UNITS = 5
 RTOL = 1e-9  # relative slack on kit limits, so that 8p typed as 8e-12 still passes
-WIRING = 20e-15  # F on each chain node, from the extracted layout
+WIRING = 20e-15  # F on each chain node, back-annotated from the extracted layout
 
 DIVIDERS = ("IP25", "IP35", "IN25", "IN35", "QP25", "QP35", "QN25", "QN35")
 PHASES = {
