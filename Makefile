@@ -47,7 +47,7 @@ test: venv netlists layout
 
 signoff:
 	cat signoff/pending
-	signoff run signoff/hrm6p.toml
+	signoff run signoff/hrm6p.toml -v
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from gomsizer.pregain import PAPER_PARALLEL, PregainError, cmim_square, section, size, write_section
+from gomsizer.pregain import PAPER_PARALLEL, PregainError, cmim_square, pair_sigma, section, size, write_section
 from conftest import CASES, REPO
 
 
@@ -208,3 +208,28 @@ def test_write_refuses_garbled_file(tmp_path, cli):
 def test_committed_sizing_matches_defaults(kit):
     committed = json.loads((REPO / "sizing" / "hrm6p.json").read_text())
     assert committed["pregain"] == json.loads(json.dumps(section(size(kit))))
+
+
+# MISMATCH
+
+def test_unit_mismatch_against_hand_calculation(kit):
+    # 1.5 %um / sqrt(2.012 um x 51.045 um), 0.01 um^1.5 / sqrt(51.045 um) on 2.012 um,
+    # 0.01 um^1.5 / sqrt(2.012 um) on 51.045 um, scaled by the body's share of the unit
+    sheet = 1.5e-2 / math.sqrt(2.012 * 51.045)
+    narrow = 0.01 / math.sqrt(51.045) / 2.012
+    short = 0.01 / math.sqrt(2.012) / 51.045
+    body = 260 * 51.045 / 2.012
+    expected = math.sqrt(sheet ** 2 + narrow ** 2 + short ** 2) * body / (body + 35)
+    assert kit.rppd().mismatch(2e-6, 51.045e-6) == pytest.approx(expected, rel=1e-6, abs=0)
+    assert expected == pytest.approx(1.633e-3, rel=1e-3, abs=0)
+
+
+def test_pair_sigma_against_hand_calculation():
+    # a(2/5) moves by 0.6 (e2 - e1) and a(3/5) by 0.4 (e2 - e1), each mean over 2 and 3 units
+    expected = math.sqrt(0.36 * (1 / 3 + 1 / 2) + 0.16 * (1 / 2 + 1 / 3))
+    assert pair_sigma(1.0) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert pair_sigma(0.01) == pytest.approx(0.006583, rel=1e-3, abs=0)
+
+
+def test_wider_unit_matches_better(kit):
+    assert size(kit, width=4e-6).unit_sigma < size(kit, width=2e-6).unit_sigma

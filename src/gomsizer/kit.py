@@ -144,6 +144,19 @@ class Rppd:
     area_cap: float = 0.0  # F/um^2 of body to substrate, cax
     edge_cap: float = 0.0  # F/um of body edge, cpx
     head_length: float = 0.0  # metres, lhead
+    mismatch_sheet: float = 0.0  # % um, smm_rsh
+    mismatch_width: float = 0.0  # um^1.5, smm_w
+    mismatch_length: float = 0.0  # um^1.5, smm_l
+
+    def mismatch(self, width, length):
+        """Relative sigma of one unit's resistance from the model's local variation terms."""
+        width_um = (width + self.width_offset + self.model_width_offset) * 1e6
+        length_um = length * 1e6
+        sheet = self.mismatch_sheet / 100 / math.sqrt(width_um * length_um)
+        narrow = self.mismatch_width / math.sqrt(length_um) / width_um
+        short = self.mismatch_length / math.sqrt(width_um) / length_um
+        body = self.sheet * length / (width + self.width_offset + self.model_width_offset)
+        return math.sqrt(sheet ** 2 + narrow ** 2 + short ** 2) * body / self.resistance(width, length)
 
     def end_capacitance(self, width, length):
         """Body capacitance that the model puts at each end of a straight unit."""
@@ -242,10 +255,14 @@ class Kit:
 
         # r3_cmc takes xw in microns, while the subcircuit's own width offset is in metres.
         xw_um = model_parameter(model_file, cards[0], "xw", within="rppd")
+        spread = {name: model_parameter(model_file, cards[0], name, within="rppd")
+                  for name in ("smm_rsh", "smm_w", "smm_l")}
 
         return Rppd(corner=corner, sheet=sheet, width_offset=width_offset,
                     model_width_offset=xw_um * 1e-6, head=head,
-                    area_cap=shape["cax"], edge_cap=shape["cpx"], head_length=shape["lhead"])
+                    area_cap=shape["cax"], edge_cap=shape["cpx"], head_length=shape["lhead"],
+                    mismatch_sheet=spread["smm_rsh"], mismatch_width=spread["smm_w"],
+                    mismatch_length=spread["smm_l"])
 
     def cmim(self, corner="cap_typ"):
         area = section_parameter(self.models / "cornerCAP.lib", corner, "cap_carea")

@@ -143,6 +143,16 @@ def load_for_cutoff(fc, unit, end_cap, wiring, c1):
     return brentq(error, c1 * 1e-3, c1, xtol=c1 * 1e-9)
 
 
+def pair_sigma(unit_sigma):
+    """Relative sigma of a(2/5)/a(3/5) when every unit varies on its own by unit_sigma."""
+    variance = 0.0
+    for r1 in (3, 2):
+        r2 = UNITS - r1
+        gain = r2 / UNITS
+        variance += (1 - gain) ** 2 * (1 / r1 + 1 / r2)
+    return unit_sigma * math.sqrt(variance)
+
+
 def cmim_square(cmim, limits, load):
     """Side in nm and value of the square cmim nearest to load."""
     side_nm = snap_nm(cmim.square_side(load))
@@ -174,6 +184,7 @@ class Pregain:
     wiring: float  # F, allowance on each chain node
     cutoff_25: float  # Hz, 2/5 divider as drawn
     cutoff_35: float  # Hz, 3/5 divider as drawn
+    unit_sigma: float  # relative, one unit's local variation
     resistor_corner: str
     capacitor_corner: str
 
@@ -240,6 +251,7 @@ def size(kit, fc=10e6, c1=2e-12, width=2e-6, wiring=WIRING,
                    unit_w_nm=unit_w_nm, unit_l_nm=unit_l_nm, unit=unit,
                    cap_side_nm=cap_side_nm, cap=cap, end_cap=end_cap, wiring=wiring,
                    cutoff_25=cutoffs[0], cutoff_35=cutoffs[1],
+                   unit_sigma=rppd.mismatch(unit_w_nm * 1e-9, unit_l_nm * 1e-9),
                    resistor_corner=resistor_corner, capacitor_corner=capacitor_corner)
 
 
@@ -268,6 +280,7 @@ def section(sizing):
         "wiring_f": sizing.wiring,
         "cutoff_25_hz": round(sizing.cutoff_25, 1),
         "cutoff_35_hz": round(sizing.cutoff_35, 1),
+        "pair_sigma_pct": round(pair_sigma(sizing.unit_sigma) * 100, 4),
         "dummies_per_end": DUMMIES_PER_END,
         "dividers": {
             name: {**divider_nets(name), "r1_units": r1_units(name), "r2_units": r2_units(name)}
@@ -329,6 +342,8 @@ def report(sizing):
         f"C {sizing.cap * 1e12:9.5f} pF",
         f"  cutoff      2/5 {sizing.cutoff_25 / 1e6:8.4f} MHz   3/5 {sizing.cutoff_35 / 1e6:8.4f} MHz   "
         f"with body, wiring and cmim",
+        f"  mismatch    unit {sizing.unit_sigma * 100:.4f} %   pair ratio a(2/5)/a(3/5) "
+        f"{pair_sigma(sizing.unit_sigma) * 100:.4f} %   (one sigma, kit local variation)",
         "",
         f"  common-centroid row, {len(pattern)} slots, {DUMMIES_PER_END} dummies per end",
     ]
