@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each row below is a fault they showed with a failing case, the fix taken into the plan, and what now covers it. A row whose part is not built yet names the signoff/pending row that waits for it.
+Each row below is a fault found in the plan before design work, with the case that shows it, the fix taken into the plan, and what now covers it. A row whose part is not built yet names the signoff/pending row that waits for it.
 
 First review
 ------------
@@ -61,7 +61,7 @@ First review
      - The planted fault cuts both channels (31.6 dB); the single-channel cut stays as a second case, listed as a miss.
      - Pending ``gomsizer:fault_gm_cut``, ``gomsizer:fault_gm_cut_i``.
 
-The reviewers found the pre-gain values sound (7958 Ω, 19.89 and 13.26 kΩ from five 6.63 kΩ units). tests/test_pregain.py recomputes them from the kit's model file.
+The pre-gain values of the plan (7958 Ω, 19.89 and 13.26 kΩ from five 6.63 kΩ units) were found sound. tests/test_pregain.py recomputes them from the kit's model file.
 
 Second review
 -------------
