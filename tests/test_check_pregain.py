@@ -154,7 +154,7 @@ def test_missing_layout_fails(tmp_path):
 
 def test_garbled_layout_fails(tmp_path):
     gds = tmp_path / "pregain.gds"
-    gds.write_text("pregain layout written by hand\n")
+    gds.write_text("this is not a GDS stream\n")
     status, output = run_check(gds, SIZING)
     assert status == 1
     faults = fail_lines(output)
