@@ -97,6 +97,7 @@ def test_pdk_root_without_kit_refused(monkeypatch, tmp_path):
     ("cornerRES_no_rppd.lib", MODEL_DIR / "cornerRES.lib", "rppd", "no parameter rsh_rppd"),
     ("resistors_mod_no_rzspec.lib", MODEL_DIR / "resistors_mod.lib", "rppd", "no rzspec"),
     ("resistors_mod_no_cax.lib", MODEL_DIR / "resistors_mod.lib", "rppd", "no cax"),
+    ("resistors_mod_no_smm_rsh.lib", MODEL_DIR / "resistors_mod.lib", "rppd", "no parameter smm_rsh"),
     ("resistors_mod_weff.lib", MODEL_DIR / "resistors_mod.lib", "rppd", "expected w\\+OFFSET"),
     ("resistors_mod_no_ends.lib", MODEL_DIR / "resistors_mod.lib", "rppd", "has no .ends"),
     ("capacitors_mod_no_cjsw.lib", MODEL_DIR / "capacitors_mod.lib", "cmim", "no parameter cjsw"),

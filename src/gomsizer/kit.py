@@ -155,8 +155,8 @@ class Rppd:
         sheet = self.mismatch_sheet / 100 / math.sqrt(width_um * length_um)
         narrow = self.mismatch_width / math.sqrt(length_um) / width_um
         short = self.mismatch_length / math.sqrt(width_um) / length_um
-        body = self.sheet * length / (width + self.width_offset + self.model_width_offset)
-        return math.sqrt(sheet ** 2 + narrow ** 2 + short ** 2) * body / self.resistance(width, length)
+        return (math.sqrt(sheet ** 2 + narrow ** 2 + short ** 2)
+                * self.body_resistance(width, length) / self.resistance(width, length))
 
     def end_capacitance(self, width, length):
         """Body capacitance that the model puts at each end of a straight unit."""
@@ -164,9 +164,11 @@ class Rppd:
         width_um = width * 1e6
         return self.area_cap * 0.5 * length_um * width_um + self.edge_cap * (length_um + width_um)
 
+    def body_resistance(self, width, length):
+        return self.sheet * length / (width + self.width_offset + self.model_width_offset)
+
     def resistance(self, width, length):
-        return (self.sheet * length / (width + self.width_offset + self.model_width_offset)
-                + 2 * self.head / width)
+        return self.body_resistance(width, length) + 2 * self.head / width
 
     def length(self, resistance, width):
         return ((resistance - 2 * self.head / width)

@@ -59,7 +59,7 @@ Pre-gain pair ratio a(2/5)/a(3/5) against 2/3, in %:
 | Q+ | -0.00038 | -0.00042 | -0.00034 | 0.104, 0.104, 0.104 |
 | Q- | +0.00013 | +0.00014 | +0.00011 | 0.110, 0.110, 0.110 |
 
-The limit is 0.5 % at every corner. The σ rows are stretch rows with a bound of 0.167 %, so that three sigma stays inside that limit. The measured σ of 0.092 to 0.111 % agrees with the 0.107 % of the hand formula within the spread of a 40-sample estimate (about 11 %).
+The limit is 0.5 % at every corner. The σ rows are stretch rows with a bound of 0.167 %, so that three sigma stays inside that limit. The hand formula gives 0.107 %. A σ estimated from 40 samples spreads by about 11 %, so the measured 0.092 to 0.111 % lie within 1.3 times that spread of it.
 
 Cutoff of each output, in MHz (the row holds 9.8 to 10.2 MHz at tt; the other corners are printed only):
 
