@@ -1,8 +1,12 @@
 import argparse
+import json
+import math
 import re
 import sys
 
-from .kit import KitError, open_kit
+from . import equations
+from .equations import EquationError
+from .kit import KitError, open_kit, snap_nm
 from .netlist import NetlistError, write_pregain
 from .pregain import PregainError, report, size, write_section
 
@@ -39,6 +43,42 @@ def parser():
     netlist = commands.add_parser("netlist", help="render cell netlists from the sizing file")
     netlist.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file (default {DEFAULT_SIZING})")
     netlist.add_argument("--out", default="cells", help="output folder (default cells)")
+
+    table1 = commands.add_parser("table1", help="Table I HRR of the 6P and 14P mixers")
+    table1.add_argument("--sigma-a", type=float, default=0.01, help="relative gain sigma (default 0.01)")
+    phase = table1.add_mutually_exclusive_group()
+    phase.add_argument("--sigma-phi", type=float, help="phase sigma in radians (default 1.2 degrees)")
+    phase.add_argument("--sigma-phi-deg", type=float, help="phase sigma in degrees")
+    table1.add_argument("--duty", type=float, default=0.5, help="LO duty cycle d, strictly between 0 and 1")
+
+    composite = commands.add_parser("composite", help="composite weights and harmonic residue of any two stages")
+    composite.add_argument("--pre", default="2/5,3/5,2/5", help="pre-gain weights (default 2/5,3/5,2/5)")
+    composite.add_argument("--post", default="4,28/5,4", help="post-gain weights (default 4,28/5,4)")
+    composite.add_argument("--step", type=float, default=45, help="LO phase step in degrees (default 45)")
+    composite.add_argument("--alpha", type=float, default=0.0, help="relative error of the centre pre-gain")
+    composite.add_argument("--beta", type=float, default=0.0, help="relative error of the centre post-gain")
+    composite.add_argument("--up-to", type=int, default=13, help="highest odd harmonic (default 13)")
+    composite.add_argument("--duty", type=float, default=0.5, help="LO duty cycle d")
+
+    commands.add_parser("eq1", help="eq. (1) of the paper derived from the 6P weights, exact and series")
+    commands.add_parser("eq2", help="eq. (2) of the paper derived from the 14P weights, exact and series")
+
+    fig7 = commands.add_parser("fig7", help="Fig. 7: HRR3 against the 3 sigma phase error")
+    fig7.add_argument("--sigma-a", type=float, default=0.01, help="relative gain sigma (default 0.01)")
+    fig7.add_argument("--plot", metavar="PNG", help="also draw the figure (needs matplotlib)")
+
+    montecarlo = commands.add_parser("montecarlo", help="HRR spread of a path structure from fixed-seed draws")
+    montecarlo.add_argument("--structure", choices=tuple(equations.STRUCTURES), default="project")
+    montecarlo.add_argument("--sigma-a", type=float, default=0.01, help="relative gain sigma of a path")
+    montecarlo.add_argument("--line-3sigma-deg", type=float, default=3.6, help="3 sigma phase of an LO line")
+    montecarlo.add_argument("--quad-3sigma-deg", type=float, default=0.0,
+                            help="3 sigma phase of a quad of its own (default 0)")
+    montecarlo.add_argument("--samples", type=int, default=40000, help="draws (default 40000)")
+    montecarlo.add_argument("--seed", type=int, default=1, help="seed (default 1)")
+
+    faults = commands.add_parser("faults", help="HRR and ratio predictions for the planted faults")
+    faults.add_argument("--unit-error", type=float, default=0.10, help="resistance step of the rppd unit")
+    faults.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file (default {DEFAULT_SIZING})")
     return top
 
 
@@ -55,6 +95,58 @@ def run_netlist(options):
     print(f"wrote {target}")
 
 
+def run_table1(options):
+    if options.sigma_phi is not None:
+        sigma_phi = options.sigma_phi
+    elif options.sigma_phi_deg is not None:
+        sigma_phi = math.radians(options.sigma_phi_deg)
+    else:
+        sigma_phi = math.radians(1.2)
+    print(equations.table1_report(options.sigma_a, sigma_phi, options.duty))
+
+
+def run_composite(options):
+    pre = equations.parse_weights(options.pre, "pre-gain")
+    post = equations.parse_weights(options.post, "post-gain")
+    print(equations.composite_report(pre, post, options.step, options.alpha, options.beta,
+                                     options.up_to, options.duty))
+
+
+def run_fig7(options):
+    print(equations.fig7_report(options.sigma_a))
+    if options.plot:
+        equations.fig7_plot(options.plot, options.sigma_a)
+        print(f"\nwrote {options.plot}")
+
+
+def run_montecarlo(options):
+    print(equations.montecarlo_report(options.structure, options.sigma_a, options.line_3sigma_deg,
+                                      options.quad_3sigma_deg, options.samples, options.seed))
+
+
+def drawn_unit_error(sizing_path):
+    """Resistance step of the pre-gain unit drawn 10 % long, as the planted fault draws it."""
+    try:
+        section = json.loads(open(sizing_path).read())["pregain"]
+        width, length = section["unit_w_um"] * 1e-6, section["unit_l_um"] * 1e-6
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise EquationError(f"{sizing_path} holds no readable pregain unit ({error})") from None
+    rppd = open_kit().rppd()
+    return rppd.resistance(width, snap_nm(1.1 * length) * 1e-9) / rppd.resistance(width, length) - 1
+
+
+def run_faults(options):
+    print(equations.faults_report(options.unit_error, drawn_unit_error(options.sizing)))
+
+
+COMMANDS = {
+    "pregain": run_pregain, "netlist": run_netlist, "table1": run_table1, "composite": run_composite,
+    "eq1": lambda options: print(equations.equation_report("eq1")),
+    "eq2": lambda options: print(equations.equation_report("eq2")),
+    "fig7": run_fig7, "montecarlo": run_montecarlo, "faults": run_faults,
+}
+
+
 def main(argv=None):
     try:
         options = parser().parse_args(argv)
@@ -62,11 +154,8 @@ def main(argv=None):
         return exit.code
 
     try:
-        if options.command == "pregain":
-            run_pregain(options)
-        elif options.command == "netlist":
-            run_netlist(options)
-    except (KitError, PregainError, NetlistError) as error:
+        COMMANDS[options.command](options)
+    except (KitError, PregainError, NetlistError, EquationError) as error:
         print(f"gomsizer {options.command}: error: {error}", file=sys.stderr)
         return 2
     return 0
