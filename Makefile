@@ -11,7 +11,7 @@ CELLS := pregain
 NETLISTS := $(CELLS:%=cells/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv size-default netlists gds layout check-layout test signoff clean
+.PHONY: all venv size-default netlists gds layout check-layout equations test signoff clean
 
 all: venv netlists layout size-default
 
@@ -31,6 +31,13 @@ netlists: venv
 	$(BIN)/gomsizer netlist --sizing $(SIZING)
 
 layout: gds check-layout
+
+equations: venv
+	mkdir -p build/study
+	for command in table1 eq1 eq2 fig7 montecarlo faults; do \
+		$(BIN)/gomsizer $$command > build/study/$$command.txt || exit 1; \
+	done
+	$(BIN)/gomsizer fig7 --plot build/study/fig7.png
 
 gds: $(GDS)
 

@@ -19,7 +19,7 @@ First review
      - A 6.63 kΩ pre-gain unit 10 % long is a first-stage error, so the resultant moves by only 0.005 to 0.015 % and the planted fault cannot break a 0.5 % resultant row.
      - high
      - The ratio figure also holds each baseband phase's pre-gain pair against 2:3, read at labelled pre-gain nodes.
-     - Fault ``rppd_unit_long`` caught by ``spec:pregain_pair_ip`` (doc/pregain.md). The block's ``ratio`` row takes it over later: pending ``hrm6p:spec:ratio``, ``gomsizer:fault_rppd_ratio``.
+     - Fault ``rppd_unit_long`` caught by ``spec:pregain_pair_ip`` (doc/pregain.md). ``gomsizer faults`` predicts -2.377 % on the I+ pair for the drawn fault, 0.65 to 1.48 % on the differential pair and at most 0.0074 % on the resultant (doc/study/equations.md, tests/test_equations.py). The block's ``ratio`` row takes it over later: pending ``hrm6p:spec:ratio``, ``gomsizer:fault_rppd_ratio``.
    * - 2
      - The frozen-LO average counts mean(c²) for the RC-filtered resistor noise, which reaches f_LO + 10 MHz only through the fundamental, so it reads 3.2 dB high (-147.7 against -150.0 dBc/Hz at V_FS = 0.68 V).
      - high
@@ -39,7 +39,7 @@ First review
      - With eight independent line errors at 3σ = 3.6° and 1 % gain error, HRR3 mean - 3σ is 28.9 dB, and Table I at rms inputs reads 4.9 dB above the power mean.
      - high
      - Design the LO to 3σ ≈ 1.2° per line, buffers included; the Table I study feeds σ of the per-quad phase and compares with the power mean.
-     - Pending ``gomsizer:logen``, ``gomsizer:equation_mc``, ``gomsizer:study``.
+     - ``gomsizer montecarlo`` gives the power mean 4.98 dB below Table I, mean - 3σ of sets of 40 from 26.3 to 32.6 dB, and 1.20° per line for 36 dB in 97.5 % of 40-sample runs (doc/study/equations.md, tests/test_equations.py). The LO and the study wait: pending ``gomsizer:logen``, ``gomsizer:study``.
    * - 6
      - With gates at a fixed common mode and no tail, the path current at ff_cold is 1.6 to 1.9 times that at ss_hot, and the total reaches 19.5 to 20.6 mW.
      - high
@@ -54,14 +54,16 @@ First review
      - Paths (-1, -1) and (+1, +1) cancel yet carry 17 % of the signal current and 20 % of the transconductor noise, and the unequal switch load skews even against odd LO phases by 0.54°.
      - medium
      - Leave both paths out and balance every LO pair with current-free dummy quads.
-     - Pending ``gomsizer:hrm6p_core``.
+     - ``gomsizer faults`` gives the loads (27 and 24 units built active, 17 and 24 left out, 24 on every pair with dummy quads) and HRR3 within 0.01 dB of 20 log(2/θ) (tests/test_equations.py). The cell waits: pending ``gomsizer:hrm6p_core``.
    * - 9
      - Cutting the centre segment from 7 to 5 units in the I channel alone leaves HRR3 at 37.9 dB, which passes.
      - medium
      - The planted fault cuts both channels (31.6 dB); the single-channel cut stays as a second case, listed as a miss.
-     - Pending ``gomsizer:fault_gm_cut``, ``gomsizer:fault_gm_cut_i``.
+     - ``gomsizer faults`` predicts 31.58 dB for both channels and 37.92 dB for the I channel alone (tests/test_equations.py). The faults wait: pending ``gomsizer:fault_gm_cut``, ``gomsizer:fault_gm_cut_i``.
 
 The pre-gain values of the plan (7958 Ω, 19.89 and 13.26 kΩ from five 6.63 kΩ units) were found sound. tests/test_pregain.py recomputes them from the kit's model file.
+
+The note on eq. (1) and (2) is worked by ``gomsizer eq1`` and ``gomsizer eq2``. The β term of eq. (1) comes out as +1.46e-2 and the exact Taylor terms as -2.52e-3 and +1.47e-2 (67.9 times). The constant of eq. (2) comes out as 3.78e-4, as printed; 3.68e-4 follows only from the rounded numerator 0.010.
 
 Second review
 -------------

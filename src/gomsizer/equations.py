@@ -441,7 +441,7 @@ def agreement(value, printed):
     slack = 1e-9 * place
     if abs(value - figure) <= place / 2 + slack:
         return "rounds"
-    if figure != 0 and math.copysign(1, value) == math.copysign(1, figure) and 0 <= abs(value) - abs(figure) < place:
+    if figure != 0 and math.copysign(1, value) == math.copysign(1, figure) and 0 <= abs(value) - abs(figure) < place - slack:
         return "truncated"
     if abs(-value - figure) <= place / 2 + slack:
         return "sign"

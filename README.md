@@ -2,7 +2,7 @@
 
 gomsizer sizes a two-stage six-path harmonic-rejection upconverter (6P-HRM) and its 8-phase LO generator on IHP SG13G2 1.2 V CMOS, after the white-space transmitter paper listed below. It proves itself on one block, `hrm6p`, which is laid out, checked in DRC and LVS, extracted and simulated again.
 
-The first cell built is `pregain`, the baseband RC pre-gain array (doc/pregain.md). Every other cell, bench, view and study of the statement of work is still open, and each has a row in signoff/pending.
+The first cell built is `pregain`, the baseband RC pre-gain array (doc/pregain.md). The equation layer (doc/study/equations.md) reproduces Table I, eq. (1) and (2) and Fig. 7 of the paper, and runs a Monte Carlo of the block's own paths that sets the LO phase target. Every other cell, bench, view and study of the statement of work is still open, and each has a row in signoff/pending.
 
 ## Commands
 
@@ -11,13 +11,16 @@ The first cell built is `pregain`, the baseband RC pre-gain array (doc/pregain.m
 
 `make test` fails when pytest or signoff fails. `.ci/run` makes a fresh venv and calls `make test`.
 
-Other targets: `make netlists` (cells/*.spice from sizing/hrm6p.json), `make layout` (build/gds/*.gds and the common-centroid check), `make signoff`.
+Other targets: `make netlists` (cells/*.spice from sizing/hrm6p.json), `make layout` (build/gds/*.gds and the common-centroid check), `make equations` (every equation printout and the Fig. 7 plot in build/study), `make signoff`.
+
+The equation commands are `gomsizer table1`, `composite`, `eq1`, `eq2`, `fig7`, `montecarlo` and `faults`; each takes `--help`.
 
 ## Tools
 
 | tool | use |
 |---|---|
 | Python 3.11 | the `gomsizer` package, with numpy, scipy, optuna, pymoo, spicelib, jinja2 and the klayout module |
+| matplotlib | optional, the `plot` extra (`pip install -e '.[plot]'`), for `gomsizer fig7 --plot`; the test extra installs it |
 | ngspice 45 | batch simulation with the kit's .spiceinit and PDK=ihp-sg13g2 |
 | KLayout | layout scripts (`klayout -zz -r`) with the SG13_dev PCells |
 | `signoff` | the project's sign-off: the kit's DRC and LVS, extraction, the benches on the extracted netlists over corners and mismatch, and the planted faults |
@@ -29,14 +32,14 @@ signoff is a tool that the project needs, installed on the machine and not part 
 
 | path | contents |
 |---|---|
-| src/gomsizer | the tool (`gomsizer pregain`, `gomsizer netlist`) |
+| src/gomsizer | the tool (`gomsizer pregain`, `gomsizer netlist` and the equation commands) |
 | sizing/hrm6p.json | sizes written by the tool; every netlist and layout is built from it |
 | templates, cells | Jinja2 netlist templates and the netlists rendered from them |
 | layout | KLayout scripts and the layout checks |
 | benches | ngspice benches that signoff runs |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | pytest cases; tests/faults holds the planted faults |
-| doc | cell notes and the design review table |
+| doc | cell notes, the design review table and the studies (doc/study) |
 
 ## Reference
 
