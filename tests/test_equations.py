@@ -8,7 +8,7 @@ from gomsizer.equations import (
     PRE_6P, PRE_14P, POST_6P, POST_14P, SEGMENT_UNITS, SQRT2, Draws, EquationError, Spread, Surd, agreement,
     at_printed_precision, bilinear_form, check_weights, composite, divider_outputs, equation,
     first_order_power, hrr_db, larger, larger_magnitude, line_count, lo_loads, monte_carlo, parse_weights,
-    phase_for_floor, residue, resultant, rppd_fault, sample_sidebands, segment_cut_gains, sidebands,
+    fig7_phase, phase_for_floor, residue, resultant, rppd_fault, sample_sidebands, segment_cut_gains, sidebands,
     skew_lines, structure_paths, table1_db, table1_power, two_stage_paths, worst_harmonic,
 )
 
@@ -68,10 +68,20 @@ def test_duty_just_inside_accepted(duty):
     assert table1_db("6P", 3, 0.01, 0.02, duty) > 0
 
 
-@pytest.mark.parametrize("sigma_a, sigma_phi", [(-1e-12, 0.01), (0.01, -1e-12), (math.nan, 0.01)])
-def test_negative_sigma_refused(sigma_a, sigma_phi):
-    with pytest.raises(EquationError, match="at least 0"):
+@pytest.mark.parametrize("sigma_a, sigma_phi", [(-1e-12, 0.01), (0.01, -1e-12), (math.nan, 0.01),
+                                             (1.000001, 0.01), (0.01, math.pi * 1.000001), (1e308, 0.01)])
+def test_sigma_outside_refused(sigma_a, sigma_phi):
+    with pytest.raises(EquationError, match="must lie between 0 and"):
         table1_db("6P", 3, sigma_a, sigma_phi)
+
+
+def test_sigma_at_limits_accepted():
+    assert table1_db("6P", 3, 1.0, math.pi, three_sigma=True) < 0
+
+
+def test_duty_zeroing_a_harmonic():
+    # sin(5 pi 0.4) is zero: no fifth harmonic to reject
+    assert table1_db("6P", 5, 0.01, 0.02, duty=0.4) == math.inf
 
 
 @pytest.mark.parametrize("n", [2, 4, 14, 1])
@@ -217,7 +227,8 @@ def test_asymmetric_weights_refused_by_exact_form():
         bilinear_form(paths, 3, 45)
 
 
-@pytest.mark.parametrize("text", ["2/5,,2/5", "a,b,c", "1,2", "0,1,0", "1/0", "1,-1,1", "nan,1,nan"])
+@pytest.mark.parametrize("text", ["2/5,,2/5", "a,b,c", "1,2", "0,1,0", "1/0", "1,-1,1", "nan,1,nan",
+                                  "1e-400,1,1e-400", "1e101,1,1e101", "1e400,1,1e400"])
 def test_garbled_weights_refused(text):
     with pytest.raises(EquationError):
         parse_weights(text, "pre-gain")
@@ -361,6 +372,29 @@ def test_phase_for_set_floor_near_finding5(project):
     assert float(np.percentile(spreads[3].set_floors(), 2.5)) == pytest.approx(36, abs=0.01)
 
 
+def test_phase_for_floor_counts_quad_error(project):
+    paths, step = project
+    draws = Draws.make(paths, 8, 4000, seed=1)
+    quad = math.radians(1.0) / 3
+    angle = phase_for_floor(paths, step, draws, 0.01, 36, 3, sigma_quad=quad)
+    without = phase_for_floor(paths, step, draws, 0.01, 36, 3)
+    assert angle < without - 0.1
+    spreads, _ = monte_carlo(paths, step, draws, 0.01, math.radians(angle) / 3, quad, harmonics=(3,))
+    assert spreads[3].floor == pytest.approx(36, abs=0.01)
+    # with 2 deg of quad error alone mean - 3 sigma stays below 40 dB
+    assert phase_for_floor(paths, step, draws, 0.01, 40, 3, sigma_quad=math.radians(2.0) / 3) is None
+
+
+def test_set_point_needs_forty_sets(project):
+    paths, step = project
+    few = Draws.make(paths, 8, 1599, seed=1)
+    with pytest.raises(EquationError, match="at least 1600 samples"):
+        phase_for_floor(paths, step, few, 0.01, 36, 3, "set")
+    enough = Draws.make(paths, 8, 1600, seed=1)
+    spreads, _ = monte_carlo(paths, step, enough, 0.01, 0.01, harmonics=(3,))
+    assert spreads[3].set_point() == pytest.approx(float(np.percentile(spreads[3].set_floors(), 2.5)))
+
+
 def test_phase_for_floor_unreachable_and_out_of_range(project):
     paths, step = project
     draws = Draws.make(paths, 8, 400, seed=1)
@@ -386,6 +420,52 @@ def test_spread_statistics():
 def test_too_few_samples_refused(project, samples):
     with pytest.raises(EquationError, match="at least 40"):
         Draws.make(project[0], 8, samples, seed=1)
+
+
+@pytest.mark.parametrize("seed", [-1, 1.5, True])
+def test_bad_seed_refused(project, seed):
+    with pytest.raises(EquationError, match="seed"):
+        Draws.make(project[0], 8, 40, seed=seed)
+
+
+def test_step_other_than_built_refused(project):
+    paths, _ = project
+    draws = Draws.make(paths, 8, 40, seed=1)
+    with pytest.raises(EquationError, match="45 degree LO step, not 30"):
+        monte_carlo(paths, 30, draws, 0.01, 0.01)
+    with pytest.raises(EquationError, match="not 40"):
+        hrr_db(paths, 3, 40)
+
+
+@pytest.mark.parametrize("n", [0, 2, -3, 1.0])
+def test_even_order_refused_by_composite(project, n):
+    paths, step = project
+    with pytest.raises(EquationError, match="odd integer"):
+        hrr_db(paths, n, step)
+
+
+def test_garbled_errors_refused(project):
+    paths, step = project
+    with pytest.raises(EquationError, match="finite"):
+        hrr_db(paths, 3, step, path_gain=[math.nan] * len(paths))
+    with pytest.raises(EquationError, match="8 finite"):
+        hrr_db(paths, 3, step, line_phase=[0.0] * 7)
+    with pytest.raises(EquationError):
+        first_order_power(paths, step, 3, -0.01, 0.01)
+
+
+def test_fig7_target_outside_refused():
+    with pytest.raises(EquationError, match="finite"):
+        fig7_phase("6P", math.nan)
+    with pytest.raises(EquationError, match="stays above"):
+        fig7_phase("6P", -50)
+    with pytest.raises(EquationError, match="stays below"):
+        fig7_phase("6P", 80)
+
+
+def test_segment_cut_from_nothing_refused(project):
+    with pytest.raises(EquationError):
+        segment_cut_gains(project[0], 0, 5)
 
 
 def test_monte_carlo_refuses_negative_sigma(project):

@@ -23,15 +23,20 @@ def test_table1_degrees_and_radians_agree(cli):
 @pytest.mark.parametrize("argv, message", [
     (("table1", "--duty", "0"), "strictly between 0 and 1"),
     (("table1", "--duty", "1"), "strictly between 0 and 1"),
-    (("table1", "--sigma-a", "-0.01"), "at least 0"),
-    (("table1", "--sigma-phi-deg", "nan"), "at least 0"),
+    (("table1", "--sigma-a", "-0.01"), "must lie between 0 and 1"),
+    (("table1", "--sigma-a", "1e308"), "must lie between 0 and 1"),
+    (("table1", "--sigma-phi-deg", "nan"), "must lie between 0 and"),
+    (("composite", "--pre", "1e-400,1,1e-400"), "between 1e-100 and 1e+100"),
     (("composite", "--pre", "2/5,,2/5"), "is not a number"),
     (("composite", "--post", "4,5.6"), "odd count"),
     (("composite", "--up-to", "14"), "odd harmonic"),
     (("composite", "--step", "0"), "between 0 and 180"),
     (("composite", "--alpha", "-1"), "above -1"),
     (("montecarlo", "--samples", "39"), "at least 40"),
-    (("montecarlo", "--line-3sigma-deg", "-1"), "at least 0"),
+    (("montecarlo", "--line-3sigma-deg", "-1"), "must lie between 0 and 540"),
+    (("montecarlo", "--seed", "-1"), "seed must be an integer"),
+    (("faults", "--sizing", str(CASES / "sizing_unit_width_negative.json")), "outside the kit's rppd range"),
+    (("faults", "--sizing", str(CASES / "sizing_unit_length_zero.json")), "outside the kit's rppd range"),
     (("faults", "--sizing", str(CASES / "sizing_truncated.json")), "no readable pregain unit"),
     (("faults", "--sizing", str(CASES / "sizing_no_pregain.json")), "no readable pregain unit"),
     (("faults", "--sizing", str(CASES / "missing.json")), "no readable pregain unit"),
@@ -90,12 +95,28 @@ def test_fig7_plot_without_matplotlib(cli, tmp_path, monkeypatch):
 
 
 def test_montecarlo_printed(cli):
-    status, out, _ = cli("montecarlo", "--samples", "400", "--seed", "2")
+    status, out, _ = cli("montecarlo", "--samples", "1600", "--seed", "2")
     assert status == 0
-    for text in ("14 paths carrying current, 4 dummy quads, 8 LO lines, 400 samples, seed 2",
-                 "mean - 3 sigma of 10 sets of 40 samples", "mean - 3 sigma reaches 36 dB",
+    for text in ("14 paths carrying current, 4 dummy quads, 8 LO lines, 1600 samples, seed 2",
+                 "mean - 3 sigma of 40 sets of 40 samples", "mean - 3 sigma reaches 36 dB",
                  "2.5 % of 40-sample sets reach 40 dB"):
         assert text in out
+
+
+def test_montecarlo_too_few_sets_said(cli):
+    status, out, _ = cli("montecarlo", "--samples", "400")
+    assert status == 0
+    assert "sets of 40: not reported, 400 samples make 10 and a 2.5 % point needs 40" in out
+    assert "40-sample sets reach" not in out
+
+
+def test_composite_beyond_ninety_not_called_signal_free(cli):
+    status, out, _ = cli("composite", "--post", "1,1,1,1,1")
+    assert status == 0
+    assert "-135.00      0.4000   at or beyond 90 deg, outside the resultant" in out
+    assert "-90.00      1.0000   signal-free: the mirror path at +90.00 cancels it" in out
+    status, out, _ = cli("composite", "--pre", "1,2,3")
+    assert "at or beyond 90 deg" in out and "signal-free" not in out
 
 
 def test_montecarlo_repeats_with_its_seed(cli):

@@ -128,10 +128,15 @@ def drawn_unit_error(sizing_path):
     """Resistance step of the pre-gain unit drawn 10 % long, as the planted fault draws it."""
     try:
         section = json.loads(open(sizing_path).read())["pregain"]
-        width, length = section["unit_w_um"] * 1e-6, section["unit_l_um"] * 1e-6
+        width, length = float(section["unit_w_um"]) * 1e-6, float(section["unit_l_um"]) * 1e-6
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise EquationError(f"{sizing_path} holds no readable pregain unit ({error})") from None
-    rppd = open_kit().rppd()
+    kit = open_kit()
+    limits = kit.limits()
+    if not (limits.rppd_min_w <= width <= limits.rppd_max_w and limits.rppd_min_l <= length <= limits.rppd_max_l):
+        raise EquationError(f"{sizing_path}: the pregain unit w = {width * 1e6:g} um, l = {length * 1e6:g} um "
+                            f"lies outside the kit's rppd range")
+    rppd = kit.rppd()
     return rppd.resistance(width, snap_nm(1.1 * length) * 1e-9) / rppd.resistance(width, length) - 1
 
 

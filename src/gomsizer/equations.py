@@ -11,6 +11,10 @@ from .pregain import UNITS, r1_units
 SQRT2 = math.sqrt(2)
 HARMONICS = (3, 5, 7, 9, 11, 13)
 SET_SIZE = 40  # samples a corner in the signoff mismatch rows
+SETS = 40  # least number of sets for a 2.5 % point
+GAIN_SIGMA_MAX = 1.0
+PHASE_SIGMA_MAX = math.pi
+WEIGHT_RANGE = (1e-100, 1e100)  # keeps a product of two weights inside a float
 
 # PAPER WEIGHTS
 PRE_6P = (Fraction(2, 5), Fraction(3, 5), Fraction(2, 5))
@@ -43,10 +47,17 @@ def check_duty(duty):
     return float(duty)
 
 
-def check_sigma(value, name):
-    if not isinstance(value, Real) or not math.isfinite(value) or value < 0:
-        raise EquationError(f"{name} must be a finite value of at least 0, got {value!r}")
+def check_sigma(value, name, upper):
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or not 0 <= value <= upper:
+        raise EquationError(f"{name} must lie between 0 and {upper:g}, got {value!r}")
     return float(value)
+
+
+def check_order(n):
+    """Odd harmonic order of 1 or more, the fundamental included."""
+    if isinstance(n, bool) or not isinstance(n, int) or n < 1 or n % 2 == 0:
+        raise EquationError(f"harmonic order must be an odd integer of 1 or more, got {n!r}")
+    return n
 
 
 def check_harmonic(n, allowed=None):
@@ -68,8 +79,16 @@ def check_weights(vector, name):
         raise EquationError(f"{name} weights need an odd count with the centre in the middle, "
                             f"got {len(vector)}")
     for value in vector:
-        if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
+        if isinstance(value, bool) or not isinstance(value, Real):
             raise EquationError(f"{name} weight {value!r} is not a positive number")
+        try:
+            number = float(value)
+        except OverflowError:
+            number = math.inf
+        if not math.isfinite(number) or not WEIGHT_RANGE[0] <= number <= WEIGHT_RANGE[1]:
+            text = str(value) if len(str(value)) <= 24 else str(value)[:20] + "..."
+            raise EquationError(f"{name} weight {text} is not a positive number between "
+                                f"{WEIGHT_RANGE[0]:g} and {WEIGHT_RANGE[1]:g}")
     return tuple(vector)
 
 
@@ -100,10 +119,17 @@ def line_count(step):
 
 # TABLE I
 
+def sine(x):
+    """sin(x) with the rounding residue at whole multiples of pi taken as zero."""
+    value = math.sin(x)
+    return 0.0 if abs(value) < 1e-12 else value
+
+
 def lo_harmonic(n, duty=0.5):
     """Amplitude of LO harmonic n against the fundamental, for a pulse of duty cycle d."""
+    check_order(n)
     duty = check_duty(duty)
-    return math.sin(n * math.pi * duty) / (n * math.sin(math.pi * duty))
+    return sine(n * math.pi * duty) / (n * sine(math.pi * duty))
 
 
 def table1_power(mixer, n, sigma_a, sigma_phi, duty=0.5):
@@ -111,14 +137,15 @@ def table1_power(mixer, n, sigma_a, sigma_phi, duty=0.5):
     if mixer not in TABLE1:
         raise EquationError(f"Table I has the mixers {', '.join(TABLE1)}, not {mixer!r}")
     check_harmonic(n, tuple(TABLE1[mixer]))
-    sigma_a = check_sigma(sigma_a, "sigma A")
-    sigma_phi = check_sigma(sigma_phi, "sigma phi")
+    # the 3-sigma form passes three times the largest sigma
+    sigma_a = check_sigma(sigma_a, "sigma A", 3 * GAIN_SIGMA_MAX)
+    sigma_phi = check_sigma(sigma_phi, "sigma phi", 3 * PHASE_SIGMA_MAX)
     duty = check_duty(duty)
     entry = TABLE1[mixer][n]
     if entry is None:
         return lo_harmonic(n, duty) ** 2
     gain, phase = entry
-    shape = math.sin(n * math.pi * duty) ** 2 / math.sin(math.pi * duty) ** 2
+    shape = sine(n * math.pi * duty) ** 2 / sine(math.pi * duty) ** 2
     return shape * ((sigma_a / gain) ** 2 + (sigma_phi / phase) ** 2)
 
 
@@ -129,6 +156,8 @@ def power_db(power):
 
 def table1_db(mixer, n, sigma_a, sigma_phi, duty=0.5, three_sigma=False):
     """Table I in dB; the 3-sigma form feeds it 3 sigma_a and 3 sigma_phi, as Fig. 7 does."""
+    check_sigma(sigma_a, "sigma A", GAIN_SIGMA_MAX)
+    check_sigma(sigma_phi, "sigma phi", PHASE_SIGMA_MAX)
     scale = 3 if three_sigma else 1
     return power_db(table1_power(mixer, n, scale * sigma_a, scale * sigma_phi, duty))
 
@@ -145,8 +174,12 @@ def fig7_phase(mixer, target_db, sigma_a=0.01, duty=0.5):
     def excess(three_sigma_deg):
         return table1_db(mixer, 3, sigma_a, math.radians(three_sigma_deg) / 3, duty, three_sigma=True) - target_db
 
+    if not isinstance(target_db, Real) or not math.isfinite(target_db):
+        raise EquationError(f"target must be a finite HRR in dB, got {target_db!r}")
     if excess(1e-6) < 0:
         raise EquationError(f"{mixer} HRR3 stays below {target_db:g} dB from the gain error alone")
+    if excess(180) > 0:
+        raise EquationError(f"{mixer} HRR3 stays above {target_db:g} dB up to a 3 sigma phase error of 180 degrees")
     return brentq(excess, 1e-6, 180, xtol=1e-12)
 
 
@@ -163,13 +196,14 @@ class Path:
     lines: tuple  # LO line pair switching the quad
     role: str  # "active", "signal-free" or "dummy"
     load: Real  # switch units that the quad puts on each of its lines
+    step: Real  # LO phase step in degrees
 
     @property
     def weight(self):
         return 0 if self.role == "dummy" else self.pre * self.post
 
 
-CHANNEL_OFFSET = {"I": 0, "Q": -1}  # in quarter turns; Q lags so that the wanted product is f_LO + f_BB
+CHANNEL_OFFSET = {"I": 0, "Q": -1}  # in quarter turns; Q leads, so I = cos and Q = sin give f_LO + f_BB
 
 
 def two_stage_paths(pre, post, step, channels=("I", "Q"), signal_free="dummy"):
@@ -204,7 +238,7 @@ def two_stage_paths(pre, post, step, channels=("I", "Q"), signal_free="dummy"):
                 steps = m + CHANNEL_OFFSET[channel] * quarter
                 pair = (steps % lines, (steps + lines // 2) % lines)
                 paths.append(Path(channel, k, j, pre[outer_pre + j], post[outer_post + k], steps, pair, role,
-                                  post[outer_post + k]))
+                                  post[outer_post + k], step))
     if signal_free == "dummy":
         paths = balance_dummies(paths)
     return paths
@@ -262,6 +296,20 @@ def resultant(pre, post, step):
 
 # EXACT COMPOSITE
 
+def check_paths(paths, step):
+    if not paths:
+        raise EquationError("no paths")
+    if any(not math.isclose(path.step, step) for path in paths):
+        raise EquationError(f"the paths were built on a {paths[0].step:g} degree LO step, not {step:g}")
+
+
+def check_errors(values, count, name):
+    if values is None:
+        return
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise EquationError(f"{name} needs {count} finite values")
+
+
 def _path_phase(index, path, path_phase, line_phase):
     phase = 0.0
     if path_phase is not None:
@@ -280,6 +328,11 @@ def vector_sum(paths, n, step, channel="I", alpha=0.0, beta=0.0, path_gain=None,
     how eq. (1) and (2) of the white-space transmitter paper place them. path_gain and path_phase
     (radians) hold one entry for each path of the list, line_phase one for each LO line.
     """
+    check_paths(paths, step)
+    check_order(n)
+    check_errors(path_gain, len(paths), "path_gain")
+    check_errors(path_phase, len(paths), "path_phase")
+    check_errors(line_phase, line_count(step), "line_phase")
     total = 0j
     for index, path in enumerate(paths):
         if path.channel != channel or path.role == "dummy":
@@ -294,7 +347,10 @@ def vector_sum(paths, n, step, channel="I", alpha=0.0, beta=0.0, path_gain=None,
 
 def residue(paths, n, step, **errors):
     """H_n/F of one channel: the vector sum at harmonic n over that at the fundamental."""
-    return vector_sum(paths, n, step, **errors) / vector_sum(paths, 1, step, **errors)
+    fundamental = vector_sum(paths, 1, step, **errors)
+    if fundamental == 0:
+        raise EquationError("the paths cancel at the fundamental")
+    return vector_sum(paths, n, step, **errors) / fundamental
 
 
 def sidebands(paths, n, step, duty=0.5, **errors):
@@ -313,6 +369,8 @@ def larger(first, second):
 def hrr_db(paths, n, step, duty=0.5, **errors):
     """Wanted product at f_LO + f_BB over the larger product at n f_LO +- f_BB, in dB."""
     wanted, _ = sidebands(paths, 1, step, duty, **errors)
+    if wanted == 0:
+        raise EquationError("the paths give no wanted product")
     product = larger(*sidebands(paths, n, step, duty, **errors))
     return math.inf if product == 0 else 20 * math.log10(abs(wanted) / abs(product))
 
@@ -510,6 +568,10 @@ def _arrays(paths, step, channel):
 
 def sample_gains(paths, step, n, gain, line, quad=None, duty=0.5):
     """G_n of I and Q for every sample: gain (S, paths) relative, line (S, lines) and quad (S, paths) in radians."""
+    check_paths(paths, step)
+    for values, width in ((gain, len(paths)), (line, line_count(step)), (quad, len(paths))):
+        if values is not None and (values.ndim != 2 or values.shape[1] != width or not np.all(np.isfinite(values))):
+            raise EquationError(f"error draws must be finite, {width} a sample")
     level = lo_harmonic(n, duty)
     result = []
     for channel in ("I", "Q"):
@@ -543,6 +605,8 @@ class Draws:
     def make(cls, paths, lines, samples, seed):
         if isinstance(samples, bool) or not isinstance(samples, int) or samples < SET_SIZE:
             raise EquationError(f"the Monte Carlo needs at least {SET_SIZE} samples, got {samples!r}")
+        if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+            raise EquationError(f"seed must be an integer of 0 or more, got {seed!r}")
         generator = np.random.default_rng(seed)
         return cls(generator.standard_normal((samples, len(paths))),
                    generator.standard_normal((samples, lines)),
@@ -578,14 +642,24 @@ class Spread:
         sets = self.hrr_db[:count * size].reshape(count, size)
         return sets.mean(axis=1) - 3 * sets.std(axis=1, ddof=1)
 
+    def set_point(self, percent=2.5):
+        """A percentile of the set floors, which needs SETS whole sets to mean anything."""
+        floors = self.set_floors()
+        if len(floors) < SETS:
+            raise EquationError(f"a percentile of sets of {SET_SIZE} needs at least {SETS * SET_SIZE} samples, "
+                                f"got {len(self.hrr_db)}")
+        return float(np.percentile(floors, percent))
+
 
 def monte_carlo(paths, step, draws, sigma_a, sigma_line, sigma_quad=0.0, harmonics=(3, 5), duty=0.5):
     """HRR of each harmonic over the draws; sigma_line and sigma_quad in radians."""
-    sigma_a = check_sigma(sigma_a, "sigma A")
-    sigma_line = check_sigma(sigma_line, "line phase sigma")
-    sigma_quad = check_sigma(sigma_quad, "quad phase sigma")
+    sigma_a = check_sigma(sigma_a, "sigma A", GAIN_SIGMA_MAX)
+    sigma_line = check_sigma(sigma_line, "line phase sigma", PHASE_SIGMA_MAX)
+    sigma_quad = check_sigma(sigma_quad, "quad phase sigma", PHASE_SIGMA_MAX)
     for n in harmonics:
         check_harmonic(n)
+        if lo_harmonic(n, duty) == 0:
+            raise EquationError(f"an LO of duty cycle {duty:g} has no harmonic {n}")
     gain, line, quad = sigma_a * draws.gain, sigma_line * draws.line, sigma_quad * draws.quad
     wanted, image = sample_sidebands(paths, step, 1, gain, line, quad, duty)
     spreads = {}
@@ -601,6 +675,9 @@ def first_order_power(paths, step, n, sigma_a, sigma_line, sigma_quad=0.0, duty=
     Every error enters the products linearly, so each adds abs(d product / d error)^2 sigma^2; the
     residue of the error-free weights adds its own power.
     """
+    check_sigma(sigma_a, "sigma A", GAIN_SIGMA_MAX)
+    check_sigma(sigma_line, "line phase sigma", PHASE_SIGMA_MAX)
+    check_sigma(sigma_quad, "quad phase sigma", PHASE_SIGMA_MAX)
     level = lo_harmonic(n, duty)
     lines = line_count(step)
     wanted = abs(sidebands(paths, 1, step, duty)[0])
@@ -623,21 +700,20 @@ def first_order_power(paths, step, n, sigma_a, sigma_line, sigma_quad=0.0, duty=
     return tuple(result)
 
 
-def phase_for_floor(paths, step, draws, sigma_a, target_db, n, statistic="floor", duty=0.5):
+def phase_for_floor(paths, step, draws, sigma_a, target_db, n, statistic="floor", duty=0.5, sigma_quad=0.0):
     """3 sigma line phase error in degrees at which a statistic of HRR_n reaches target_db.
 
     statistic "floor" is mean - 3 sigma over all draws; "set" is the 2.5th percentile of the
     mean - 3 sigma of sets of 40, which one 40-sample run beats with 97.5 % confidence.
-    Returns None when the gain error alone keeps the statistic below the target.
+    Returns None when the gain and quad errors alone keep the statistic below the target.
     """
     def value(three_sigma_deg):
-        spreads, _ = monte_carlo(paths, step, draws, sigma_a, math.radians(three_sigma_deg) / 3,
+        spreads, _ = monte_carlo(paths, step, draws, sigma_a, math.radians(three_sigma_deg) / 3, sigma_quad,
                                  harmonics=(n,), duty=duty)
         spread = spreads[n]
-        if statistic == "floor":
-            return spread.floor
-        if statistic == "set":
-            return float(np.percentile(spread.set_floors(), 2.5))
+        return spread.floor if statistic == "floor" else spread.set_point()
+
+    if statistic not in ("floor", "set"):
         raise EquationError(f"statistic is 'floor' or 'set', not {statistic!r}")
 
     low, high = 1e-3, 20.0
@@ -700,6 +776,8 @@ def rppd_fault(unit_error, divider, resistor, post=SEGMENT_UNITS):
 
 def segment_cut_gains(paths, units_from, units_to, channels=("I", "Q")):
     """Per-path gain errors that cut the centre path (0, 0) from units_from to units_to."""
+    if not (units_from > 0 and units_to >= 0):
+        raise EquationError(f"a cut from {units_from!r} to {units_to!r} units needs a positive start and no negative end")
     errors = [0.0] * len(paths)
     for index, path in enumerate(paths):
         if path.k == 0 and path.j == 0 and path.channel in channels:
@@ -739,8 +817,8 @@ def db_text(value, width=7):
 
 
 def table1_report(sigma_a, sigma_phi, duty=0.5):
-    check_sigma(sigma_a, "sigma A")
-    check_sigma(sigma_phi, "sigma phi")
+    check_sigma(sigma_a, "sigma A", GAIN_SIGMA_MAX)
+    check_sigma(sigma_phi, "sigma phi", PHASE_SIGMA_MAX)
     check_duty(duty)
     lines = [
         "Table I of the white-space transmitter paper, HRR in dB",
@@ -792,8 +870,11 @@ def composite_report(pre, post, step, alpha=0.0, beta=0.0, up_to=13, duty=0.5):
             relative = integers[m] / integers[outer]
             lines.append(f"  {angle:+11.2f}   {float(weight):9.4f}   {float(integers[m]):9.4f}   "
                          f"{float(relative):13.4f}   {ideal[m]:9.4f}   {(float(relative) / ideal[m] - 1) * 100:+9.4f}")
+        elif abs(abs(angle) - 90) < 1e-9 and weights.get(-m) == weight:
+            lines.append(f"  {angle:+11.2f}   {float(weight):9.4f}   signal-free: the mirror path at "
+                         f"{-angle:+.2f} cancels it")
         else:
-            lines.append(f"  {angle:+11.2f}   {float(weight):9.4f}   signal-free: its mirror path cancels it")
+            lines.append(f"  {angle:+11.2f}   {float(weight):9.4f}   at or beyond 90 deg, outside the resultant")
     paths = two_stage_paths(pre, post, step, channels=("I",), signal_free="active")
     lines += [
         "",
@@ -860,7 +941,7 @@ def fig7_rows(sigma_a=0.01, duty=0.5, phases=FIG7_PHASES):
 
 
 def fig7_report(sigma_a=0.01, duty=0.5):
-    check_sigma(sigma_a, "sigma A")
+    check_sigma(sigma_a, "sigma A", GAIN_SIGMA_MAX)
     lines = [
         f"Fig. 7: HRR3 at 3 sigma against the 3 sigma LO phase error, sigma A = {sigma_a * 100:g} %, d = {duty:g}",
         "",
@@ -907,8 +988,9 @@ def montecarlo_report(structure="project", sigma_a=0.01, line_3sigma_deg=3.6, qu
                       samples=40000, seed=1, targets=(36.0, 40.0), duty=0.5):
     paths, step = structure_paths(structure)
     draws = Draws.make(paths, line_count(step), samples, seed)
-    sigma_line = math.radians(check_sigma(line_3sigma_deg, "line phase error")) / 3
-    sigma_quad = math.radians(check_sigma(quad_3sigma_deg, "quad phase error")) / 3
+    limit = 3 * math.degrees(PHASE_SIGMA_MAX)
+    sigma_line = math.radians(check_sigma(line_3sigma_deg, "3 sigma line phase error in degrees", limit)) / 3
+    sigma_quad = math.radians(check_sigma(quad_3sigma_deg, "3 sigma quad phase error in degrees", limit)) / 3
     spreads, image = monte_carlo(paths, step, draws, sigma_a, sigma_line, sigma_quad, duty=duty)
     # Table I takes the phase error of a quad, which is the mean of its two independent lines
     sigma_phi = math.sqrt(sigma_line ** 2 / 2 + sigma_quad ** 2)
@@ -938,21 +1020,30 @@ def montecarlo_report(structure="project", sigma_a=0.01, line_3sigma_deg=3.6, qu
     row("Table I 3 sigma form, quad", [table1_db("6P", n, sigma_a, sigma_phi, duty, True) for n in order])
     row("Table I 3 sigma form, line", [table1_db("6P", n, sigma_a, sigma_line, duty, True) for n in order])
     lines.append("")
-    lines.append(f"  mean - 3 sigma of {len(spreads[order[0]].set_floors())} sets of {SET_SIZE} samples")
-    for label, q in (("least", 0), ("2.5 %", 2.5), ("median", 50), ("97.5 %", 97.5), ("greatest", 100)):
-        row(label, [float(np.percentile(spreads[n].set_floors(), q)) for n in order])
+    sets = len(spreads[order[0]].set_floors())
+    enough = sets >= SETS
+    if enough:
+        lines.append(f"  mean - 3 sigma of {sets} sets of {SET_SIZE} samples")
+        for label, q in (("least", 0), ("2.5 %", 2.5), ("median", 50), ("97.5 %", 97.5), ("greatest", 100)):
+            row(label, [float(np.percentile(spreads[n].set_floors(), q)) for n in order])
+    else:
+        lines.append(f"  sets of {SET_SIZE}: not reported, {samples} samples make {sets} "
+                     f"and a 2.5 % point needs {SETS}")
     lines += ["", f"  image rejection: mean {image.mean:.2f} dB, least {float(np.min(image.hrr_db)):.2f} dB", ""]
     lines.append("  3 sigma phase error per line (deg) at which          HRR3      HRR5")
     unreached = False
     for target in targets:
-        for statistic, label in (("floor", f"mean - 3 sigma reaches {target:g} dB"),
-                                 ("set", f"2.5 % of 40-sample sets reach {target:g} dB")):
-            values = [phase_for_floor(paths, step, draws, sigma_a, target, n, statistic, duty) for n in order]
+        statistics = [("floor", f"mean - 3 sigma reaches {target:g} dB")]
+        if enough:
+            statistics.append(("set", f"2.5 % of 40-sample sets reach {target:g} dB"))
+        for statistic, label in statistics:
+            values = [phase_for_floor(paths, step, draws, sigma_a, target, n, statistic, duty, sigma_quad)
+                      for n in order]
             unreached = unreached or None in values
             lines.append(f"  {label:48}" + "".join(
                 f"{'none':>8}  " if v is None else f"{v:8.3f}  " for v in values))
     if unreached:
-        lines.append("  none: the gain error alone keeps the statistic below the target")
+        lines.append("  none: the other errors alone keep the statistic below the target")
     return "\n".join(lines)
 
 

@@ -10,7 +10,7 @@ Every table below is the printout of the command named with it, run on the code 
 - An HRR is the wanted product at f_LO + f_BB over the larger of the two products at n f_LO ± f_BB, in dB. The LO harmonic of a pulse of duty cycle d, sin(nπd)/(n sin(πd)) against the fundamental, is included.
 - The residue H_n/F of one channel is the vector sum of its path weights at harmonic n over that at the fundamental, without the LO harmonic. This is the quantity of eq. (1) and (2).
 - The stage errors follow eq. (1) and (2). α is the relative error of the centre pre-gain and β that of the centre post-gain.
-- The Q channel lags the I channel by 90°, so an I/Q tone (I = cos, Q = sin) puts the wanted product at f_LO + f_BB and the third-harmonic product at 3 f_LO - f_BB.
+- The LO of the Q channel leads that of the I channel by 90°, so an I/Q tone (I = cos, Q = sin) puts the wanted product at f_LO + f_BB and the third-harmonic product at 3 f_LO - f_BB. With the Q LO lagging instead, the same tone would put the wanted product at f_LO - f_BB.
 
 ## Table I
 
