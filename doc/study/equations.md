@@ -138,7 +138,7 @@ The image rejection of the same draws has a mean of 44.33 dB and a least value o
 
 ### Table I against the power mean
 
-Table I does not match the statistics of any structure we can build from its own description. With one product of an I/Q tone, each path's gain and phase errors add a quarter of σA²/n² + σφ² to the harmonic-to-fundamental power of the paper's six paths. Table I has a sixteenth. Taking the larger of the two products adds about 1.8 dB more.
+Table I does not match the statistics of any of the structures we modelled from its description. With one product of an I/Q tone, each path's gain and phase errors add a quarter of σA²/n² + σφ² to the harmonic-to-fundamental power of the paper's six paths. Table I has a sixteenth. Taking the larger of the two products adds about 1.8 dB more.
 
 | structure (`gomsizer montecarlo --structure`) | σφ fed to Table I | Table I HRR3 | power mean HRR3 | Table I above |
 |---|---|---|---|---|
