@@ -151,7 +151,7 @@ def table1_power(mixer, n, sigma_a, sigma_phi, duty=0.5):
 
 def power_db(power):
     """Rejection in dB of a harmonic-to-fundamental power ratio."""
-    return math.inf if power <= 0 else -10 * math.log10(power) + 0.0
+    return math.inf if power <= 0 else -10 * math.log10(power) + 0.0  # no "-0.00" at unity
 
 
 def table1_db(mixer, n, sigma_a, sigma_phi, duty=0.5, three_sigma=False):
@@ -1015,7 +1015,7 @@ def montecarlo_report(structure="project", sigma_a=0.01, line_3sigma_deg=3.6, qu
     row("power mean", [spreads[n].power_mean for n in order])
     row("Table I at sigma A, sigma phi of a quad", [table1_db("6P", n, sigma_a, sigma_phi, duty) for n in order])
     row("Table I at sigma A, sigma phi of a line", [table1_db("6P", n, sigma_a, sigma_line, duty) for n in order])
-    row("first order, mean power of each product",
+    row("first order, the larger mean of the two",
         [power_db(max(first_order_power(paths, step, n, sigma_a, sigma_line, sigma_quad, duty))) for n in order])
     row("Table I 3 sigma form, quad", [table1_db("6P", n, sigma_a, sigma_phi, duty, True) for n in order])
     row("Table I 3 sigma form, line", [table1_db("6P", n, sigma_a, sigma_line, duty, True) for n in order])
