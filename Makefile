@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 SIZING := sizing/hrm6p.json
-CELLS := pregain
+CELLS := pregain gmunit
 NETLISTS := $(CELLS:%=cells/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -26,6 +26,7 @@ $(BIN)/gomsizer: pyproject.toml
 # MAIN JOB ON THE DEFAULT SPECIFICATION
 size-default: venv
 	$(BIN)/gomsizer pregain
+	$(BIN)/gomsizer postgain --budget
 
 netlists: venv
 	$(BIN)/gomsizer netlist --sizing $(SIZING)
@@ -41,7 +42,7 @@ equations: venv
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.py $(SIZING)
+build/gds/%.gds: layout/%.py layout/cellkit.py $(SIZING)
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd out=$@ -r layout/$*.py
 

@@ -44,17 +44,17 @@ First review
      - With gates at a fixed common mode and no tail, the path current at ff_cold is 1.6 to 1.9 times that at ss_hot, and the total reaches 19.5 to 20.6 mW.
      - high
      - VCM comes from IREF through a replica of the transconductor unit; power is budgeted at ff_cold and pout at ss_hot.
-     - Pending ``gomsizer:postgain``, ``hrm6p:spec:power``.
+     - The ``gmunit`` bench biases the unit from a second ``gmunit`` wired as the replica, and row ``gmunit_current`` holds the unit current within ±10 % of IREF at every corner (doc/gmunit.md). ``gomsizer postgain --budget`` gives 9.39 mW for the paths at ff_cold, against the plan's 10 mW. The block's power waits: pending ``hrm6p:spec:power``.
    * - 7
      - R1∥R2 is fixed at 7958 Ω, so the resistors alone give -155.4 - 20 log(V_FS) dBc/Hz; at 0.73 V the 3/5 node cuts off an NMOS input at 0.6 V.
      - high
      - V_FS of at least 0.75 V and VCM are in the port table; the transconductor unit must stay linear over V_FS.
-     - R1∥R2 = 7957.7 Ω is tested in tests/test_pregain.py. The rest waits: pending ``gomsizer:postgain``, ``hrm6p:spec:noise``.
+     - R1∥R2 = 7957.7 Ω is tested in tests/test_pregain.py. ``gomsizer postgain --write`` chooses V_FS = 0.75 V, the largest swing on its grid that keeps the unit within 0.25 dB of compression at every corner. Rows ``gmunit_comp`` (at most 0.5 dB at the 3/5 node), ``gmunit_bb_headroom`` and ``gmunit_bb_floor`` hold it, and tests/test_postgain.py checks the compression against a transient tone. The block's noise waits: pending ``hrm6p:spec:noise``.
    * - 8
      - Paths (-1, -1) and (+1, +1) cancel yet carry 17 % of the signal current and 20 % of the transconductor noise, and the unequal switch load skews even against odd LO phases by 0.54°.
      - medium
      - Leave both paths out and balance every LO pair with current-free dummy quads.
-     - ``gomsizer faults`` gives the loads (27 and 24 units built active, 17 and 24 left out, 24 on every pair with dummy quads) and HRR3 within 0.01 dB of 20 log(2/θ) (tests/test_equations.py). The cell waits: pending ``gomsizer:hrm6p_core``.
+     - ``gomsizer postgain`` builds the path table with dummy quads of 3 and 4 units at the two signal-free positions, so every LO line carries 48 switch gates, and refuses a table with unequal loads (tests/test_postgain.py). ``gomsizer faults`` gives HRR3 within 0.01 dB of 20 log(2/θ) (tests/test_equations.py). The dummy quads carry no current, so their gate charge is not yet shown equal to an active quad's: pending ``gomsizer:dummy_quad_load``. The cell waits: pending ``gomsizer:hrm6p_core``.
    * - 9
      - Cutting the centre segment from 7 to 5 units in the I channel alone leaves HRR3 at 37.9 dB, which passes.
      - medium

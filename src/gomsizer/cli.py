@@ -3,11 +3,14 @@ import json
 import math
 import re
 import sys
+from fractions import Fraction
 
 from . import equations
 from .equations import EquationError
 from .kit import KitError, open_kit, snap_nm
-from .netlist import NetlistError, write_pregain
+from . import postgain
+from .netlist import NetlistError, load_postgain, load_pregain, write_gmunit, write_pregain
+from .postgain import PostgainError
 from .pregain import PregainError, report, size, write_section
 
 DEFAULT_SIZING = "sizing/hrm6p.json"
@@ -40,9 +43,21 @@ def parser():
     pregain.add_argument("--write", nargs="?", const=DEFAULT_SIZING, metavar="JSON",
                          help=f"update the pregain section of this sizing file (default {DEFAULT_SIZING})")
 
+    post = commands.add_parser("postgain", help="segment units, path table and unit sizing of the post-gain")
+    post.add_argument("--ratio", default="4,5.6,4", help="segment ratio outer,centre,outer (default 4,5.6,4)")
+    post.add_argument("--write", nargs="?", const=DEFAULT_SIZING, metavar="JSON",
+                      help="size IREF and V_FS by ngspice runs of the gmunit bench and update the postgain "
+                           f"section of this sizing file (default {DEFAULT_SIZING})")
+    post.add_argument("--budget", action="store_true",
+                      help="print the current, power and noise budget of the sized paths")
+    post.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file for --budget (default {DEFAULT_SIZING})")
+    post.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
+    post.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
+
     netlist = commands.add_parser("netlist", help="render cell netlists from the sizing file")
     netlist.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file (default {DEFAULT_SIZING})")
     netlist.add_argument("--out", default="cells", help="output folder (default cells)")
+    netlist.add_argument("--benches", default="benches", help="folder of generated benches (default benches)")
 
     table1 = commands.add_parser("table1", help="Table I HRR of the 6P and 14P mixers")
     table1.add_argument("--sigma-a", type=float, default=0.01, help="relative gain sigma (default 0.01)")
@@ -91,8 +106,36 @@ def run_pregain(options):
 
 
 def run_netlist(options):
-    target = write_pregain(options.sizing, options.out)
-    print(f"wrote {target}")
+    load_pregain(options.sizing)
+    load_postgain(options.sizing)
+    print(f"wrote {write_pregain(options.sizing, options.out)}")
+    for target in write_gmunit(options.sizing, options.out, options.benches):
+        print(f"wrote {target}")
+
+
+def parse_ratio(text):
+    try:
+        return tuple(Fraction(part.strip()) for part in text.split(","))
+    except (ValueError, ZeroDivisionError):
+        raise PostgainError(f"'{text}' is not a ratio such as 4,5.6,4") from None
+
+
+def run_postgain(options):
+    design = postgain.plan(parse_ratio(options.ratio))
+    print(postgain.table_report(design))
+    if options.write:
+        sizing = postgain.size(open_kit(), postgain.read_corners(options.limits), options.workdir,
+                               ratio=design.ratio)
+        section = postgain.section(sizing)
+        postgain.write_section(options.write, section)
+        print(f"\nchose V_FS {sizing.vfs:g} V and IREF {sizing.iref * 1e6:.1f} uA; "
+              f"wrote the postgain section of {options.write}")
+    if options.budget:
+        section, sized = postgain.load_section(options.write or options.sizing)
+        result = postgain.budget(open_kit(), postgain.read_corners(options.limits), section, sized,
+                                 options.workdir)
+        print()
+        print(postgain.budget_report(result))
 
 
 def run_table1(options):
@@ -145,7 +188,7 @@ def run_faults(options):
 
 
 COMMANDS = {
-    "pregain": run_pregain, "netlist": run_netlist, "table1": run_table1, "composite": run_composite,
+    "pregain": run_pregain, "postgain": run_postgain, "netlist": run_netlist, "table1": run_table1, "composite": run_composite,
     "eq1": lambda options: print(equations.equation_report("eq1")),
     "eq2": lambda options: print(equations.equation_report("eq2")),
     "fig7": run_fig7, "montecarlo": run_montecarlo, "faults": run_faults,
@@ -160,7 +203,7 @@ def main(argv=None):
 
     try:
         COMMANDS[options.command](options)
-    except (KitError, PregainError, NetlistError, EquationError) as error:
+    except (KitError, PregainError, PostgainError, NetlistError, EquationError) as error:
         print(f"gomsizer {options.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -6,6 +6,8 @@ from numbers import Real
 import numpy as np
 from scipy.optimize import brentq
 
+from . import postgain
+from .postgain import CHANNEL_OFFSET, split_units
 from .pregain import UNITS, r1_units
 
 SQRT2 = math.sqrt(2)
@@ -24,8 +26,7 @@ PRE_14P = tuple(Fraction(x) for x in ("1/5", "1/2", "5/8", "3/5", "5/8", "1/2", 
 POST_14P = (Fraction(4), Fraction(3), Fraction(4))
 STEP_14P = 22.5
 
-# Segment units of the project's post-gain, 4 : 5.6 : 4 scaled by 1.25
-SEGMENT_UNITS = (5, 7, 5)
+SEGMENT_UNITS = postgain.segment_units(postgain.RATIO_6P)
 
 # TABLE I: (gain divisor, phase divisor) of each harmonic, None where the 6P leaves it unrejected
 TABLE1 = {
@@ -203,15 +204,13 @@ class Path:
         return 0 if self.role == "dummy" else self.pre * self.post
 
 
-CHANNEL_OFFSET = {"I": 0, "Q": -1}  # in quarter turns; Q leads, so I = cos and Q = sin give f_LO + f_BB
-
-
 def two_stage_paths(pre, post, step, channels=("I", "Q"), signal_free="dummy"):
     """Every (k, j) path of a two-stage mixer, on LO phase step (k + j).
 
     signal_free says how the paths at +-90 degrees are built: "active" as ordinary paths, "dummy"
     as current-free quads, or "omit". Dummy quads share out what their LO pair lacks against the
-    most heavily loaded pair, so that every pair carries the same switch load.
+    most heavily loaded pair, in whole units where the lack is whole, so that every pair carries
+    the same switch load.
     """
     pre = check_weights(pre, "pre-gain")
     post = check_weights(post, "post-gain")
@@ -246,28 +245,32 @@ def two_stage_paths(pre, post, step, channels=("I", "Q"), signal_free="dummy"):
 
 def balance_dummies(paths):
     carried = lo_loads([p for p in paths if p.role != "dummy"])
-    dummies = {}
-    for path in paths:
+    positions = {}
+    for index, path in enumerate(paths):
         if path.role == "dummy":
-            pair = tuple(sorted(path.lines))
-            dummies[pair] = dummies.get(pair, 0) + 1
+            positions.setdefault(tuple(sorted(path.lines)), []).append(index)
     heaviest = max(carried.values())
-    balanced = []
-    for path in paths:
-        if path.role == "dummy":
-            pair = tuple(sorted(path.lines))
-            path = replace(path, load=(heaviest - carried.get(pair, 0)) / dummies[pair])
-        balanced.append(path)
+    balanced = list(paths)
+    for pair, indices in positions.items():
+        lack = heaviest - carried.get(pair, 0)
+        if lack == int(lack):
+            shares = split_units(int(lack), len(indices))
+        else:
+            shares = [lack / len(indices)] * len(indices)
+        for index, share in zip(indices, shares):
+            balanced[index] = replace(paths[index], post=share, load=share)
     return balanced
 
 
+def table_paths(rows, step=STEP_6P):
+    """Paths of the post-gain path table, which the netlists are built from."""
+    return [Path(row.channel, row.k, row.j, row.pre, row.units, row.steps, row.lines, row.role, row.units, step)
+            for row in rows]
+
+
 def lo_loads(paths):
-    """Switch units on each LO pair (even line first); a quad loads both of its lines alike."""
-    loads = {}
-    for path in paths:
-        pair = tuple(sorted(path.lines))
-        loads[pair] = loads.get(pair, 0) + path.load
-    return dict(sorted(loads.items()))
+    """Switch units on each LO pair (even line first)."""
+    return postgain.pair_loads(paths)
 
 
 def composite(pre, post):
@@ -802,7 +805,7 @@ STRUCTURES = {
 def structure_paths(name):
     """Paths and LO step of a named structure."""
     if name == "project":
-        return two_stage_paths(PRE_6P, SEGMENT_UNITS, STEP_6P, signal_free="dummy"), STEP_6P
+        return table_paths(postgain.plan().rows), STEP_6P
     if name == "nine-path":
         return two_stage_paths(PRE_6P, SEGMENT_UNITS, STEP_6P, signal_free="active"), STEP_6P
     if name == "six-path":

@@ -5,11 +5,15 @@ from pathlib import Path
 
 import jinja2
 
+from . import postgain
 from .kit import GRID_NM
+from .postgain import PostgainError
 from .pregain import DIVIDERS, DUMMY, UNITS, divider_nets
 
 TEMPLATE_DIR = Path(__file__).resolve().parents[2] / "templates"
 PREGAIN_TEMPLATE = "pregain.sp.j2"
+GMUNIT_TEMPLATE = "gmunit.sp.j2"
+GMUNIT_BENCH_TEMPLATE = "gmunit_bench.sp.j2"
 UNIT_ENTRY = re.compile(r"^([A-Z]{2}\d{2})\.(\d+)$")
 
 
@@ -116,6 +120,23 @@ def sizing_label(path):
     return path.as_posix() if relative.startswith("..") else Path(relative).as_posix()
 
 
+def environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATE_DIR),
+        undefined=jinja2.StrictUndefined,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        keep_trailing_newline=True,
+    )
+
+
+def template(name):
+    try:
+        return environment().get_template(name)
+    except jinja2.TemplateNotFound:
+        raise NetlistError(f"template {TEMPLATE_DIR / name} not found") from None
+
+
 def render_pregain(sizing_path):
     pregain, sizes = load_pregain(sizing_path)
     dividers = [
@@ -129,18 +150,7 @@ def render_pregain(sizing_path):
     ]
     dummies = [f"XR_DUMMY{n}" for n in range(1, pregain["pattern"].count(DUMMY) + 1)]
 
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATE_DIR),
-        undefined=jinja2.StrictUndefined,
-        trim_blocks=True,
-        lstrip_blocks=True,
-        keep_trailing_newline=True,
-    )
-    try:
-        template = environment.get_template(PREGAIN_TEMPLATE)
-    except jinja2.TemplateNotFound:
-        raise NetlistError(f"template {TEMPLATE_DIR / PREGAIN_TEMPLATE} not found") from None
-    return template.render(
+    return template(PREGAIN_TEMPLATE).render(
         sizing=sizing_label(sizing_path),
         dividers=dividers,
         dummies=dummies,
@@ -158,3 +168,55 @@ def write_pregain(sizing_path, out_dir):
     target = out_dir / "pregain.spice"
     target.write_text(text)
     return target
+
+
+# POST-GAIN UNIT AND ITS BENCH
+
+def load_postgain(sizing_path):
+    try:
+        return postgain.load_section(sizing_path)
+    except PostgainError as error:
+        raise NetlistError(str(error)) from None
+
+
+def gmunit_values(section, label="sizing/hrm6p.json"):
+    sizes = {name: um(round(section[name] * 1000)) for name in postgain.DEFAULT_SIZES}
+    return {"sizing": label, "gm_w": sizes["gm_w_um"], "gm_l": sizes["gm_l_um"],
+            "switch_w": sizes["switch_w_um"], "switch_l": sizes["switch_l_um"]}
+
+
+def bench_values(section, design, label="sizing/hrm6p.json"):
+    vfs = section["vfs_v"]
+    return {
+        "sizing": label,
+        "iref": f"{section['iref_ua']:g}u",
+        "vfs": f"{vfs:g}",
+        "drop": f"{section['output_drop_v']:g}",
+        "drive": f"{float(max(postgain.pre_gains())) * vfs:.6g}",
+        "noise_offset": f"{postgain.NOISE_OFFSET_HZ:g}",
+        "white": f"{postgain.WHITE_HZ:g}",
+        "units": postgain.active_units(design.rows),
+        "factor": f"{postgain.fundamental_factor(design.rows):.6f}",
+        "share": f"{postgain.FUNDAMENTAL_SHARE:.6f}",
+    }
+
+
+def render_gmunit(section, label="sizing/hrm6p.json"):
+    return template(GMUNIT_TEMPLATE).render(**gmunit_values(section, label))
+
+
+def render_gmunit_bench(section, design, label="sizing/hrm6p.json"):
+    return template(GMUNIT_BENCH_TEMPLATE).render(**bench_values(section, design, label))
+
+
+def write_gmunit(sizing_path, out_dir, bench_dir):
+    section, design = load_postgain(sizing_path)
+    label = sizing_label(sizing_path)
+    targets = []
+    for folder, name, text in ((out_dir, "gmunit.spice", render_gmunit(section, label)),
+                               (bench_dir, "gmunit.sp", render_gmunit_bench(section, design, label))):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(text)
+        targets.append(folder / name)
+    return targets

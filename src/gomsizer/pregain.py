@@ -1,12 +1,11 @@
-import json
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
 from .kit import GRID_NM, KIT_NAME, snap_nm
+from .sizing import update_section
 
 PAPER_PARALLEL = 7.96e3  # ohm, R1||R2 quoted with eq. (3) of the white-space transmitter paper
 UNITS = 5
@@ -291,18 +290,7 @@ def section(sizing):
 
 
 def write_section(path, sizing):
-    path = Path(path)
-    document = {}
-    if path.exists():
-        try:
-            document = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise PregainError(f"{path} is not valid JSON ({error}); not overwriting it") from None
-        if not isinstance(document, dict):
-            raise PregainError(f"{path} does not hold a JSON object; not overwriting it")
-    document["pregain"] = section(sizing)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(document, indent=2) + "\n")
+    update_section(path, "pregain", section(sizing), PregainError)
 
 
 # REPORT
