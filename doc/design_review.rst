@@ -54,7 +54,7 @@ First review
      - Paths (-1, -1) and (+1, +1) cancel yet carry 17 % of the signal current and 20 % of the transconductor noise, and the unequal switch load skews even against odd LO phases by 0.54°.
      - medium
      - Leave both paths out and balance every LO pair with current-free dummy quads.
-     - ``gomsizer postgain`` builds the path table with dummy quads of 3 and 4 units at the two signal-free positions, so every LO line carries 48 switch gates, and refuses a table with unequal loads (tests/test_postgain.py). ``gomsizer faults`` gives HRR3 within 0.01 dB of 20 log(2/θ) (tests/test_equations.py). The dummy quads carry no current, so their gate charge is not yet shown equal to an active quad's: pending ``gomsizer:dummy_quad_load``. The cell waits: pending ``gomsizer:hrm6p_core``.
+     - ``gomsizer postgain`` builds the path table with dummy quads of 3 and 4 units at the two signal-free positions, so every LO line carries 48 switch gates, and refuses a table with unequal loads (tests/test_postgain.py). ``gomsizer faults`` gives HRR3 within 0.01 dB of 20 log(2/θ) (tests/test_equations.py). The dummy quads carry no current, and ``gomsizer postgain --budget`` measures 2.3 % less LO charge on a dummy unit than on an active one, so the lines stay within 0.67 % of each other (tests/test_postgain.py). The cell waits: pending ``gomsizer:hrm6p_core``.
    * - 9
      - Cutting the centre segment from 7 to 5 units in the I channel alone leaves HRR3 at 37.9 dB, which passes.
      - medium

@@ -4,9 +4,8 @@ import sys
 
 import pya
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
-TECH_JSON = os.path.join(KIT, "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
-LAYER_MAP = os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.map")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cellkit import Drawer, fail, read_layers, read_rules, snap  # noqa: E402
 
 TRACK_PITCH = 0.8       # Metal2 channel tracks
 TRACK_WIDTH = 0.4
@@ -16,56 +15,6 @@ STUB_WIDTH = 1.0
 CAP_GAP = 6.0           # Metal5 plate to plate, wide to keep the outputs apart
 STRAP_WIDTH = 2.0       # TopMetal1 to the top plate
 TAP_HEIGHT = 1.0
-
-
-def fail(message):
-    print(f"pregain layout: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 4)
-
-
-# KIT TABLES
-
-def read_rules():
-    if not os.path.isfile(TECH_JSON):
-        fail(f"kit rules table not found under $PDK_ROOT ({TECH_JSON})")
-    with open(TECH_JSON) as handle:
-        table = json.load(handle)["techParams"]
-    return {key: float(value) for key, value in table.items()
-            if isinstance(value, (int, float)) or _is_number(value)}
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except (TypeError, ValueError):
-        return False
-    return True
-
-
-def read_layers():
-    if not os.path.isfile(LAYER_MAP):
-        fail(f"kit layer map not found under $PDK_ROOT ({LAYER_MAP})")
-    drawing, pin, text = {}, {}, {}
-    with open(LAYER_MAP) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) != 4 or line.startswith("#"):
-                continue
-            name, purpose, number, datatype = fields
-            number, datatype = int(number), int(datatype)
-            if name == "NAME" and purpose.endswith("/PIN"):
-                text[purpose.split("/")[0]] = (number, datatype)
-            elif purpose.startswith("NET") or purpose.startswith("VIA"):
-                drawing.setdefault(name, (number, datatype))
-            elif purpose == "PIN" and datatype == 0:
-                drawing.setdefault(name, (number, datatype))
-            elif purpose == "PIN,LEFPIN":
-                pin[name] = (number, datatype)
-    return drawing, pin, text
 
 
 # SIZING
@@ -101,48 +50,6 @@ def unit_nets(sizing):
         # inputs sit on the top channel, so odd units run top to bottom
         nets.append((first, second) if index % 2 else (second, first))
     return nets
-
-
-# DRAWING
-
-class Drawer:
-    def __init__(self, layout, cell, layers):
-        self.layout = layout
-        self.cell = cell
-        self.drawing, self.pin, self.text = layers
-
-    def box(self, layer, left, bottom, right, top):
-        index = self.layout.layer(*self.drawing[layer])
-        self.cell.shapes(index).insert(pya.DBox(snap(left), snap(bottom), snap(right), snap(top)))
-
-    def square(self, layer, x, y, size):
-        x, y, half = snap(x), snap(y), snap(size / 2)
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def label(self, layer, name, left, bottom, right, top):
-        pin = self.layout.layer(*self.pin[layer])
-        self.cell.shapes(pin).insert(pya.DBox(snap(left), snap(bottom), snap(right), snap(top)))
-        text = self.layout.layer(*self.text[layer])
-        self.cell.shapes(text).insert(pya.DText(name, pya.DTrans((left + right) / 2, (bottom + top) / 2)))
-
-    def stack(self, x, y, low, high, rules):
-        """Via stack from metal index low to high (1 = Metal1, 6 = TopMetal1)."""
-        metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-        vias = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-        pad = snap(max(rules["Vn_a"] + 2 * rules["Mn_c1"], rules["Mn_d"] ** 0.5) + 0.1)
-        for level in range(low, high + 1):
-            metal = metals[level - 1]
-            if metal == "TopMetal1":
-                size = max(rules["TM1_a"], rules["TV1_a"] + 2 * rules["TV1_d"])
-            elif metal == "Metal5" and high == 6:
-                size = snap(rules["TV1_a"] + 2 * rules["TV1_c"] + 0.2)
-            else:
-                size = pad
-            self.square(metal, x, y, size)
-        for level in range(low, high):
-            via = vias[level - 1]
-            size = rules["TV1_a"] if via == "TopVia1" else rules["Vn_a"]
-            self.square(via, x, y, size)
 
 
 def build(sizing_path, out_path):

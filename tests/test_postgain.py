@@ -459,3 +459,51 @@ def test_postgain_budget_printed(cli, tmp_path):
     assert "path power at ff_cold" in out
     assert "against the plan's 10 mW" in out
     assert "transconductor noise at ss_hot" in out
+
+
+# GATE AND LO LOADS
+
+def test_gate_capacitance_against_an_ac_run(committed, corners, tmp_path):
+    section, design = committed
+    corner = corners["tt"]
+    kit = open_kit()
+    operating_point = postgain.gate_capacitance(kit, section, design, corner, tmp_path)
+    circuit = render_gmunit_bench(section, design).split(".control")[0]
+    circuit = circuit.replace("xdut inp inn", "VX inp inp_gate 0\nxdut inp_gate inn")
+    frequency = 1e6
+    control = (f".control\nac lin 1 {frequency:g} {frequency:g}\n"
+               f"let cap = imag(i(vx)) / (2 * pi * {frequency:g} * 0.5) * 1e15\n"
+               f"echo \"gate_ff = $&cap\"\n.endc\n.end\n")
+    log = run(postgain.corner_deck(circuit + control, render_gmunit(section), corner), kit, tmp_path,
+              name="gate-ac").log
+    simulated = postgain.parse_figures(log, ["gate_ff"])["gate_ff"] * 1e-15
+    print(f"\ngate of MA: operating point {operating_point * 1e15:.3f} fF, ac {simulated * 1e15:.3f} fF")
+    assert simulated == pytest.approx(operating_point, rel=0.10)
+
+
+def test_lo_load_method_on_known_capacitors(committed, corners, tmp_path):
+    section, _ = committed
+    corner = corners["tt"]
+    deck = postgain.lo_deck(section, corner)
+    deck = deck.replace("xactive vcm vcm loa_active lob_active outp outn 0 gmunit",
+                        "CAA loa_active 0 15f\nCAB lob_active 0 15f")
+    deck = deck.replace("xdummy 0 0 loa_dummy lob_dummy outp outn 0 gmunit",
+                        "CDA loa_dummy 0 10f\nCDB lob_dummy 0 10f")
+    log = run(deck, open_kit(), tmp_path, name="lo-known").log
+    figures = postgain.parse_figures(log, ("lo_active_ff", "lo_dummy_ff"))
+    assert figures["lo_active_ff"] == pytest.approx(15.0, rel=0.01)
+    assert figures["lo_dummy_ff"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_dummy_unit_loads_the_lo_within_three_percent(committed, corners, tmp_path):
+    section, _ = committed
+    active, dummy = postgain.lo_load(open_kit(), section, corners["tt"], tmp_path)
+    assert 10e-15 < active < 25e-15
+    assert dummy == pytest.approx(active, rel=0.03)
+
+
+def test_line_units_count_active_and_dummy(design):
+    units = postgain.line_units(design.rows)
+    assert units[0] == units[4] == (17, 7)
+    assert units[2] == units[6] == (17, 7)
+    assert units[1] == units[3] == (24, 0)

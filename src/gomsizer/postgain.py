@@ -176,6 +176,15 @@ def line_loads(rows):
     return loads
 
 
+def line_units(rows):
+    """Active and dummy units on each LO line."""
+    units = {line: [0, 0] for line in range(LINES)}
+    for row in rows:
+        for line in row.lines:
+            units[line][row.role == "dummy"] += row.units
+    return {line: tuple(counts) for line, counts in units.items()}
+
+
 def check_loads(loads):
     heaviest = max(loads, key=lambda line: (loads[line], -line))
     lightest = min(loads, key=lambda line: (loads[line], line))
@@ -608,6 +617,54 @@ def gate_capacitance(kit, section, design, corner, workdir):
     return sum(parse_figures(log, names, source="gate capacitance").values())
 
 
+LO_HZ = 864e6
+LO_EDGE_S = 60e-12  # 20-80 % edge of the LO reference, taken for the switch gates too
+LO_PERIODS = 3  # one settles, two are measured
+
+
+def lo_deck(section, corner):
+    """An active unit and a dummy unit, each with its own LO pair, on the bench's bias and outputs."""
+    from .netlist import render_gmunit, render_gmunit_bench
+
+    circuit = render_gmunit_bench(section, plan()).split("* UNIT, LOA HIGH")[0]
+    period = 1 / LO_HZ
+    ramp = LO_EDGE_S / 0.6
+    start = (LO_PERIODS - 1) * period
+    lines = ["* LO PAIRS"]
+    for unit in ("active", "dummy"):
+        for line, delay in (("a", 0.0), ("b", period / 2)):
+            lines.append(f"VLO{line}_{unit} lo{line}_{unit} 0 pulse(0 {corner.vdd:g} {delay:.6g} {ramp:.6g} "
+                         f"{ramp:.6g} {period / 2 - ramp:.6g} {period:.6g})")
+    lines += ["", "* ACTIVE AND DUMMY UNITS",
+              "xactive vcm vcm loa_active lob_active outp outn 0 gmunit",
+              "xdummy 0 0 loa_dummy lob_dummy outp outn 0 gmunit",
+              "VOP vdd outp {drop}", "VON vdd outn {drop}", "",
+              ".control", f"tran {period / 400:.4g} {LO_PERIODS * period:.6g} 0 {period / 400:.4g}"]
+    # charge into each line while it rises and stays high, in the last period
+    windows = {"a": (start, start + period / 2), "b": (start + period / 2, start + period * 0.99)}
+    for unit in ("active", "dummy"):
+        for line, (begin, end) in windows.items():
+            lines += [f"let q{line} = -integ(i(vlo{line}_{unit}))",
+                      f"meas tran q{line}_begin find q{line} at={begin:.6g}",
+                      f"meas tran q{line}_end find q{line} at={end:.6g}"]
+        lines += [f"let load = (qa_end - qa_begin + qb_end - qb_begin) / 2 / {corner.vdd:g} * 1e15",
+                  f'echo "lo_{unit}_ff = $&load"']
+    lines += [".endc", ".end", ""]
+    return corner_deck(circuit + "\n".join(lines), render_gmunit(section), corner)
+
+
+def lo_load(kit, section, corner, workdir):
+    """Capacitance that one unit puts on each of its LO lines, from the energy its LO sources give."""
+    from .spice import SpiceError, run
+
+    try:
+        log = run(lo_deck(section, corner), kit, workdir, name=f"lo-load-{corner.name}").log
+    except SpiceError as error:
+        raise PostgainError(str(error)) from None
+    figures = parse_figures(log, ("lo_active_ff", "lo_dummy_ff"), source=f"LO load at {corner.name}")
+    return figures["lo_active_ff"] * 1e-15, figures["lo_dummy_ff"] * 1e-15
+
+
 # BUDGET
 
 PLAN_PATH_POWER_MW = 10.0  # paths at ff_cold, the architecture's budget table
@@ -638,6 +695,8 @@ def budget(kit, corners, section, design, workdir):
         "plan_noise_dbc": budget_noise_dbc(vfs),
         "gate": gate_capacitance(kit, section, design, corners["tt"], workdir),
         "gates": gate_counts(design.rows),
+        "lo_unit": lo_load(kit, section, corners["tt"], workdir),
+        "lo_lines": line_units(design.rows),
     }
 
 
@@ -673,5 +732,14 @@ def budget_report(result):
         + "   ".join(f"{count} gates {count * result['gate'] * 1e15:.0f} fF"
                      for count in sorted(set(result["gates"].values()), reverse=True))
         + " on the 2/5 and 3/5 nodes",
+    ]
+    active, dummy = result["lo_unit"]
+    totals = {line: counts[0] * active + counts[1] * dummy for line, counts in result["lo_lines"].items()}
+    heaviest, lightest = max(totals.values()), min(totals.values())
+    lines += [
+        f"  LO load at tt, {LO_HZ / 1e6:g} MHz, {LO_EDGE_S * 1e12:g} ps edges: {active * 1e15:.2f} fF a line from an "
+        f"active unit, {dummy * 1e15:.2f} fF from a dummy ({(dummy / active - 1) * 100:+.2f} %)",
+        "  LO line load " + "  ".join(f"LO{line} {total * 1e15:.1f}" for line, total in totals.items())
+        + f" fF, lines {(heaviest / lightest - 1) * 100:.2f} % apart",
     ]
     return "\n".join(lines)

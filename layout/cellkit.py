@@ -1,0 +1,111 @@
+import json
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+
+import pya
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
+TECH_JSON = os.path.join(KIT, "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
+LAYER_MAP = os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.map")
+LAYER_PROPERTIES = os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.lyp")
+
+
+def fail(message):
+    print(f"layout: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 4)
+
+
+# KIT TABLES
+
+def read_rules():
+    if not os.path.isfile(TECH_JSON):
+        fail(f"kit rules table not found under $PDK_ROOT ({TECH_JSON})")
+    with open(TECH_JSON) as handle:
+        table = json.load(handle)["techParams"]
+    return {key: float(value) for key, value in table.items()
+            if isinstance(value, (int, float)) or _is_number(value)}
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except (TypeError, ValueError):
+        return False
+    return True
+
+
+def read_layers():
+    for path in (LAYER_MAP, LAYER_PROPERTIES):
+        if not os.path.isfile(path):
+            fail(f"kit layer table not found under $PDK_ROOT ({path})")
+    drawing, pin, text = {}, {}, {}
+    with open(LAYER_MAP) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) != 4 or line.startswith("#"):
+                continue
+            name, purpose, number, datatype = fields
+            number, datatype = int(number), int(datatype)
+            if name == "NAME" and purpose.endswith("/PIN"):
+                text[purpose.split("/")[0]] = (number, datatype)
+            elif purpose.startswith("NET") or purpose.startswith("VIA"):
+                drawing.setdefault(name, (number, datatype))
+            elif purpose == "PIN" and datatype == 0:
+                drawing.setdefault(name, (number, datatype))
+            elif purpose == "PIN,LEFPIN":
+                pin[name] = (number, datatype)
+
+    # the map holds only the metal stack, so front-end layers come from the layer properties
+    for entry in ElementTree.parse(LAYER_PROPERTIES).getroot().iter("properties"):
+        name, source = entry.findtext("name", ""), entry.findtext("source", "")
+        if name.endswith(".drawing") and "/" in source:
+            number, datatype = source.split("@")[0].split("/")
+            drawing.setdefault(name[:-len(".drawing")], (int(number), int(datatype)))
+    return drawing, pin, text
+
+
+# DRAWING
+
+class Drawer:
+    def __init__(self, layout, cell, layers):
+        self.layout = layout
+        self.cell = cell
+        self.drawing, self.pin, self.text = layers
+
+    def box(self, layer, left, bottom, right, top):
+        index = self.layout.layer(*self.drawing[layer])
+        self.cell.shapes(index).insert(pya.DBox(snap(left), snap(bottom), snap(right), snap(top)))
+
+    def square(self, layer, x, y, size):
+        x, y, half = snap(x), snap(y), snap(size / 2)
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, name, left, bottom, right, top):
+        pin = self.layout.layer(*self.pin[layer])
+        self.cell.shapes(pin).insert(pya.DBox(snap(left), snap(bottom), snap(right), snap(top)))
+        text = self.layout.layer(*self.text[layer])
+        self.cell.shapes(text).insert(pya.DText(name, pya.DTrans((left + right) / 2, (bottom + top) / 2)))
+
+    def stack(self, x, y, low, high, rules):
+        """Via stack from metal index low to high (1 = Metal1, 6 = TopMetal1)."""
+        metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+        vias = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+        pad = snap(max(rules["Vn_a"] + 2 * rules["Mn_c1"], rules["Mn_d"] ** 0.5) + 0.1)
+        for level in range(low, high + 1):
+            metal = metals[level - 1]
+            if metal == "TopMetal1":
+                size = max(rules["TM1_a"], rules["TV1_a"] + 2 * rules["TV1_d"])
+            elif metal == "Metal5" and high == 6:
+                size = snap(rules["TV1_a"] + 2 * rules["TV1_c"] + 0.2)
+            else:
+                size = pad
+            self.square(metal, x, y, size)
+        for level in range(low, high):
+            via = vias[level - 1]
+            size = rules["TV1_a"] if via == "TopVia1" else rules["Vn_a"]
+            self.square(via, x, y, size)

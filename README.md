@@ -2,18 +2,18 @@
 
 gomsizer sizes a two-stage six-path harmonic-rejection upconverter (6P-HRM) and its 8-phase LO generator on IHP SG13G2 1.2 V CMOS, after the white-space transmitter paper listed below. It proves itself on one block, `hrm6p`, which is laid out, checked in DRC and LVS, extracted and simulated again.
 
-The first cell built is `pregain`, the baseband RC pre-gain array (doc/pregain.md). The equation layer (doc/study/equations.md) reproduces Table I, eq. (1) and (2) and Fig. 7 of the paper, and runs a Monte Carlo of the block's own paths that sets the LO phase target. Every other cell, bench, view and study of the statement of work is still open, and each has a row in signoff/pending.
+The cells built so far are `pregain`, the baseband RC pre-gain array (doc/pregain.md), and `gmunit`, the transconductor unit with its switch quad, biased from IREF through a replica that also gives the baseband common mode VCM (doc/gmunit.md). `gomsizer postgain` turns the 4 : 5.6 : 4 post-gain into whole units, lists every path of the block with its LO pair, and sets IREF and the full-scale swing V_FS from ngspice runs of the unit's bench. The equation layer (doc/study/equations.md) reproduces Table I, eq. (1) and (2) and Fig. 7 of the paper, and runs a Monte Carlo of the block's own paths that sets the LO phase target. Every other cell, bench, view and study of the statement of work is still open, and each has a row in signoff/pending.
 
 ## Commands
 
-    make          # venv, every netlist and layout from source, then the pre-gain sizing
+    make          # venv, every netlist and layout from source, then the pre-gain sizing and the post-gain budget
     make test     # pytest, then signoff run signoff/hrm6p.toml
 
 `make test` fails when pytest or signoff fails. `.ci/run` makes a fresh venv and calls `make test`.
 
-Other targets: `make netlists` (cells/*.spice from sizing/hrm6p.json), `make layout` (build/gds/*.gds and the common-centroid check), `make equations` (every equation printout and the Fig. 7 plot in build/study), `make signoff`.
+Other targets: `make netlists` (cells/*.spice and the generated benches from sizing/hrm6p.json), `make layout` (build/gds/*.gds and the common-centroid check), `make equations` (every equation printout and the Fig. 7 plot in build/study), `make signoff`.
 
-The equation commands are `gomsizer table1`, `composite`, `eq1`, `eq2`, `fig7`, `montecarlo` and `faults`; each takes `--help`.
+`gomsizer postgain` prints the segment units, the resultant and the path table; `--write` sizes IREF and V_FS and updates sizing/hrm6p.json, and `--budget` prints the path current, the path power at ff_cold and the transconductor noise term. The equation commands are `gomsizer table1`, `composite`, `eq1`, `eq2`, `fig7`, `montecarlo` and `faults`; each takes `--help`.
 
 ## Tools
 
@@ -32,11 +32,11 @@ signoff is a tool that the project needs, installed on the machine and not part 
 
 | path | contents |
 |---|---|
-| src/gomsizer | the tool (`gomsizer pregain`, `gomsizer netlist` and the equation commands) |
+| src/gomsizer | the tool (`gomsizer pregain`, `gomsizer postgain`, `gomsizer netlist` and the equation commands) |
 | sizing/hrm6p.json | sizes written by the tool; every netlist and layout is built from it |
 | templates, cells | Jinja2 netlist templates and the netlists rendered from them |
 | layout | KLayout scripts and the layout checks |
-| benches | ngspice benches that signoff runs |
+| benches | ngspice benches that signoff runs; benches/gmunit.sp is generated from templates/gmunit_bench.sp.j2 |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | pytest cases; tests/faults holds the planted faults |
 | doc | cell notes, the design review table and the studies (doc/study) |
