@@ -66,6 +66,45 @@ tests/test_postgain.py runs the bench on the schematic and checks two of its fig
 - The output noise at 100 MHz against 4kTγ gm of MA and MB plus their flicker term at 100 MHz, with gm, γ (from the drain noise density) and the flicker density read from the same operating point. They agree within 5 %.
 - The compression against a transient of a real 1 MHz tone at ss_hot and ff_cold, whose fundamental is compared with the AC transconductance. They agree within 0.01 dB.
 
+## Results
+
+signoff runs the bench on the extracted unit and replica (R and C) at the three corners. The figures below are from `signoff run signoff/hrm6p.toml` at commit a1b0cb3.
+
+| row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `gmunit_gm` (µS) | 259.2 | 213.4 | 323.4 |
+| `gmunit_current` (%) | +2.12 | -0.31 | +6.89 |
+| `gmunit_comp` (dB) | 0.118 | 0.248 | 0.058 |
+| `gmunit_comp_fs` (dB, stretch) | 0.285 | 0.730, missed | 0.048 |
+| `gmunit_gm_sigma` (sigma/mean) | 1.42 % | 1.21 % | 1.67 % |
+| `gmunit_noise` (dBc/Hz) | -160.35 | -158.62 | -162.43 |
+| `gmunit_noise_current` (pA/√Hz, stretch) | 3.373, missed | 3.316 | 3.353, missed |
+| `gmunit_bb_headroom` (V) | 0.247 | 0.063 | 0.419 |
+| `gmunit_bb_floor` (V) | 0.203 | 0.267 | 0.151 |
+
+The unit current is IREF (80.2 µA) times one plus `gmunit_current`. It rises at ff_cold because the switches then hold the transconductor drains about 0.25 V higher than the replica holds its own, and a longer channel did not reduce that in an exploratory sweep of l from 0.5 to 2 µm at ff_cold, which is not kept in the repository. The 40 mismatch samples include the replica's own mismatch, which moves every unit alike, so the sigma overstates the spread between the units of a segment.
+
+The stretch row with the whole V_FS at the gates is missed at ss_hot. The compression that matters in the block is the one at the 3/5 node, which the binding row holds. The stretch noise-current row is missed by 1.0 to 1.6 % at tt and ff_cold, where gm is above the ss_hot need and the carrier grows with it, so `gmunit_noise` still holds with 2.2 dB to spare at ss_hot.
+
 ## Budget
 
-`gomsizer postgain --budget` prints the path current, the path power and the noise term from bench runs on the schematic.
+`gomsizer postgain --budget` prints the budget from bench runs on the schematic:
+
+| item | value |
+|---|---|
+| path current needed for -10 dBm at ss_hot, no margin | 4.906 mA (IREF 59.7 µA) |
+| path current as sized (tt, ss_hot, ff_cold) | 6.716, 6.556, 7.030 mA |
+| path power at ff_cold, replica included | 9.386 mW, against 10 mW in the plan |
+| transconductor noise at ss_hot | -158.65 dBc/Hz, against -156.45 dBc/Hz in the plan |
+| gate load of one transconductor device at tt | 6.94 fF from the operating point (7.30 fF from an AC run) |
+| gate load of a 2/5 node (24 gates) and a 3/5 node (17 gates) | 167 fF and 118 fF |
+| LO load of one unit on each of its lines at tt, 864 MHz | 15.10 fF active, 14.76 fF dummy |
+| LO line load | 360.1 fF on LO0, LO2, LO4, LO6 and 362.5 fF on the odd lines |
+
+The 15 % gm margin costs 1.6 mA of path current, which is 2.2 mW at ff_cold. The gate load of the pre-gain nodes is not yet in the pre-gain sizing (pending `gomsizer:pregain_gate_load`). The dummy units load their lines 2.3 % less than active units, so the even lines carry 0.67 % less than the odd ones. Scaled from the 0.54° that the review found for an 11 % load step, this is a skew of about 0.03°, which limits HRR3 near 70 dB.
+
+## Layout
+
+layout/gmunit.py draws the unit with the SG13_dev nmos and ptap1 PCells, reading every spacing from the kit's rule table through layout/cellkit.py, which layout/pregain.py shares. The cell is 4.14 µm wide and 11.105 µm high (45.975 µm²) and tiles at a 4.08 µm pitch. The substrate tie and VSS rail run along the bottom, with MA and MB above them in the same orientation and their gate contacts as the INP and INN pads. The four switches stand in one row above, with OUTP and OUTN on Metal2 across the cell over the switches and LOA and LOB on Metal2 across the top, so that units placed side by side share these tracks.
+
+Ports must be labelled on Metal1, so OUTP and OUTN sit on the drains of S1 and S2. In the extracted bare unit S3 and S4 therefore see about 10 Ω more to their output port than S1 and S2, and about 19 Ω more on their gates. In a tiled block the labels of the level above decide this. The drawing was checked at a second sizing (gm_w_um 2.0, switch_w_um 4.0) and in a row of three units for DRC once, and neither is part of CI.
