@@ -109,3 +109,13 @@ class Drawer:
             via = vias[level - 1]
             size = rules["TV1_a"] if via == "TopVia1" else rules["Vn_a"]
             self.square(via, x, y, size)
+
+
+def new_cell(name):
+    """Rules, layers, an sg13g2 layout with one top cell, and a drawer for it."""
+    rules = read_rules()
+    layers = read_layers()
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(name)
+    return rules, layers, layout, top, Drawer(layout, top, layers)

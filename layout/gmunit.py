@@ -6,7 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cellkit import Drawer, fail, read_layers, read_rules, snap  # noqa: E402
+from cellkit import fail, new_cell, snap  # noqa: E402
 
 TAP_HEIGHT = 0.6        # substrate tie and VSS rail
 BAR_WIDTH = 0.4         # Metal1 bar joining a tail to its two switches
@@ -95,14 +95,8 @@ def via(draw, rules, x, y, count=1):
 
 
 def build(sizing_path, out_path):
-    rules = read_rules()
-    layers = read_layers()
     sizing = read_sizing(sizing_path)
-
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    top = layout.create_cell("gmunit")
-    draw = Drawer(layout, top, layers)
+    rules, layers, layout, top, draw = new_cell("gmunit")
 
     gm = Device(layout, layers, sizing["gm_w_um"], sizing["gm_l_um"])
     switch = Device(layout, layers, sizing["switch_w_um"], sizing["switch_l_um"])

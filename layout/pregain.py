@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cellkit import Drawer, fail, read_layers, read_rules, snap  # noqa: E402
+from cellkit import fail, new_cell, snap  # noqa: E402
 
 TRACK_PITCH = 0.8       # Metal2 channel tracks
 TRACK_WIDTH = 0.4
@@ -53,14 +53,8 @@ def unit_nets(sizing):
 
 
 def build(sizing_path, out_path):
-    rules = read_rules()
-    layers = read_layers()
     sizing = read_sizing(sizing_path)
-
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    top = layout.create_cell("pregain")
-    draw = Drawer(layout, top, layers)
+    rules, layers, layout, top, draw = new_cell("pregain")
 
     width, length = sizing["unit_w_um"], sizing["unit_l_um"]
     unit = layout.create_cell("rppd", "SG13_dev", {

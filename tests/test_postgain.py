@@ -416,19 +416,23 @@ def test_iref_is_the_least_that_meets_the_need(committed, corners, tmp_path):
         assert (figures["gm_us"] * 1e-6 >= need) is meets, iref
 
 
-def test_next_swing_on_the_grid_misses_the_target(committed, corners, tmp_path):
+def within_target(figures):
+    return (abs(figures["comp_db"]) <= postgain.COMPRESSION_TARGET_DB
+            and min(figures["bb_headroom_v"], figures["bb_floor_v"]) >= postgain.BB_HEADROOM_V)
+
+
+def test_chosen_swing_is_the_largest_within_target(committed, corners, tmp_path):
     section, design = committed
     grid = postgain.VFS_GRID
+    assert all(within_target(section["corners"][name]) for name in postgain.BENCH_CORNERS)
+    larger = [vfs for vfs in grid if vfs > section["vfs_v"]]
     assert section["vfs_v"] in grid
-    index = grid.index(section["vfs_v"])
-    if index + 1 == len(grid):
-        pytest.skip("V_FS is at the top of the grid")
     sizes = {name: section[name] for name in postgain.DEFAULT_SIZES}
-    trial = postgain.trial_section(sizes, design, section["iref_ua"] * 1e-6, grid[index + 1])
-    figures = [postgain.characterise(open_kit(), trial, design, corners[name], tmp_path)
-               for name in postgain.BENCH_CORNERS]
-    assert any(abs(f["comp_db"]) > postgain.COMPRESSION_TARGET_DB or f["bb_headroom_v"] < postgain.BB_HEADROOM_V
-               or f["bb_floor_v"] < postgain.BB_HEADROOM_V for f in figures)
+    for vfs in larger[:1]:
+        trial = postgain.trial_section(sizes, design, section["iref_ua"] * 1e-6, vfs)
+        figures = [postgain.characterise(open_kit(), trial, design, corners[name], tmp_path)
+                   for name in postgain.BENCH_CORNERS]
+        assert not all(within_target(f) for f in figures)
 
 
 # COMMAND

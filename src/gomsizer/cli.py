@@ -188,7 +188,8 @@ def run_faults(options):
 
 
 COMMANDS = {
-    "pregain": run_pregain, "postgain": run_postgain, "netlist": run_netlist, "table1": run_table1, "composite": run_composite,
+    "pregain": run_pregain, "postgain": run_postgain, "netlist": run_netlist, "table1": run_table1,
+    "composite": run_composite,
     "eq1": lambda options: print(equations.equation_report("eq1")),
     "eq2": lambda options: print(equations.equation_report("eq2")),
     "fig7": run_fig7, "montecarlo": run_montecarlo, "faults": run_faults,
