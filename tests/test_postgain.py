@@ -57,7 +57,7 @@ def test_unit_count_just_past_the_largest_refused():
         postgain.segment_units((16, 17, 16))
 
 
-@pytest.mark.parametrize("ratio", [(4, 0, 4), (0, 5.6, 0), (4, -5.6, 4), (4, float("nan"), 4)])
+@pytest.mark.parametrize("ratio", [(4, 0, 4), (0, 5.6, 0), (4, -5.6, 4), (4, float("nan"), 4), (4, "5.6", 4)])
 def test_segment_of_zero_units_refused(ratio):
     with pytest.raises(PostgainError):
         postgain.segment_units(ratio)
@@ -335,6 +335,15 @@ def test_bench_drives_the_three_fifths_node(committed):
 def tt_figures(committed, corners, tmp_path_factory):
     section, design = committed
     return postgain.characterise(open_kit(), section, design, corners["tt"], tmp_path_factory.mktemp("tt"))
+
+
+def test_bench_noise_term_matches_the_tool(committed, tt_figures):
+    section, design = committed
+    carrier = (4 / math.pi * postgain.fundamental_factor(design.rows) * tt_figures["gm_us"] * 1e-6
+               * section["vfs_v"] * 10 ** (-tt_figures["comp_db"] / 20))
+    term = postgain.noise_term_dbc(design.rows, (tt_figures["noise_pa"] * 1e-12) ** 2,
+                                   (tt_figures["noise_white_pa"] * 1e-12) ** 2, carrier)
+    assert term == pytest.approx(tt_figures["noise_dbc"], abs=0.01)
 
 
 def test_committed_corner_figures_repeat(committed, tt_figures):

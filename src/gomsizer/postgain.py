@@ -3,7 +3,7 @@ import json
 import math
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from fractions import Fraction
 from numbers import Real
 from pathlib import Path
@@ -27,7 +27,7 @@ VFS_MIN = 0.75  # V peak differential at BBIP/BBIN
 VFS_GRID = tuple(round(0.75 + 0.05 * n, 2) for n in range(6))
 COMPRESSION_TARGET_DB = 0.25  # half the row's 0.5 dB, kept for extraction and mismatch
 GM_MARGIN = 0.15  # over the ss_hot need, kept for the LO's finite edges and extraction
-BB_HEADROOM_V = 0.05  # the DAC's top peak stays this far below VDD at ss_hot
+BB_HEADROOM_V = 0.05  # the DAC's swing about VCM stays this far inside both rails
 NOISE_OFFSET_HZ = 10e6
 WHITE_HZ = 100e6
 FUNDAMENTAL_SHARE = 4 / math.pi ** 2  # power share of a +-1 square wave's first harmonic on one side
@@ -51,7 +51,8 @@ def check_ratio(ratio):
         raise PostgainError(f"a post-gain ratio has three segments (outer, centre, outer), got {len(values)}")
     for value in values:
         if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
-            raise PostgainError(f"every segment of the ratio must be a positive number; {float(value):g} would need "
+            shown = f"{float(value):g}" if isinstance(value, Real) and not isinstance(value, bool) else repr(value)
+            raise PostgainError(f"every segment of the ratio must be a positive number; {shown} would need "
                                 f"zero or fewer units")
     if values[0] != values[2]:
         raise PostgainError(f"the outer segments must be equal, got {values[0]} and {values[2]}")
@@ -67,8 +68,6 @@ def segment_units(ratio=RATIO_6P, max_units=MAX_SEGMENT_UNITS, tolerance=RATIO_T
         units = tuple(round(value * scale) for value in ratio)
         if max(units) > max_units:
             break
-        if min(units) < 1:
-            continue
         errors = [abs(units[i] / units[1] / (ratio[i] / ratio[1]) - 1) for i in range(3)]
         if max(errors) <= tolerance:
             return units
@@ -154,7 +153,7 @@ def balance_dummies(rows):
     balanced = list(rows)
     for pair, indices in positions.items():
         for index, count in zip(indices, split_units(heaviest - carried.get(pair, 0), len(indices))):
-            balanced[index] = PathRow(**{**rows[index].__dict__, "units": count})
+            balanced[index] = replace(rows[index], units=count)
     return [row for row in balanced if row.units > 0]
 
 
@@ -299,17 +298,18 @@ def output_drop(rows, unit_current):
     return LOAD_OHM * active_units(rows) * unit_current / 2
 
 
-def noise_term_dbc(rows, spot, white, pout_dbm=POUT_DBM):
-    """Transconductor noise at f_LO + 10 MHz against the full-scale carrier.
+def noise_term_dbc(rows, spot, white, carrier=None):
+    """Transconductor noise at f_LO + 10 MHz against a carrier of the given peak current, A^2/Hz in.
 
     The commutation moves a unit's noise at 10 MHz up through the first harmonic only; every other
-    harmonic brings white noise, and the +-1 wave keeps the total power.
+    harmonic brings white noise, and the +-1 wave keeps the total power. The carrier defaults to
+    the -10 dBm tone.
     """
     if spot <= 0 or white <= 0:
         raise PostgainError(f"noise densities must be positive, got {spot!r} and {white!r}")
     density = active_units(rows) * (FUNDAMENTAL_SHARE * spot + (1 - FUNDAMENTAL_SHARE) * white)
-    carrier = full_scale_current(pout_dbm) ** 2 / 2
-    return 10 * math.log10(density / carrier)
+    peak = full_scale_current() if carrier is None else carrier
+    return 10 * math.log10(density / (peak ** 2 / 2))
 
 
 def unit_noise_limit(rows, term_dbc, pout_dbm=POUT_DBM):
