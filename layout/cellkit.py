@@ -119,3 +119,18 @@ def new_cell(name):
     layout.technology_name = "sg13g2"
     top = layout.create_cell(name)
     return rules, layers, layout, top, Drawer(layout, top, layers)
+
+
+def read_section(path, name, keys):
+    """One section of the sizing file, which must hold every key named."""
+    if not path or not os.path.isfile(path):
+        fail(f"sizing file not found: {path!r}")
+    with open(path) as handle:
+        try:
+            section = json.load(handle)[name]
+        except (json.JSONDecodeError, KeyError) as error:
+            fail(f"sizing file {path} has no readable {name} section ({error})")
+    for key in keys:
+        if key not in section:
+            fail(f"sizing file {path} lacks {name}.{key}")
+    return section

@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import sys
@@ -6,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cellkit import fail, new_cell, snap  # noqa: E402
+from cellkit import fail, new_cell, read_section, snap  # noqa: E402
 
 TAP_HEIGHT = 0.6        # substrate tie and VSS rail
 BAR_WIDTH = 0.4         # Metal1 bar joining a tail to its two switches
@@ -22,15 +21,9 @@ def round_up(value, grid=0.01):
 # SIZING
 
 def read_sizing(path):
-    if not path or not os.path.isfile(path):
-        fail(f"sizing file not found: {path!r}")
-    with open(path) as handle:
-        try:
-            sizing = json.load(handle)["postgain"]
-        except (json.JSONDecodeError, KeyError) as error:
-            fail(f"sizing file {path} has no readable postgain section ({error})")
+    sizing = read_section(path, "postgain", SIZES)
     for key in SIZES:
-        if not isinstance(sizing.get(key), (int, float)) or sizing[key] <= 0:
+        if not isinstance(sizing[key], (int, float)) or sizing[key] <= 0:
             fail(f"sizing file {path} lacks a positive postgain.{key}")
     return {key: sizing[key] for key in SIZES}
 

@@ -1,11 +1,10 @@
-import json
 import os
 import sys
 
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cellkit import fail, new_cell, snap  # noqa: E402
+from cellkit import fail, new_cell, read_section, snap  # noqa: E402
 
 TRACK_PITCH = 0.8       # Metal2 channel tracks
 TRACK_WIDTH = 0.4
@@ -20,17 +19,7 @@ TAP_HEIGHT = 1.0
 # SIZING
 
 def read_sizing(path):
-    if not path or not os.path.isfile(path):
-        fail(f"sizing file not found: {path!r}")
-    with open(path) as handle:
-        try:
-            sizing = json.load(handle)["pregain"]
-        except (json.JSONDecodeError, KeyError) as error:
-            fail(f"sizing file {path} has no readable pregain section ({error})")
-    for key in ("unit_w_um", "unit_l_um", "cap_w_um", "cap_l_um", "dividers", "pattern"):
-        if key not in sizing:
-            fail(f"sizing file {path} lacks pregain.{key}")
-    return sizing
+    return read_section(path, "pregain", ("unit_w_um", "unit_l_um", "cap_w_um", "cap_l_um", "dividers", "pattern"))
 
 
 def unit_nets(sizing):

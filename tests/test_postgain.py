@@ -495,9 +495,9 @@ def test_gate_capacitance_against_an_ac_run(committed, corners, tmp_path):
 
 
 def test_lo_load_method_on_known_capacitors(committed, corners, tmp_path):
-    section, _ = committed
+    section, design = committed
     corner = corners["tt"]
-    deck = postgain.lo_deck(section, corner)
+    deck = postgain.lo_deck(section, design, corner)
     deck = deck.replace("xactive vcm vcm loa_active lob_active outp outn 0 gmunit",
                         "CAA loa_active 0 15f\nCAB lob_active 0 15f")
     deck = deck.replace("xdummy 0 0 loa_dummy lob_dummy outp outn 0 gmunit",
@@ -509,8 +509,8 @@ def test_lo_load_method_on_known_capacitors(committed, corners, tmp_path):
 
 
 def test_dummy_unit_loads_the_lo_within_three_percent(committed, corners, tmp_path):
-    section, _ = committed
-    active, dummy = postgain.lo_load(open_kit(), section, corners["tt"], tmp_path)
+    section, design = committed
+    active, dummy = postgain.lo_load(open_kit(), section, design, corners["tt"], tmp_path)
     assert 10e-15 < active < 25e-15
     assert dummy == pytest.approx(active, rel=0.03)
 

@@ -622,11 +622,11 @@ LO_EDGE_S = 60e-12  # 20-80 % edge of the LO reference, taken for the switch gat
 LO_PERIODS = 3  # one settles, two are measured
 
 
-def lo_deck(section, corner):
+def lo_deck(section, design, corner):
     """An active unit and a dummy unit, each with its own LO pair, on the bench's bias and outputs."""
     from .netlist import render_gmunit, render_gmunit_bench
 
-    circuit = render_gmunit_bench(section, plan()).split("* UNIT, LOA HIGH")[0]
+    circuit = render_gmunit_bench(section, design).split("* UNIT, LOA HIGH")[0]
     period = 1 / LO_HZ
     ramp = LO_EDGE_S / 0.6
     start = (LO_PERIODS - 1) * period
@@ -653,12 +653,12 @@ def lo_deck(section, corner):
     return corner_deck(circuit + "\n".join(lines), render_gmunit(section), corner)
 
 
-def lo_load(kit, section, corner, workdir):
+def lo_load(kit, section, design, corner, workdir):
     """Capacitance that one unit puts on each of its LO lines, from the energy its LO sources give."""
     from .spice import SpiceError, run
 
     try:
-        log = run(lo_deck(section, corner), kit, workdir, name=f"lo-load-{corner.name}").log
+        log = run(lo_deck(section, design, corner), kit, workdir, name=f"lo-load-{corner.name}").log
     except SpiceError as error:
         raise PostgainError(str(error)) from None
     figures = parse_figures(log, ("lo_active_ff", "lo_dummy_ff"), source=f"LO load at {corner.name}")
@@ -695,7 +695,7 @@ def budget(kit, corners, section, design, workdir):
         "plan_noise_dbc": budget_noise_dbc(vfs),
         "gate": gate_capacitance(kit, section, design, corners["tt"], workdir),
         "gates": gate_counts(design.rows),
-        "lo_unit": lo_load(kit, section, corners["tt"], workdir),
+        "lo_unit": lo_load(kit, section, design, corners["tt"], workdir),
         "lo_lines": line_units(design.rows),
     }
 
