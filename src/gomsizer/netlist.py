@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import postgain
+from . import logen, postgain
 from .kit import GRID_NM
 from .postgain import PostgainError
 from .pregain import DIVIDERS, DUMMY, UNITS, divider_nets
@@ -219,4 +219,75 @@ def write_gmunit(sizing_path, out_dir, bench_dir):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / name).write_text(text)
         targets.append(folder / name)
+    return targets
+
+
+# CORRECTOR STAGES
+
+PC8_TEMPLATE = "pc8.sp.j2"
+PC8_KEYS = ("unit_w_um", "ratio", "length_um")
+
+
+def load_logen(sizing_path):
+    path = Path(sizing_path)
+    try:
+        document = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise NetlistError(f"sizing file {path} not found") from None
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"sizing file {path} is not valid JSON: {error}") from None
+    logen_section = document.get("logen") if isinstance(document, dict) else None
+    if not isinstance(logen_section, dict):
+        raise NetlistError(f"sizing file {path} has no 'logen' section")
+    return logen_section
+
+
+def check_stage(stage, name, source):
+    if not isinstance(stage, dict):
+        raise NetlistError(f"{source}: logen.{name} is missing or not an object")
+    missing = [key for key in PC8_KEYS if key not in stage]
+    if missing:
+        raise NetlistError(f"{source}: logen.{name} lacks {', '.join(missing)}")
+    for key in PC8_KEYS:
+        value = stage[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise NetlistError(f"{source}: logen.{name}.{key} must be a positive number, got {value!r}")
+    if stage["ratio"] < 1:
+        raise NetlistError(f"{source}: logen.{name}.ratio is {stage['ratio']}; L-type must not be smaller than S-type")
+    widths = logen.type_widths(stage)
+    for kind, (wn, wp) in widths.items():
+        for width in (wn, wp):
+            if width % GRID_NM:
+                raise NetlistError(f"{source}: logen.{name} gives a {kind}-type width of {width} nm, "
+                                   f"off the {GRID_NM} nm grid")
+    to_grid_nm(stage["length_um"], f"{name}.length_um", source)
+    return widths
+
+
+def render_pc8(stage, name, label="sizing/hrm6p.json"):
+    widths = check_stage(stage, name, label)
+    sets = []
+    for set_name, about in logen.SETS:
+        members = [inverter for inverter in logen.stage_inverters() if inverter.set == set_name]
+        sets.append({"name": set_name, "about": about, "inverters": [
+            {"name": inverter.name, "input": inverter.input, "output": inverter.output,
+             "wn": um(widths[inverter.type][0]), "wp": um(widths[inverter.type][1])}
+            for inverter in members]})
+    return template(PC8_TEMPLATE).render(sizing=label, name=name, ratio=f"{stage['ratio']:g}",
+                                         length=um(round(stage["length_um"] * 1000)), sets=sets)
+
+
+def write_stages(sizing_path, out_dir):
+    section = load_logen(sizing_path)
+    label = sizing_label(sizing_path)
+    targets = []
+    for name in logen.STAGE_CELLS:
+        if name not in section:
+            continue
+        folder = Path(out_dir)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.spice").write_text(render_pc8(section[name], name, label))
+        targets.append(folder / f"{name}.spice")
+    if not targets:
+        raise NetlistError(f"{label}: logen section names no corrector stage ({', '.join(logen.STAGE_CELLS)})")
     return targets
