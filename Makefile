@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 SIZING := sizing/hrm6p.json
-CELLS := pregain gmunit
+CELLS := pregain gmunit pc8
 NETLISTS := $(CELLS:%=cells/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -45,6 +45,8 @@ gds: $(GDS)
 build/gds/%.gds: layout/%.py layout/cellkit.py $(SIZING)
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd out=$@ -r layout/$*.py
+
+build/gds/pc8.gds: cells/pc8.spice
 
 check-layout: $(GDS) venv
 	$(BIN)/python layout/check_pregain.py build/gds/pregain.gds
