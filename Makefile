@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 SIZING := sizing/hrm6p.json
-CELLS := pregain gmunit pc8
+CELLS := pregain gmunit pc8 pc8d
 NETLISTS := $(CELLS:%=cells/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -47,6 +47,11 @@ build/gds/%.gds: layout/%.py layout/cellkit.py $(SIZING)
 	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd out=$@ -r layout/$*.py
 
 build/gds/pc8.gds: cells/pc8.spice
+
+# the drive stage is the same drawing at its own sizes
+build/gds/pc8d.gds: layout/pc8.py layout/cellkit.py $(SIZING) cells/pc8d.spice
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd cell=pc8d -rd out=$@ -r layout/pc8.py
 
 check-layout: $(GDS) venv
 	$(BIN)/python layout/check_pregain.py build/gds/pregain.gds

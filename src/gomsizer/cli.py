@@ -8,7 +8,8 @@ from fractions import Fraction
 from . import equations
 from .equations import EquationError
 from .kit import KitError, open_kit, snap_nm
-from . import postgain
+from . import logen, postgain
+from .logen import LogenError
 from .netlist import NetlistError, load_logen, load_postgain, load_pregain, write_gmunit, write_pregain, write_stages
 from .postgain import PostgainError
 from .pregain import PregainError, report, size, write_section
@@ -94,7 +95,34 @@ def parser():
     faults = commands.add_parser("faults", help="HRR and ratio predictions for the planted faults")
     faults.add_argument("--unit-error", type=float, default=0.10, help="resistance step of the rppd unit")
     faults.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file (default {DEFAULT_SIZING})")
+    lo = commands.add_parser("logen", help="corrector model, choice of N, L/S and unit, phase-correction table")
+    lo.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file (default {DEFAULT_SIZING})")
+    lo.add_argument("--runs", default=logen.DEFAULT_RUNS, help=f"run file (default {logen.DEFAULT_RUNS})")
+    lo.add_argument("--characterise", action="store_true",
+                    help="rerun every stage characterisation run (hours of ngspice) into the run file")
+    lo.add_argument("--cascade", action="store_true",
+                    help="rerun the cascade of the sizing file at every corner, band edge and duty-cycle end")
+    lo.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
+    lo.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
+    lo.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
     return top
+
+
+def run_logen(options):
+    from pathlib import Path
+    section = load_logen(options.sizing)
+    corners = postgain.read_corners(options.limits)
+    model_corners = [corners[name] for name in logen.MODEL_CORNERS]
+    if options.characterise:
+        records = logen.characterise(model_corners, section, Path(options.workdir).resolve(), options.workers)
+        logen.save_runs(options.runs, stage_runs=records)
+    if options.cascade:
+        records = logen.cascade_all(model_corners, section, Path(options.workdir).resolve(), options.workers)
+        logen.save_runs(options.runs, cascade_runs=records)
+    document = logen.load_runs(options.runs)
+    model = logen.fit(document["stage_runs"])
+    text, _ = logen.report(model, section, document, options.runs)
+    print(text)
 
 
 def run_pregain(options):
@@ -195,7 +223,7 @@ COMMANDS = {
     "composite": run_composite,
     "eq1": lambda options: print(equations.equation_report("eq1")),
     "eq2": lambda options: print(equations.equation_report("eq2")),
-    "fig7": run_fig7, "montecarlo": run_montecarlo, "faults": run_faults,
+    "fig7": run_fig7, "montecarlo": run_montecarlo, "faults": run_faults, "logen": run_logen,
 }
 
 
@@ -207,7 +235,7 @@ def main(argv=None):
 
     try:
         COMMANDS[options.command](options)
-    except (KitError, PregainError, PostgainError, NetlistError, EquationError) as error:
+    except (KitError, PregainError, PostgainError, NetlistError, EquationError, LogenError) as error:
         print(f"gomsizer {options.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -49,3 +49,780 @@ def type_widths(stage):
     large = round(stage["unit_w_um"] * stage["ratio"] * 1000)
     p_to_n = stage.get("p_to_n", P_TO_N)
     return {"S": (unit, round(unit * p_to_n)), "L": (large, round(large * p_to_n))}
+
+
+# CHARACTERISATION DECKS
+
+EDGE_S = 100e-12  # 0-100 %, so 60 ps between 20 and 80 %
+STEP_S = 5e-12
+SETTLE_PERIODS = 4
+MEASURE_PERIODS = 2
+LINE_LOAD_F = 362.4e-15  # 24 active units of switch gate a line, gomsizer postgain --budget at tt
+FIT_PATTERNS = {
+    "mix1": (4.0, -3.0, 1.5, 5.0, -4.5, 0.5, 2.5, -6.0),
+    "mix2": (-5.0, 2.0, 4.5, -1.5, 3.0, -4.0, -2.5, 3.5),
+}
+
+
+def pulse_sources(freq, errors, vdd="{vdd}", prefix="VIN", net="in"):
+    """Eight rail-to-rail square waves at freq, line k lagging 45 k degrees plus its error."""
+    period = 1 / freq
+    lines = []
+    for k, error in enumerate(errors):
+        delay = (k / PHASES + error / 360.0) * period % period
+        width = period / 2 - EDGE_S
+        lines.append(f"{prefix}{k} {net}{k} 0 pulse(0 {vdd} {delay:.6e} {EDGE_S:g} {EDGE_S:g} "
+                     f"{width:.6e} {period:.6e})")
+    return lines
+
+
+def nets(stem):
+    return " ".join(f"{stem}{k}" for k in range(PHASES))
+
+
+def corner_header(title, corner, seed=None):
+    library = f"mos_{corner.process}" + ("_mismatch" if seed else "")
+    lines = [title, f".lib cornerMOSlv.lib {library}"]
+    if seed:
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return lines
+
+
+def stage_deck(cells, dut, corner, freq, errors, seed=None, line_load=LINE_LOAD_F):
+    """One corrector stage between a shaping pc8 and its real load, on a supply of its own."""
+    period = 1 / freq
+    stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
+    start = SETTLE_PERIODS * period - 2 * STEP_S
+    lines = corner_header(f"{dut} stage at {freq / 1e6:g} MHz, {corner.name}", corner, seed)
+    lines += ["VDD vdd 0 {vdd}", "VDUT vdut 0 {vdd}", cells]
+    lines += pulse_sources(freq, errors)
+    lines.append(f"XSHAPE {nets('in')} {nets('x')} vdd 0 pc8")
+    lines.append(f"XDUT {nets('x')} {nets('y')} vdut 0 {dut}")
+    if dut == "pc8d":
+        lines += [f"CLINE{k} y{k} 0 {line_load:g}" for k in range(PHASES)]
+    else:
+        lines.append(f"XLOAD {nets('y')} {nets('z')} vdd 0 pc8")
+    lines += [".save " + " ".join(f"v(x{k}) v(y{k})" for k in range(PHASES)) + " i(vdut)",
+              ".options method=gear",
+              f".tran {STEP_S:g} {stop:.6e} {start:.6e} {STEP_S:g}",
+              ".control", "set filetype=binary", "run",
+              f"meas tran idut avg i(vdut) from={stop - MEASURE_PERIODS * period:.6e} to={stop:.6e}",
+              "write tran.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# RUNS
+
+def read_waves(raw_path, names):
+    from spicelib import RawRead
+    try:
+        raw = RawRead(str(raw_path))
+        time = [abs(t) for t in raw.get_trace("time").get_wave()]
+        return time, [list(raw.get_trace(f"v({name})").get_wave()) for name in names]
+    except (FileNotFoundError, IndexError, KeyError) as error:
+        raise LogenError(f"{raw_path}: cannot read the run's waveforms ({error})") from None
+
+
+def read_measure(log, name):
+    import re
+    match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if match is None:
+        raise LogenError(f"the run printed no {name}")
+    return float(match.group(1))
+
+
+def stage_cells(core, dut_name=None, dut=None):
+    from .netlist import render_pc8
+    text = render_pc8(core, "pc8")
+    if dut_name and dut_name != "pc8":
+        text += render_pc8(dut, dut_name)
+    return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
+
+
+def run_stage(job):
+    """One characterisation run; job is a plain dict so that it pickles to a worker."""
+    from . import measure
+    from .kit import open_kit
+    from .spice import SpiceError, run
+
+    corner = job["corner"]
+    cells = stage_cells(job["core"], job["dut"], job.get("drive"))
+    deck = stage_deck(cells, job["dut"], corner, job["freq_hz"], job["errors"], job.get("seed"))
+    try:
+        result = run(deck, open_kit(), job["workdir"], name=f"{job['dut']}-{corner.name}", timeout=job["timeout"])
+    except SpiceError as error:
+        raise LogenError(str(error)) from None
+    time, waves = read_waves(result.folder / "tran.raw", [f"x{k}" for k in range(PHASES)]
+                             + [f"y{k}" for k in range(PHASES)])
+    freq = job["freq_hz"]
+    record = {key: job[key] for key in ("dut", "freq_hz", "pattern") if key in job}
+    record.update({
+        "corner": corner.name, "seed": job.get("seed") or 0,
+        "ratio": job["stage"]["ratio"], "unit_w_um": job["stage"]["unit_w_um"],
+        "input_deg": [round(e, 4) for e in measure.line_errors(time, waves[:PHASES], freq)],
+        "output_deg": [round(e, 4) for e in measure.line_errors(time, waves[PHASES:], freq)],
+        "drift_deg": round(measure.drift(time, waves[PHASES:], freq), 4),
+        "power_uw": round(-read_measure(result.log, "idut") * corner.vdd * 1e6, 2),
+    })
+    return record
+
+
+# CHARACTERISATION PLAN
+
+FIT_FREQS_HZ = (432e6, 864e6)
+LOCK_FREQS_HZ = (324e6, 1080e6)
+MC_FREQS_HZ = (432e6, 864e6)
+BAND_HZ = (432e6, 864e6)
+DUTY_ENDS = (0.48, 0.52)
+CORE_CANDIDATES = ((2.0, 0.5), (3.0, 0.5), (3.0, 1.0))  # L/S, S-type NMOS width in um
+CORE_LENGTH_UM = 0.16
+
+
+def core_candidates():
+    return [{"unit_w_um": unit, "ratio": ratio, "length_um": CORE_LENGTH_UM, "p_to_n": P_TO_N}
+            for ratio, unit in CORE_CANDIDATES]
+
+
+def plan_jobs(corners, section, workdir, seeds=3, timeout=900, duts=("pc8", "pc8d")):
+    """Every stage run of the characterisation: fits, lock edges and mismatch samples."""
+    jobs = []
+
+    def add(dut, stage, core, corner, freq, pattern, seed=None):
+        jobs.append({"dut": dut, "stage": stage, "core": core, "drive": section.get("pc8d"),
+                     "corner": corner, "freq_hz": freq, "pattern": pattern,
+                     "errors": FIT_PATTERNS[pattern], "seed": seed, "workdir": str(workdir),
+                     "timeout": timeout})
+
+    units = [("pc8", stage, stage) for stage in core_candidates()] if "pc8" in duts else []
+    if "pc8d" in duts and "pc8d" in section:
+        units.append(("pc8d", section["pc8d"], section["pc8"]))
+
+    # plain runs of every unit first, so that a shortened run still fits the model
+    for dut, stage, core in units:
+        for corner in corners:
+            for freq in FIT_FREQS_HZ:
+                for pattern in FIT_PATTERNS:
+                    add(dut, stage, core, corner, freq, pattern)
+            for freq in LOCK_FREQS_HZ:
+                add(dut, stage, core, corner, freq, "mix1")
+    for dut, stage, core in units:
+        for corner in corners:
+            for freq in MC_FREQS_HZ:
+                for seed in range(1, seeds + 1):
+                    add(dut, stage, core, corner, freq, "mix1", seed)
+    return jobs
+
+
+def characterise(corners, section, workdir, workers=4, seeds=3, progress=None, duts=("pc8", "pc8d")):
+    from concurrent.futures import ProcessPoolExecutor
+    jobs = plan_jobs(corners, section, workdir, seeds, duts=duts)
+    records = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for record in pool.map(run_stage, jobs):
+            records.append(record)
+            if progress:
+                progress(len(records), len(jobs), record)
+    return records
+
+
+# CORRECTOR MODEL
+
+LOCK_DRIFT_DEG = 0.2
+LOCK_ERROR_DEG = 10.0
+
+
+def circulant(column):
+    import numpy as np
+    column = np.asarray(column, dtype=float)
+    return np.array([[column[(i - j) % PHASES] for j in range(PHASES)] for i in range(PHASES)])
+
+
+def centre(vector):
+    import numpy as np
+    vector = np.asarray(vector, dtype=float)
+    return vector - vector.mean()
+
+
+def locked(record):
+    return record["drift_deg"] <= LOCK_DRIFT_DEG and max(abs(e) for e in record["output_deg"]) < LOCK_ERROR_DEG
+
+
+@dataclass
+class StagePoint:
+    """The fitted transfer of one stage at one corner and frequency."""
+    column: list
+    sigma_deg: float
+    power_uw: float
+    locked: bool
+    fit_residual_deg: float
+
+    def transfer(self):
+        return circulant(self.column)
+
+
+def check_record(record, index, source):
+    required = {"dut": str, "corner": str, "freq_hz": (int, float), "ratio": (int, float),
+                "unit_w_um": (int, float), "seed": int, "input_deg": list, "output_deg": list,
+                "drift_deg": (int, float), "power_uw": (int, float)}
+    if not isinstance(record, dict):
+        raise LogenError(f"{source}: run {index} is not an object")
+    for key, kind in required.items():
+        if key not in record:
+            raise LogenError(f"{source}: run {index} lacks {key}")
+        value = record[key]
+        if isinstance(value, bool) or not isinstance(value, kind):
+            raise LogenError(f"{source}: run {index} has {key} = {value!r}")
+    for key in ("input_deg", "output_deg"):
+        values = record[key]
+        if len(values) != PHASES or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                                            and math.isfinite(v) for v in values):
+            raise LogenError(f"{source}: run {index} needs {PHASES} finite numbers in {key}")
+
+
+def load_runs(path):
+    path = Path(path)
+    try:
+        document = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise LogenError(f"run file {path} not found; make it with 'gomsizer logen --characterise'") from None
+    except json.JSONDecodeError as error:
+        raise LogenError(f"run file {path} is not valid JSON: {error}") from None
+    if not isinstance(document, dict) or not isinstance(document.get("stage_runs"), list):
+        raise LogenError(f"run file {path} has no stage_runs list")
+    for index, record in enumerate(document["stage_runs"]):
+        check_record(record, index, path)
+    return document
+
+
+def point_key(record):
+    return (record["dut"], record["corner"], float(record["ratio"]), float(record["unit_w_um"]),
+            float(record["freq_hz"]))
+
+
+def fit_point(plain, samples):
+    import numpy as np
+    rows, values = [], []
+    for record in plain:
+        inputs = centre(record["input_deg"])
+        outputs = centre(record["output_deg"])
+        for i in range(PHASES):
+            rows.append([inputs[(i - j) % PHASES] for j in range(PHASES)])
+            values.append(outputs[i])
+    column = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)[0]
+    transfer = circulant(column)
+    residual = max(float(np.max(np.abs(centre(transfer @ centre(r["input_deg"]) - centre(r["output_deg"])))))
+                   for r in plain)
+    sigma = 0.0
+    if len(samples) >= 2:
+        added = np.array([centre(centre(r["output_deg"]) - transfer @ centre(r["input_deg"])) for r in samples])
+        sigma = float(np.sqrt(np.mean(np.var(added, axis=0, ddof=1))))
+    is_locked = all(locked(r) for r in plain + samples)
+    power = float(np.mean([r["power_uw"] for r in plain]))
+    return StagePoint(list(map(float, column)), sigma, power, is_locked, residual)
+
+
+def fit(records):
+    """Stage points from the runs: each needs two or more plain runs, samples are optional."""
+    groups = {}
+    for record in records:
+        groups.setdefault(point_key(record), ([], []))[1 if record["seed"] else 0].append(record)
+    model = {}
+    for key, (plain, samples) in groups.items():
+        if not plain:
+            raise LogenError(f"no plain run at {describe(key)}; mismatch samples alone cannot be fitted")
+        if len(plain) < 2:
+            model[key] = StagePoint([0.0] * PHASES, 0.0, plain[0]["power_uw"], all(locked(r) for r in plain),
+                                    float("nan"))
+            continue
+        model[key] = fit_point(plain, samples)
+    return model
+
+
+def describe(key):
+    dut, corner, ratio, unit, freq = key
+    return f"{dut} L/S {ratio:g}, unit {unit:g} um, {corner}, {freq / 1e6:g} MHz"
+
+
+# CASCADE
+
+DIVIDER_PHASES = ("D0", "D90", "D180", "D270")
+
+
+def first_inputs():
+    """Stage 1 inputs X0..X7: each divider phase on its own line and the next one up."""
+    return [DIVIDER_PHASES[k // 2] for k in range(PHASES)]
+
+
+def cascade(stages, prefix="S", outputs="LO"):
+    """Instances of the core stages and the drive stage, input nets to output nets."""
+    instances = []
+    previous = first_inputs()
+    for n in range(1, stages + 1):
+        nets_out = [f"{prefix}{n}_{k}" for k in range(PHASES)]
+        instances.append({"instance": f"XS{n}", "cell": "pc8", "inputs": previous, "outputs": nets_out})
+        previous = nets_out
+    instances.append({"instance": "XDRV", "cell": "pc8d", "inputs": previous,
+                      "outputs": [f"{outputs}{k}" for k in range(PHASES)]})
+    return instances
+
+
+# PREDICTION
+
+RESIDUAL_LIMIT_DEG = 0.15
+RANDOM_3SIGMA_LIMIT_DEG = 1.2
+POWER_BUDGET_UW = 8000.0
+BUDGET_CORNER = "ff_cold"
+MODEL_CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
+def divider_error(duty):
+    """Lag of the 90 and 270 degree divider outputs: LON rises (duty - 0.5) reference periods late."""
+    if not 0 < duty < 1:
+        raise LogenError(f"duty cycle {duty!r} is not between 0 and 1")
+    return (duty - 0.5) * 180.0
+
+
+def first_stage_input(duty, quadrature=None):
+    """Errors of stage 1's inputs X0..X7: each odd input carries the even phase below it."""
+    delta = divider_error(duty) if quadrature is None else quadrature
+    even = [0.0, delta, 0.0, delta]
+    return list(centre([even[k // 2] - (45.0 if k % 2 else 0.0) for k in range(PHASES)]))
+
+
+def stage_point(model, dut, corner, stage, freq):
+    """The fitted point at freq, interpolated between measured frequencies inside the locked range."""
+    key_base = (dut, corner, float(stage["ratio"]), float(stage["unit_w_um"]))
+    measured = sorted(key[4] for key in model if key[:4] == key_base)
+    if not measured:
+        raise LogenError(f"no runs of {describe(key_base + (freq,))}")
+    locked_freqs = [f for f in measured if model[key_base + (f,)].locked]
+    name = describe(key_base + (freq,))
+    if not locked_freqs or not min(locked_freqs) <= freq <= max(locked_freqs):
+        span = (f"{min(locked_freqs) / 1e6:g} to {max(locked_freqs) / 1e6:g} MHz" if locked_freqs
+                else "no measured frequency")
+        raise LogenError(f"{name} is outside the locking range ({span})")
+    fitted = [f for f in measured if not math.isnan(model[key_base + (f,)].fit_residual_deg)]
+    below = [f for f in fitted if f <= freq]
+    above = [f for f in fitted if f >= freq]
+    if not below or not above:
+        raise LogenError(f"{name}: no fitted frequency on both sides")
+    low, high = max(below), min(above)
+    if not all(model[key_base + (f,)].locked for f in measured if low <= f <= high):
+        raise LogenError(f"{name}: the stage loses lock between {low / 1e6:g} and {high / 1e6:g} MHz")
+    if low == high:
+        return model[key_base + (low,)]
+    weight = (freq - low) / (high - low)
+    a, b = model[key_base + (low,)], model[key_base + (high,)]
+    mix = lambda x, y: (1 - weight) * x + weight * y
+    return StagePoint([mix(x, y) for x, y in zip(a.column, b.column)], mix(a.sigma_deg, b.sigma_deg),
+                      mix(a.power_uw, b.power_uw), True, max(a.fit_residual_deg, b.fit_residual_deg))
+
+
+@dataclass
+class Prediction:
+    errors: list  # largest systematic error after each stage, stage 1 input first
+    sigma: list  # random sigma per line after each stage
+    power_uw: float
+
+
+def predict(model, design, corner, freq, duty, quadrature=None):
+    import numpy as np
+    stages = design["stages"]
+    points = [stage_point(model, "pc8", corner, design["pc8"], freq)] * stages
+    points.append(stage_point(model, "pc8d", corner, design["pc8d"], freq))
+    projector = np.eye(PHASES) - np.ones((PHASES, PHASES)) / PHASES
+    vector = np.array(first_stage_input(duty, quadrature))
+    covariance = np.zeros((PHASES, PHASES))
+    errors, sigma = [float(np.max(np.abs(vector)))], [0.0]
+    for point in points:
+        transfer = point.transfer()
+        vector = centre(transfer @ vector)
+        covariance = projector @ (transfer @ covariance @ transfer.T + point.sigma_deg ** 2 * np.eye(PHASES)) @ projector
+        errors.append(float(np.max(np.abs(vector))))
+        sigma.append(float(np.sqrt(np.max(np.diag(covariance)))))
+    return Prediction(errors, sigma, sum(point.power_uw for point in points))
+
+
+# CHOICE OF N, L/S AND UNIT
+
+@dataclass
+class Choice:
+    design: dict
+    residual_deg: float  # worst over corners, band edges and duty-cycle ends
+    random_3sigma_deg: float
+    power_uw: float  # at ff_cold and 864 MHz, cascade and drive stage
+    refused: str = ""
+
+    @property
+    def meets(self):
+        return (not self.refused and self.residual_deg <= RESIDUAL_LIMIT_DEG
+                and self.random_3sigma_deg <= RANDOM_3SIGMA_LIMIT_DEG and self.power_uw <= POWER_BUDGET_UW)
+
+
+def assess(model, design, corners=MODEL_CORNERS, band=BAND_HZ, duties=DUTY_ENDS):
+    residual, random = 0.0, 0.0
+    try:
+        for corner in corners:
+            for freq in band:
+                for duty in duties:
+                    prediction = predict(model, design, corner, freq, duty)
+                    residual = max(residual, prediction.errors[-1])
+                    random = max(random, 3 * prediction.sigma[-1])
+        power = predict(model, design, BUDGET_CORNER, max(band), 0.5).power_uw
+    except LogenError as error:
+        return Choice(design, math.inf, math.inf, math.inf, refused=str(error))
+    return Choice(design, residual, random, power)
+
+
+def candidates(model, drive, stage_counts=range(1, 7)):
+    seen = sorted({(key[2], key[3]) for key in model if key[0] == "pc8"})
+    designs = []
+    for ratio, unit in seen:
+        core = {"unit_w_um": unit, "ratio": ratio, "length_um": CORE_LENGTH_UM, "p_to_n": P_TO_N}
+        for stages in stage_counts:
+            designs.append({"pc8": core, "pc8d": drive, "stages": stages})
+    return designs
+
+
+def choose(choices):
+    """Least power among the designs that meet every limit.
+
+    Where none does, a design that meets the residual comes first, then the least random error,
+    then the least power, and the report says that the limits are missed."""
+    if not choices:
+        raise LogenError("no design to choose from")
+    meeting = [choice for choice in choices if choice.meets]
+    if meeting:
+        return min(meeting, key=lambda c: (c.power_uw, c.design["stages"]))
+    usable = [choice for choice in choices if not choice.refused]
+    if not usable:
+        raise LogenError("every design was refused: " + choices[0].refused)
+    return min(usable, key=lambda c: (c.residual_deg > RESIDUAL_LIMIT_DEG,
+                                      max(c.random_3sigma_deg, RANDOM_3SIGMA_LIMIT_DEG), c.power_uw))
+
+
+# START-UP AND ONE TIMED MISMATCH SAMPLE
+
+STARTUP_PERIODS = 30
+STARTUP_STEP_S = 20e-12
+LATCHED_PATTERN = (1, 1, 1, 1, 0, 0, 0, 0)  # a DC state of the ring alone: every node agrees with its vote
+LOCK_LIMIT_DEG = 10.0
+STARTUP_DRIFT_DEG = 1.0
+
+
+def log8_cells(section):
+    from .netlist import render_log8
+    text = cascade_cells(section) + "\n" + render_log8(section)
+    return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
+
+
+def log8_body(freq, duty, stop, step, start=0.0, ramp=None, ic_lines=(), save_all=False):
+    reference = 1 / freq / 2
+    supply = f"VDD vdd 0 pwl(0 0 {ramp:g} {{vdd}})" if ramp else "VDD vdd 0 {vdd}"
+    lines = [supply,
+             f".param tref={reference:.6e} duty={duty:g} edge=100p",
+             "VLOP lop 0 pulse(0 {vdd} 0 {edge} {edge} {duty * tref - edge} {tref})",
+             "VLON lon 0 pulse(0 {vdd} {duty * tref} {edge} {edge} {(1 - duty) * tref - edge} {tref})",
+             f"xlo lop lon {nets('lo')} vdd 0 log8"]
+    lines += [f"CLINE{k} lo{k} 0 {LINE_LOAD_F:g}" for k in range(PHASES)]
+    lines += list(ic_lines)
+    if not save_all:
+        lines.append(".save " + " ".join(f"v(lo{k})" for k in range(PHASES)))
+    lines += [".options method=gear", f".tran {step:g} {stop:.6e} {start:.6e} {step:g}",
+              ".control", "set filetype=binary", "run", "write tran.raw", ".endc", ".end", ""]
+    return lines
+
+
+def startup_deck(section, corner, freq, duty, pattern=None):
+    """log8 from power-up (supply ramped, no .ic), or from a latched ring pattern on every stage."""
+    stop = STARTUP_PERIODS / freq
+    ic_lines = []
+    if pattern is not None:
+        for n in range(1, section["stages"] + 1):
+            ic_lines.append(".ic " + " ".join(f"v(xlo.s{n}_{k})={corner.vdd * level:g}"
+                                              for k, level in enumerate(pattern)))
+    title = f"log8 start-up at {freq / 1e6:g} MHz, {corner.name}, " + ("latched ring" if pattern else "power-up")
+    lines = corner_header(title, corner) + [log8_cells(section)]
+    lines += log8_body(freq, duty, stop, STARTUP_STEP_S, ramp=None if pattern else 2e-9, ic_lines=ic_lines,
+                       save_all=True)
+    return "\n".join(lines)
+
+
+def node_state(raw_path, at_time):
+    """Every node voltage of a run at the time point nearest at_time, as .ic assignments."""
+    from spicelib import RawRead
+    raw = RawRead(str(raw_path))
+    time = [abs(t) for t in raw.get_trace("time").get_wave()]
+    index = min(range(len(time)), key=lambda i: abs(time[i] - at_time))
+    state = {}
+    for name in raw.get_trace_names():
+        low = name.lower()
+        if low.startswith("v(") and low.endswith(")"):
+            node = low[2:-1]
+            if node not in ("vdd", "lop", "lon"):
+                state[node] = float(raw.get_trace(name).get_wave()[index])
+    return time[index], state
+
+
+def run_startup(job):
+    from . import measure
+    from .kit import open_kit
+    from .spice import SpiceError, run
+    section, corner, freq, duty = job["section"], job["corner"], job["freq_hz"], job["duty"]
+    deck = startup_deck(section, corner, freq, duty, job.get("pattern"))
+    try:
+        result = run(deck, open_kit(), job["workdir"], name=f"startup-{corner.name}", timeout=job["timeout"])
+    except SpiceError as error:
+        raise LogenError(str(error)) from None
+    time, waves = read_waves(result.folder / "tran.raw", [f"lo{k}" for k in range(PHASES)])
+    errors = measure.line_errors(time, waves, freq)
+    drift = measure.drift(time, waves, freq)
+    # phase order: every line must sit within the lock limit of its own 45 k degrees
+    is_locked = max(abs(e) for e in errors) < LOCK_LIMIT_DEG and drift < STARTUP_DRIFT_DEG
+    periods_to_lock = None
+    for periods in range(2, STARTUP_PERIODS - 1):
+        stop = periods / freq
+        try:
+            window = [measure.fundamental_phase(time, wave, freq, stop - 1 / freq, stop) for wave in waves]
+        except measure.MeasureError:
+            continue
+        if max(abs(e) for e in measure.phase_errors(window)) < LOCK_LIMIT_DEG:
+            periods_to_lock = periods
+            break
+    record = {"corner": corner.name, "freq_hz": freq, "duty": duty,
+              "start": "latched ring" if job.get("pattern") else "power-up",
+              "locked": is_locked, "periods_to_lock": periods_to_lock,
+              "errors_deg": [round(e, 3) for e in errors], "drift_deg": round(drift, 4)}
+    if job.get("state_out"):
+        at, state = node_state(result.folder / "tran.raw", round(time[-1] * freq * 2) / freq / 2)
+        Path(job["state_out"]).write_text(
+            f"* locked state of log8 at {freq / 1e6:g} MHz, {corner.name}, duty {duty:g}, taken at "
+            f"{at * 1e9:.4f} ns\n* generated by gomsizer logen --startup; do not edit\n"
+            + "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(state.items())))
+    return record
+
+
+def sample_deck(section, corner, freq, duty, state_text, seed, step=STEP_S, periods=(1, 2)):
+    """The LO part of one mc sample: log8 with its line load from the stored state, one period
+    settled and two measured."""
+    settled, measured = periods
+    stop = (settled + measured) / freq
+    lines = corner_header(f"log8 mismatch sample {seed} at {freq / 1e6:g} MHz, {corner.name}", corner, seed)
+    lines += [log8_cells(section)]
+    ic_lines = [line for line in state_text.splitlines() if line.startswith(".ic")]
+    lines += log8_body(freq, duty, stop, step, start=settled / freq - 2 * step, ic_lines=ic_lines)
+    return "\n".join(lines)
+
+
+def instance_count(text):
+    """Devices of a deck after flattening its subcircuits."""
+    bodies, current = {}, None
+    top = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif head == ".ends":
+            current = None
+        elif head[0] == "x":
+            (bodies[current] if current else top).append(("x", words[-1].lower()))
+        elif head[0] in "mrcd" and current:
+            bodies[current].append(("d", None))
+
+    def count(entries):
+        total = 0
+        for kind, cell in entries:
+            if kind == "x":
+                total += count(bodies[cell]) if cell in bodies else 1
+            else:
+                total += 1
+        return total
+    return count(top)
+
+
+def run_sample(job):
+    import resource
+    from . import measure
+    from .kit import open_kit
+    from .spice import SpiceError, run
+    section, corner, freq = job["section"], job["corner"], job["freq_hz"]
+    deck = sample_deck(section, corner, freq, job["duty"], job["state"], job["seed"], job.get("step", STEP_S))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = run(deck, open_kit(), job["workdir"], name=f"sample-{corner.name}", timeout=job["timeout"])
+    except SpiceError as error:
+        raise LogenError(str(error)) from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    time, waves = read_waves(result.folder / "tran.raw", [f"lo{k}" for k in range(PHASES)])
+    return {"corner": corner.name, "freq_hz": freq, "seed": job["seed"], "step_s": job.get("step", STEP_S),
+            "cpu_s": round((after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), 2),
+            "errors_deg": [round(e, 4) for e in measure.line_errors(time, waves, freq)],
+            "drift_deg": round(measure.drift(time, waves, freq), 4),
+            "instances": instance_count(deck)}
+
+
+# CASCADE RUNS AND THE PHASE-CORRECTION TABLE
+
+def cascade_cells(section):
+    from .netlist import render_div2, render_pc8
+    text = render_div2(section["div2"]) + render_pc8(section["pc8"], "pc8") + render_pc8(section["pc8d"], "pc8d")
+    return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
+
+
+def cascade_deck(section, corner, freq, duty, data="cascade.txt"):
+    from .netlist import render_corrector_bench
+    bench = render_corrector_bench(section, freq, data, duty=duty)
+    title, _, body = bench.partition("\n")
+    header = corner_header(f"{title}, {corner.name}", corner)
+    return "\n".join(header) + "\n" + cascade_cells(section) + "\n" + body
+
+
+def run_cascade(job):
+    """The divider and cascade on the schematic at one corner, band edge and duty-cycle end."""
+    from . import lophases
+    from .kit import open_kit
+    from .spice import SpiceError, run
+
+    section, corner, freq, duty = job["section"], job["corner"], job["freq_hz"], job["duty"]
+    deck = cascade_deck(section, corner, freq, duty)
+    try:
+        result = run(deck, open_kit(), job["workdir"], name=f"cascade-{corner.name}", timeout=job["timeout"])
+    except SpiceError as error:
+        raise LogenError(str(error)) from None
+    names = list(lophases.DIVIDER) + [name for group in lophases.stage_names(section["stages"]) for name in group]
+    try:
+        time, waves = lophases.read_wrdata(result.folder / "cascade.txt", names)
+        figures = lophases.figures(time, waves, freq, section["stages"])
+    except ValueError as error:
+        raise LogenError(f"{result.folder}: {error}") from None
+    stages = [figures[f"stage{n}_err_deg"] for n in range(1, section["stages"] + 2)]
+    return {"corner": corner.name, "freq_hz": freq, "duty": duty, "quad_err_deg": round(figures["quad_err_deg"], 4),
+            "stage_err_deg": [round(e, 4) for e in stages], "drift_deg": round(figures["drift_deg"], 4),
+            "stages": section["stages"]}
+
+
+def cascade_all(corners, section, workdir, workers=2, timeout=1800):
+    from concurrent.futures import ProcessPoolExecutor
+    jobs = [{"section": section, "corner": corner, "freq_hz": freq, "duty": duty, "workdir": str(workdir),
+             "timeout": timeout} for corner in corners for freq in BAND_HZ for duty in DUTY_ENDS]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run_cascade, jobs))
+
+
+def table_rows(model, design, cascade_runs):
+    """Run and model side by side: the divider's quadrature error, then the largest error after each stage."""
+    rows = []
+    for record in cascade_runs:
+        if record["stages"] != design["stages"]:
+            raise LogenError(f"a cascade run has {record['stages']} stages, the design {design['stages']}")
+        prediction = predict(model, design, record["corner"], record["freq_hz"], record["duty"],
+                             quadrature=record["quad_err_deg"])
+        rows.append((record, [divider_error(record["duty"])] + prediction.errors[1:]))
+    return rows
+
+
+def format_table(rows):
+    lines = []
+    for record, model_errors in rows:
+        stages = len(record["stage_err_deg"])
+        heads = ["input"] + [f"stage {n}" for n in range(1, stages)] + ["drive"]
+        lines.append(f"{record['freq_hz'] / 1e6:g} MHz, LO reference duty {record['duty'] * 100:g} %, "
+                     f"{record['corner']}")
+        lines.append(f"  {'':8}" + "".join(f"{head:>9}" for head in heads))
+        lines.append(f"  {'run':8}" + "".join(f"{value:9.2f}" for value in [record["quad_err_deg"]]
+                                                 + record["stage_err_deg"]))
+        lines.append(f"  {'model':8}" + "".join(f"{value:9.2f}" for value in model_errors))
+        lines.append("")
+    return "\n".join(lines)
+
+
+# RUN FILE AND REPORT
+
+DEFAULT_RUNS = "sizing/logen_runs.json"
+RUNS_GENERATOR = "gomsizer logen --characterise and --cascade; do not edit"
+
+
+def save_runs(path, stage_runs=None, cascade_runs=None):
+    path = Path(path)
+    document = {"generator": RUNS_GENERATOR, "stage_runs": [], "cascade_runs": []}
+    if path.exists():
+        document.update(load_runs(path))
+    if stage_runs is not None:
+        document["stage_runs"] = stage_runs
+    if cascade_runs is not None:
+        document["cascade_runs"] = cascade_runs
+    document["generator"] = RUNS_GENERATOR
+    path.write_text(json.dumps(document, indent=1) + "\n")
+
+
+def check_cascade_record(record, index, source):
+    required = {"corner": str, "freq_hz": (int, float), "duty": (int, float), "quad_err_deg": (int, float),
+                "stage_err_deg": list, "drift_deg": (int, float), "stages": int}
+    if not isinstance(record, dict):
+        raise LogenError(f"{source}: cascade run {index} is not an object")
+    for key, kind in required.items():
+        if key not in record or isinstance(record[key], bool) or not isinstance(record[key], kind):
+            raise LogenError(f"{source}: cascade run {index} has no usable {key}")
+    if len(record["stage_err_deg"]) != record["stages"] + 1:
+        raise LogenError(f"{source}: cascade run {index} lists {len(record['stage_err_deg'])} stages, "
+                         f"not {record['stages']} and the drive stage")
+
+
+def cascade_runs(document, source):
+    records = document.get("cascade_runs", [])
+    if not isinstance(records, list):
+        raise LogenError(f"{source}: cascade_runs is not a list")
+    for index, record in enumerate(records):
+        check_cascade_record(record, index, source)
+    return records
+
+
+def design_of(section):
+    return {"pc8": section["pc8"], "pc8d": section["pc8d"], "stages": section["stages"]}
+
+
+def choice_line(choice):
+    design = choice.design
+    core = design["pc8"]
+    head = f"N {design['stages']}, L/S {core['ratio']:g}, unit {core['unit_w_um']:g} um"
+    if choice.refused:
+        return f"  {head:34} refused: {choice.refused}"
+    flag = "meets" if choice.meets else "misses"
+    return (f"  {head:34} residual {choice.residual_deg:6.3f} deg  random 3 sigma {choice.random_3sigma_deg:6.3f} deg"
+            f"  power {choice.power_uw / 1000:6.2f} mW  {flag}")
+
+
+def report(model, section, document, source):
+    choices = [assess(model, design) for design in candidates(model, section["pc8d"])]
+    chosen = choose(choices)
+    lines = ["Corrector model: every candidate over tt, ss_hot and ff_cold, 432 and 864 MHz, duty 48 and 52 %",
+             f"(limits: residual {RESIDUAL_LIMIT_DEG} deg, random {RANDOM_3SIGMA_LIMIT_DEG} deg at 3 sigma, "
+             f"{POWER_BUDGET_UW / 1000:g} mW at {BUDGET_CORNER} and 864 MHz for the correctors and drive stage)"]
+    lines += [choice_line(choice) for choice in choices]
+    lines.append("")
+    verdict = "meets every limit" if chosen.meets else "no design meets every limit; the nearest"
+    lines.append(f"Choice ({verdict}):")
+    lines.append(choice_line(chosen))
+    drive = section["pc8d"]
+    lines.append(f"  drive stage pc8d: unit {drive['unit_w_um']:g} um, L/S {drive['ratio']:g}, "
+                 f"driving {LINE_LOAD_F * 1e15:.1f} fF a line")
+    committed = design_of(section)
+    if (committed["stages"], committed["pc8"]["ratio"], committed["pc8"]["unit_w_um"]) != \
+            (chosen.design["stages"], chosen.design["pc8"]["ratio"], chosen.design["pc8"]["unit_w_um"]):
+        lines.append("  the sizing file holds another design: " + choice_line(assess(model, committed)).strip())
+    runs = cascade_runs(document, source)
+    if runs:
+        lines.append("")
+        lines.append("Phase-correction table of the committed design, transistor-level runs of the schematic "
+                     "(largest error of the eight lines in degrees; input is the divider's quadrature error)")
+        lines.append("")
+        lines.append(format_table(table_rows(model, committed, runs)))
+    else:
+        lines.append("")
+        lines.append("No cascade runs in the run file: run 'gomsizer logen --cascade' for the table.")
+    return "\n".join(lines), chosen

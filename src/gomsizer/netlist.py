@@ -252,8 +252,6 @@ def check_stage(stage, name, source):
         value = stage[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise NetlistError(f"{source}: logen.{name}.{key} must be a positive number, got {value!r}")
-    if stage["ratio"] < 1:
-        raise NetlistError(f"{source}: logen.{name}.ratio is {stage['ratio']}; L-type must not be smaller than S-type")
     widths = logen.type_widths(stage)
     for kind, (wn, wp) in widths.items():
         for width in (wn, wp):
@@ -290,4 +288,65 @@ def write_stages(sizing_path, out_dir):
         targets.append(folder / f"{name}.spice")
     if not targets:
         raise NetlistError(f"{label}: logen section names no corrector stage ({', '.join(logen.STAGE_CELLS)})")
+    return targets
+
+
+# LO GENERATOR
+
+LOG8_TEMPLATE = "log8.sp.j2"
+
+
+def check_stage_count(section, source):
+    stages = section.get("stages")
+    if isinstance(stages, bool) or not isinstance(stages, int) or not 1 <= stages <= 8:
+        raise NetlistError(f"{source}: logen.stages must be a whole number of core stages from 1 to 8, got {stages!r}")
+    return stages
+
+
+def render_log8(section, label="sizing/hrm6p.json"):
+    stages = check_stage_count(section, label)
+    for name in logen.STAGE_CELLS:
+        check_stage(section.get(name), name, label)
+    dummies = [{"instance": "XDUM1", "cell": "pc8"}, {"instance": "XDUM2", "cell": "pc8"}]
+    return template(LOG8_TEMPLATE).render(sizing=label, stages=logen.cascade(stages), dummies=dummies)
+
+
+CORRECTOR_BENCH_TEMPLATE = "corrector_bench.sp.j2"
+CORRECTOR_BENCHES = {"corrector_hi": 864e6, "corrector_lo": 432e6}
+BENCH_DUTY = 0.48
+BENCH_PERIODS = (10, 2)  # settled, measured
+
+
+def corrector_probes(stages):
+    names = ["d0", "d90", "d180", "d270"]
+    for n in range(1, stages + 1):
+        names += [f"s{n}_{k}" for k in range(logen.PHASES)]
+    names += [f"lo{k}" for k in range(logen.PHASES)]
+    return names
+
+
+def render_corrector_bench(section, freq, data, label="sizing/hrm6p.json", duty=BENCH_DUTY):
+    stages = check_stage_count(section, label)
+    period = 1 / freq
+    settled, measured = BENCH_PERIODS
+    return template(CORRECTOR_BENCH_TEMPLATE).render(
+        sizing=label, freq_mhz=f"{freq / 1e6:g}", duty_pct=f"{duty * 100:g}", duty=f"{duty:g}",
+        tref=f"{period / 2:.6e}", stages=logen.cascade(stages, prefix="s", outputs="lo"),
+        line_load=f"{logen.LINE_LOAD_F * 1e15:g}f", stop=f"{(settled + measured) * period:.6e}",
+        start=f"{(settled - 0.5) * period:.6e}", data=data,
+        probes=" ".join(f"v({name})" for name in corrector_probes(stages)))
+
+
+def write_logen(sizing_path, out_dir, bench_dir):
+    section = load_logen(sizing_path)
+    label = sizing_label(sizing_path)
+    outputs = [(out_dir, "log8.spice", render_log8(section, label))]
+    for name, freq in CORRECTOR_BENCHES.items():
+        outputs.append((bench_dir, f"{name}.sp", render_corrector_bench(section, freq, f"{name}.txt", label)))
+    targets = []
+    for folder, name, text in outputs:
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(text)
+        targets.append(folder / name)
     return targets
