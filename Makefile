@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 SIZING := sizing/hrm6p.json
-CELLS := pregain gmunit
+CELLS := pregain gmunit div2
 NETLISTS := $(CELLS:%=cells/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 

@@ -9,7 +9,8 @@ from . import equations
 from .equations import EquationError
 from .kit import KitError, open_kit, snap_nm
 from . import postgain
-from .netlist import NetlistError, load_logen, load_postgain, load_pregain, write_gmunit, write_pregain, write_stages
+from .netlist import (NetlistError, load_div2, load_logen, load_postgain, load_pregain, write_div2, write_gmunit,
+                      write_pregain, write_stages)
 from .postgain import PostgainError
 from .pregain import PregainError, report, size, write_section
 
@@ -109,10 +110,13 @@ def run_netlist(options):
     load_pregain(options.sizing)
     load_postgain(options.sizing)
     load_logen(options.sizing)
+    load_div2(options.sizing)
     print(f"wrote {write_pregain(options.sizing, options.out)}")
     for target in write_gmunit(options.sizing, options.out, options.benches):
         print(f"wrote {target}")
     for target in write_stages(options.sizing, options.out):
+        print(f"wrote {target}")
+    for target in write_div2(options.sizing, options.out, options.benches):
         print(f"wrote {target}")
 
 

@@ -27,12 +27,12 @@ def um(nm):
     return f"{whole}.{fraction:03d}".rstrip("0").rstrip(".") + "u"
 
 
-def to_grid_nm(value, name, source):
+def to_grid_nm(value, name, source, section="pregain"):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-        raise NetlistError(f"{source}: pregain.{name} must be a positive number of microns, got {value!r}")
+        raise NetlistError(f"{source}: {section}.{name} must be a positive number of microns, got {value!r}")
     nm = round(value * 1000)
     if abs(nm - value * 1000) > 1e-6 or nm % GRID_NM:
-        raise NetlistError(f"{source}: pregain.{name} = {value} um is off the {GRID_NM} nm grid")
+        raise NetlistError(f"{source}: {section}.{name} = {value} um is off the {GRID_NM} nm grid")
     return nm
 
 
@@ -290,4 +290,140 @@ def write_stages(sizing_path, out_dir):
         targets.append(folder / f"{name}.spice")
     if not targets:
         raise NetlistError(f"{label}: logen section names no corrector stage ({', '.join(logen.STAGE_CELLS)})")
+    return targets
+
+
+# DIVIDE-BY-2 OF THE LO GENERATOR AND ITS BENCH
+
+DIV2_TEMPLATE = "div2.sp.j2"
+DIV2_BENCH_TEMPLATE = "div2_bench.sp.j2"
+DIV2_WIDTHS = ("pass_n_w_um", "pass_p_w_um", "drive_n_w_um", "drive_p_w_um", "keeper_n_w_um", "keeper_p_w_um")
+DIV2_LENGTHS = ("l_um", "keeper_l_um")
+DIV2_OUTPUTS = ("d0", "d90", "d180", "d270")
+MIN_WIDTH_NM = 150
+MIN_LENGTH_NM = 130
+# The kit's PCell draws a finger under 0.3 um without contacts unless its width is a multiple of 10 nm.
+WIDE_FINGER_NM = 300
+
+REFERENCE_BAND_HZ = (864e6, 1728e6)
+DUTIES = (0.48, 0.50, 0.52)
+EDGE_S = 100e-12        # linear 0-100 % edge, 60 ps from 20 % to 80 %
+RAMP_S = 1e-9           # VDD ramp of the power-up runs
+SEED_V = 0.01           # start offset between D0 and D180
+SETTLE_PERIODS = 6      # reference periods before the window
+WINDOW_PERIODS = 6      # division window; the fundamental is taken over its last 4
+POINTS_PER_PERIOD = 500
+MAX_STEP_S = 5e-12
+
+
+def load_div2(path):
+    """The logen.div2 section and its device sizes in whole nanometres."""
+    section = load_logen(path).get("div2")
+    if not isinstance(section, dict):
+        raise NetlistError(f"sizing file {path} has no 'logen.div2' section")
+
+    missing = [key for key in DIV2_WIDTHS + DIV2_LENGTHS + ("cload_ff",) if key not in section]
+    if missing:
+        raise NetlistError(f"{path}: logen.div2 section lacks {', '.join(missing)}")
+
+    sizes = {}
+    for key in DIV2_WIDTHS + DIV2_LENGTHS:
+        nm = to_grid_nm(section[key], key, path, "logen.div2")
+        least = MIN_WIDTH_NM if key in DIV2_WIDTHS else MIN_LENGTH_NM
+        if nm < least:
+            raise NetlistError(f"{path}: logen.div2.{key} = {section[key]} um is below the kit's {um(least)}m")
+        if key in DIV2_WIDTHS and nm < WIDE_FINGER_NM and nm % 10:
+            raise NetlistError(f"{path}: logen.div2.{key} = {section[key]} um is under 0.3 um and off the "
+                               f"10 nm step, which the kit's PCell draws without contacts")
+        sizes[key] = nm
+
+    load = section["cload_ff"]
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or not 0 < load < 1000:
+        raise NetlistError(f"{path}: logen.div2.cload_ff must be a load in fF, got {load!r}")
+    return section, sizes
+
+
+def div2_latches():
+    """Two latches in a ring; each stage passes the output 90 degrees later and drives its own inverted."""
+    return [
+        {"title": "LATCH 1, TRANSPARENT WHILE LOP IS HIGH", "clock": "LOP", "clock_bar": "LON",
+         "stages": [{"name": "0", "input": "D90", "node": "X0", "opposite": "X180", "output": "D0"},
+                    {"name": "180", "input": "D270", "node": "X180", "opposite": "X0", "output": "D180"}]},
+        {"title": "LATCH 2, TRANSPARENT WHILE LON IS HIGH", "clock": "LON", "clock_bar": "LOP",
+         "stages": [{"name": "90", "input": "D180", "node": "X90", "opposite": "X270", "output": "D90"},
+                    {"name": "270", "input": "D0", "node": "X270", "opposite": "X90", "output": "D270"}]},
+    ]
+
+
+def render_div2(sizing_path):
+    _, sizes = load_div2(sizing_path)
+    return template(DIV2_TEMPLATE).render(
+        sizing=sizing_label(sizing_path),
+        latches=div2_latches(),
+        pass_n_w=um(sizes["pass_n_w_um"]), pass_p_w=um(sizes["pass_p_w_um"]),
+        drive_n_w=um(sizes["drive_n_w_um"]), drive_p_w=um(sizes["drive_p_w_um"]),
+        keeper_n_w=um(sizes["keeper_n_w_um"]), keeper_p_w=um(sizes["keeper_p_w_um"]),
+        l=um(sizes["l_um"]), keeper_l=um(sizes["keeper_l_um"]),
+    )
+
+
+def div2_runs():
+    """Both band edges at every duty cycle; the 50 % runs start from power-up, the others from a forced state."""
+    runs = []
+    for band, fref in zip(("lo", "hi"), REFERENCE_BAND_HZ):
+        period = 1 / fref
+        for duty in DUTIES:
+            percent = round(duty * 100)
+            powerup = int(percent == 50)
+            runs.append({
+                "name": f"{band}{percent}",
+                "band": band,
+                "title": (f"{fref / 1e6:g} MHZ REFERENCE, {percent} % DUTY, "
+                          + ("FROM POWER-UP" if powerup else "FROM A FORCED STATE")),
+                "fref": f"{fref:g}",
+                "duty": f"{duty:g}",
+                "powerup": powerup,
+                "step": f"{period / POINTS_PER_PERIOD:.8g}",
+                "start": f"{SETTLE_PERIODS * period:.8g}",
+                "stop": f"{(SETTLE_PERIODS + WINDOW_PERIODS) * period:.8g}",
+                "quad": f"quad_err_{percent}_deg" if band == "hi" else f"quad_err_{percent}_lo_deg",
+                "power": band == "hi" and powerup,
+            })
+    return runs
+
+
+def div2_bench_values(section, label="sizing/hrm6p.json"):
+    runs = div2_runs()
+    bands = [{"figure": f"div_ok_{band}",
+              "product": " * ".join(f"$ok_{run['name']}" for run in runs if run["band"] == band)}
+             for band in ("lo", "hi")]
+    return {
+        "sizing": label,
+        "cload": f"{section['cload_ff']:g}f",
+        "edge": f"{EDGE_S:g}",
+        "ramp": f"{RAMP_S:g}",
+        "seed": f"{SEED_V:g}",
+        "max_step": f"{MAX_STEP_S:g}",
+        "outputs": DIV2_OUTPUTS,
+        "runs": runs,
+        "bands": bands,
+        "window_periods": WINDOW_PERIODS,
+        "toggles": WINDOW_PERIODS // 2,
+        "dft_points": 4 * POINTS_PER_PERIOD,
+    }
+
+
+def render_div2_bench(sizing_path):
+    section, _ = load_div2(sizing_path)
+    return template(DIV2_BENCH_TEMPLATE).render(**div2_bench_values(section, sizing_label(sizing_path)))
+
+
+def write_div2(sizing_path, out_dir, bench_dir):
+    targets = []
+    for folder, name, text in ((out_dir, "div2.spice", render_div2(sizing_path)),
+                               (bench_dir, "div2.sp", render_div2_bench(sizing_path))):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(text)
+        targets.append(folder / name)
     return targets
