@@ -10,7 +10,8 @@ from .equations import EquationError
 from .kit import KitError, open_kit, snap_nm
 from . import logen, postgain
 from .logen import LogenError
-from .netlist import NetlistError, load_logen, load_postgain, load_pregain, write_gmunit, write_pregain, write_stages
+from .netlist import (NetlistError, load_div2, load_logen, load_postgain, load_pregain, write_div2, write_gmunit,
+                      write_logen, write_pregain, write_stages)
 from .postgain import PostgainError
 from .pregain import PregainError, report, size, write_section
 
@@ -117,7 +118,8 @@ def run_logen(options):
         records = logen.characterise(model_corners, section, Path(options.workdir).resolve(), options.workers)
         logen.save_runs(options.runs, stage_runs=records)
     if options.cascade:
-        records = logen.cascade_all(model_corners, section, Path(options.workdir).resolve(), options.workers)
+        records = logen.cascade_all(model_corners, section, options.sizing, Path(options.workdir).resolve(),
+                                    options.workers)
         logen.save_runs(options.runs, cascade_runs=records)
     document = logen.load_runs(options.runs)
     model = logen.fit(document["stage_runs"])
@@ -137,10 +139,15 @@ def run_netlist(options):
     load_pregain(options.sizing)
     load_postgain(options.sizing)
     load_logen(options.sizing)
+    load_div2(options.sizing)
     print(f"wrote {write_pregain(options.sizing, options.out)}")
     for target in write_gmunit(options.sizing, options.out, options.benches):
         print(f"wrote {target}")
     for target in write_stages(options.sizing, options.out):
+        print(f"wrote {target}")
+    for target in write_div2(options.sizing, options.out, options.benches):
+        print(f"wrote {target}")
+    for target in write_logen(options.sizing, options.out, options.benches):
         print(f"wrote {target}")
 
 

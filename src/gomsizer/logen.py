@@ -511,9 +511,9 @@ LOCK_LIMIT_DEG = 10.0
 STARTUP_DRIFT_DEG = 1.0
 
 
-def log8_cells(section):
+def log8_cells(section, sizing):
     from .netlist import render_log8
-    text = cascade_cells(section) + "\n" + render_log8(section)
+    text = cascade_cells(section, sizing) + "\n" + render_log8(section)
     return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
 
 
@@ -534,7 +534,7 @@ def log8_body(freq, duty, stop, step, start=0.0, ramp=None, ic_lines=(), save_al
     return lines
 
 
-def startup_deck(section, corner, freq, duty, pattern=None):
+def startup_deck(section, sizing, corner, freq, duty, pattern=None):
     """log8 from power-up (supply ramped, no .ic), or from a latched ring pattern on every stage."""
     stop = STARTUP_PERIODS / freq
     ic_lines = []
@@ -543,7 +543,7 @@ def startup_deck(section, corner, freq, duty, pattern=None):
             ic_lines.append(".ic " + " ".join(f"v(xlo.s{n}_{k})={corner.vdd * level:g}"
                                               for k, level in enumerate(pattern)))
     title = f"log8 start-up at {freq / 1e6:g} MHz, {corner.name}, " + ("latched ring" if pattern else "power-up")
-    lines = corner_header(title, corner) + [log8_cells(section)]
+    lines = corner_header(title, corner) + [log8_cells(section, sizing)]
     lines += log8_body(freq, duty, stop, STARTUP_STEP_S, ramp=None if pattern else 2e-9, ic_lines=ic_lines,
                        save_all=True)
     return "\n".join(lines)
@@ -570,7 +570,7 @@ def run_startup(job):
     from .kit import open_kit
     from .spice import SpiceError, run
     section, corner, freq, duty = job["section"], job["corner"], job["freq_hz"], job["duty"]
-    deck = startup_deck(section, corner, freq, duty, job.get("pattern"))
+    deck = startup_deck(section, job["sizing"], corner, freq, duty, job.get("pattern"))
     try:
         result = run(deck, open_kit(), job["workdir"], name=f"startup-{corner.name}", timeout=job["timeout"])
     except SpiceError as error:
@@ -603,13 +603,13 @@ def run_startup(job):
     return record
 
 
-def sample_deck(section, corner, freq, duty, state_text, seed, step=STEP_S, periods=(1, 2)):
+def sample_deck(section, sizing, corner, freq, duty, state_text, seed, step=STEP_S, periods=(1, 2)):
     """The LO part of one mc sample: log8 with its line load from the stored state, one period
     settled and two measured."""
     settled, measured = periods
     stop = (settled + measured) / freq
     lines = corner_header(f"log8 mismatch sample {seed} at {freq / 1e6:g} MHz, {corner.name}", corner, seed)
-    lines += [log8_cells(section)]
+    lines += [log8_cells(section, sizing)]
     ic_lines = [line for line in state_text.splitlines() if line.startswith(".ic")]
     lines += log8_body(freq, duty, stop, step, start=settled / freq - 2 * step, ic_lines=ic_lines)
     return "\n".join(lines)
@@ -651,7 +651,8 @@ def run_sample(job):
     from .kit import open_kit
     from .spice import SpiceError, run
     section, corner, freq = job["section"], job["corner"], job["freq_hz"]
-    deck = sample_deck(section, corner, freq, job["duty"], job["state"], job["seed"], job.get("step", STEP_S))
+    deck = sample_deck(section, job["sizing"], corner, freq, job["duty"], job["state"], job["seed"],
+                       job.get("step", STEP_S))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = run(deck, open_kit(), job["workdir"], name=f"sample-{corner.name}", timeout=job["timeout"])
@@ -668,18 +669,18 @@ def run_sample(job):
 
 # CASCADE RUNS AND THE PHASE-CORRECTION TABLE
 
-def cascade_cells(section):
+def cascade_cells(section, sizing):
     from .netlist import render_div2, render_pc8
-    text = render_div2(section["div2"]) + render_pc8(section["pc8"], "pc8") + render_pc8(section["pc8d"], "pc8d")
+    text = render_div2(sizing) + render_pc8(section["pc8"], "pc8") + render_pc8(section["pc8d"], "pc8d")
     return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
 
 
-def cascade_deck(section, corner, freq, duty, data="cascade.txt"):
+def cascade_deck(section, sizing, corner, freq, duty, data="cascade.txt"):
     from .netlist import render_corrector_bench
     bench = render_corrector_bench(section, freq, data, duty=duty)
     title, _, body = bench.partition("\n")
     header = corner_header(f"{title}, {corner.name}", corner)
-    return "\n".join(header) + "\n" + cascade_cells(section) + "\n" + body
+    return "\n".join(header) + "\n" + cascade_cells(section, sizing) + "\n" + body
 
 
 def run_cascade(job):
@@ -689,7 +690,7 @@ def run_cascade(job):
     from .spice import SpiceError, run
 
     section, corner, freq, duty = job["section"], job["corner"], job["freq_hz"], job["duty"]
-    deck = cascade_deck(section, corner, freq, duty)
+    deck = cascade_deck(section, job["sizing"], corner, freq, duty)
     try:
         result = run(deck, open_kit(), job["workdir"], name=f"cascade-{corner.name}", timeout=job["timeout"])
     except SpiceError as error:
@@ -706,9 +707,9 @@ def run_cascade(job):
             "stages": section["stages"]}
 
 
-def cascade_all(corners, section, workdir, workers=2, timeout=1800):
+def cascade_all(corners, section, sizing, workdir, workers=2, timeout=1800):
     from concurrent.futures import ProcessPoolExecutor
-    jobs = [{"section": section, "corner": corner, "freq_hz": freq, "duty": duty, "workdir": str(workdir),
+    jobs = [{"section": section, "sizing": str(sizing), "corner": corner, "freq_hz": freq, "duty": duty, "workdir": str(workdir),
              "timeout": timeout} for corner in corners for freq in BAND_HZ for duty in DUTY_ENDS]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(run_cascade, jobs))
