@@ -164,3 +164,43 @@ def test_a_truncated_run_file_is_refused(tmp_path):
     path.write_text('{"stage_runs": [')
     with pytest.raises(LogenError, match="not valid JSON"):
         logen.load_runs(path)
+
+
+# CASCADE STRUCTURE AND DECKS
+
+def test_stage_one_takes_each_divider_phase_twice():
+    assert logen.first_inputs() == ["D0", "D0", "D90", "D90", "D180", "D180", "D270", "D270"]
+
+
+def test_the_cascade_ends_in_the_drive_stage():
+    instances = logen.cascade(3)
+    assert [i["cell"] for i in instances] == ["pc8", "pc8", "pc8", "pc8d"]
+    assert instances[1]["inputs"] == instances[0]["outputs"]
+    assert instances[-1]["outputs"] == [f"LO{k}" for k in range(8)]
+
+
+def test_every_stage_has_eight_inverters_of_each_kind():
+    inverters = logen.stage_inverters()
+    assert len(inverters) == 32
+    assert sum(i.type == "L" for i in inverters) == 16
+    outputs = [i.output for i in inverters]
+    assert all(outputs.count(f"Y{k}") == 4 for k in range(8))
+
+
+def test_instance_count_flattens_the_subcircuits():
+    deck = "\n".join(["title", ".subckt inv a y vdd vss", "XN y a vss vss sg13_lv_nmos w=1u l=0.13u",
+                      "XP y a vdd vdd sg13_lv_pmos w=2u l=0.13u", ".ends inv",
+                      ".subckt two a y vdd vss", "X1 a m vdd vss inv", "X2 m y vdd vss inv", ".ends two",
+                      "X1 in out vdd 0 two", "C1 out 0 1f"])
+    assert logen.instance_count(deck) == 4
+
+
+def test_the_latched_pattern_is_a_state_of_the_ring():
+    pattern = logen.LATCHED_PATTERN
+    for k in range(8):
+        votes = {1: 0.0, 0: 0.0}
+        for inverter in logen.stage_inverters():
+            if inverter.output == f"Y{k}" and inverter.set != "C":
+                weight = 3.0 if inverter.type == "L" else 1.0
+                votes[1 - pattern[int(inverter.input[1])]] += weight
+        assert max(votes, key=votes.get) == pattern[k]

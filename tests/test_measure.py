@@ -91,7 +91,7 @@ def bench_waves(time, quadrature, last_errors, stages=1):
 def test_post_script_prints_every_figure(tmp_path, time, capsys, monkeypatch):
     write_run(tmp_path / "run.txt", time[::5], [w[::5] for w in bench_waves(time, -3.6, [0, 0, 0, 1.5, 0, 0, 0, 0])])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert lophases.main(["run.txt", str(FREQ), "1"]) == 0
+    assert lophases.main(["run.txt", str(FREQ)]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(out["quad_err_deg"]) == pytest.approx(-3.6, abs=0.05)
     assert float(out["phase_worst_deg"]) == pytest.approx(1.5 - 1.5 / 8, abs=0.05)
@@ -108,13 +108,13 @@ def test_quadrature_sign_follows_the_late_edge(time):
 
 def test_a_missing_run_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert lophases.main(["absent.txt", str(FREQ), "1"]) == 1
+    assert lophases.main(["absent.txt", str(FREQ)]) == 1
     assert "no waveform file" in capsys.readouterr().err
 
 
 def test_a_garbled_run_file_fails(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
-    assert lophases.main(["corrector_garbled.txt", str(FREQ), "1"]) == 1
+    assert lophases.main(["corrector_garbled.txt", str(FREQ)]) == 1
     assert "not a row of numbers" in capsys.readouterr().err
 
 
@@ -122,3 +122,10 @@ def test_a_short_row_fails(tmp_path):
     (tmp_path / "run.txt").write_text("0 1 0 1\n1e-12 1 1e-12 1\n")
     with pytest.raises(MeasureError, match="columns"):
         lophases.read_wrdata(tmp_path / "run.txt", ["a", "b", "c"])
+
+
+def test_a_file_without_whole_stages_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.txt").write_text(" ".join(["0 1"] * 13) + "\n" + " ".join(["1e-12 1"] * 13) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert lophases.main(["run.txt", str(FREQ)]) == 1
+    assert "whole stages" in capsys.readouterr().err

@@ -103,6 +103,10 @@ def parser():
                     help="rerun every stage characterisation run (hours of ngspice) into the run file")
     lo.add_argument("--cascade", action="store_true",
                     help="rerun the cascade of the sizing file at every corner, band edge and duty-cycle end")
+    lo.add_argument("--startup", action="store_true",
+                    help="rerun start-up at the weakest point and write the stored locked states of tt")
+    lo.add_argument("--sample", action="store_true",
+                    help="rerun and time one mismatch sample of log8 at both band edges and three steps")
     lo.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
     lo.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
     lo.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
@@ -121,6 +125,13 @@ def run_logen(options):
         records = logen.cascade_all(model_corners, section, options.sizing, Path(options.workdir).resolve(),
                                     options.workers)
         logen.save_runs(options.runs, cascade_runs=records)
+    if options.startup:
+        records = logen.startup_all(corners, section, options.sizing, Path(options.workdir).resolve(),
+                                    options.workers)
+        logen.save_runs(options.runs, startup_runs=records)
+    if options.sample:
+        records = logen.sample_all(corners, section, options.sizing, Path(options.workdir).resolve())
+        logen.save_runs(options.runs, sample_runs=records)
     document = logen.load_runs(options.runs)
     model = logen.fit(document["stage_runs"])
     text, _ = logen.report(model, section, document, options.runs)

@@ -118,8 +118,8 @@ def read_waves(raw_path, names):
     from spicelib import RawRead
     try:
         raw = RawRead(str(raw_path))
-        time = [abs(t) for t in raw.get_trace("time").get_wave()]
-        return time, [list(raw.get_trace(f"v({name})").get_wave()) for name in names]
+        time = abs(raw.get_trace("time").get_wave())
+        return time, [raw.get_trace(f"v({name})").get_wave() for name in names]
     except (FileNotFoundError, IndexError, KeyError) as error:
         raise LogenError(f"{raw_path}: cannot read the run's waveforms ({error})") from None
 
@@ -529,7 +529,8 @@ def log8_body(freq, duty, stop, step, start=0.0, ramp=None, ic_lines=(), save_al
     lines += list(ic_lines)
     if not save_all:
         lines.append(".save " + " ".join(f"v(lo{k})" for k in range(PHASES)))
-    lines += [".options method=gear", f".tran {step:g} {stop:.6e} {start:.6e} {step:g}",
+    # interp writes one point a step; every solver point of a start-up would not fit in memory
+    lines += [".options method=gear interp", f".tran {step:g} {stop:.6e} {start:.6e} {step:g}",
               ".control", "set filetype=binary", "run", "write tran.raw", ".endc", ".end", ""]
     return lines
 
@@ -553,8 +554,8 @@ def node_state(raw_path, at_time):
     """Every node voltage of a run at the time point nearest at_time, as .ic assignments."""
     from spicelib import RawRead
     raw = RawRead(str(raw_path))
-    time = [abs(t) for t in raw.get_trace("time").get_wave()]
-    index = min(range(len(time)), key=lambda i: abs(time[i] - at_time))
+    time = abs(raw.get_trace("time").get_wave())
+    index = int(abs(time - at_time).argmin())
     state = {}
     for name in raw.get_trace_names():
         low = name.lower()
@@ -562,7 +563,7 @@ def node_state(raw_path, at_time):
             node = low[2:-1]
             if node not in ("vdd", "lop", "lon"):
                 state[node] = float(raw.get_trace(name).get_wave()[index])
-    return time[index], state
+    return float(time[index]), state
 
 
 def run_startup(job):
@@ -745,18 +746,23 @@ def format_table(rows):
 # RUN FILE AND REPORT
 
 DEFAULT_RUNS = "sizing/logen_runs.json"
-RUNS_GENERATOR = "gomsizer logen --characterise and --cascade; do not edit"
+RUNS_GENERATOR = "gomsizer logen --characterise, --cascade, --startup and --sample; do not edit"
 
 
-def save_runs(path, stage_runs=None, cascade_runs=None):
+def save_runs(path, stage_runs=None, cascade_runs=None, startup_runs=None, sample_runs=None):
     path = Path(path)
-    document = {"generator": RUNS_GENERATOR, "stage_runs": [], "cascade_runs": []}
+    document = {"generator": RUNS_GENERATOR, "stage_runs": [], "cascade_runs": [], "startup_runs": [],
+                "sample_runs": []}
     if path.exists():
         document.update(load_runs(path))
     if stage_runs is not None:
         document["stage_runs"] = stage_runs
     if cascade_runs is not None:
         document["cascade_runs"] = cascade_runs
+    if startup_runs is not None:
+        document["startup_runs"] = startup_runs
+    if sample_runs is not None:
+        document["sample_runs"] = sample_runs
     document["generator"] = RUNS_GENERATOR
     path.write_text(json.dumps(document, indent=1) + "\n")
 
@@ -826,4 +832,80 @@ def report(model, section, document, source):
     else:
         lines.append("")
         lines.append("No cascade runs in the run file: run 'gomsizer logen --cascade' for the table.")
+    for key, write in (("startup_runs", startup_report), ("sample_runs", sample_report)):
+        if document.get(key):
+            lines += ["", write(document[key])]
     return "\n".join(lines), chosen
+
+
+# START-UP AND SAMPLE CAMPAIGNS
+
+STATE_DIR = "sizing/lo_states"
+WEAKEST = ("ss_hot", 864e6)  # the drive stage carries the line load nearest the top of its locking range
+SAMPLE_STEPS_S = (STEP_S, STEP_S / 2, STEP_S * 2)
+SAMPLE_BUDGET_S = 12.0
+WORST_DUTY = 0.48
+
+
+def state_path(corner_name, freq, duty=WORST_DUTY):
+    return Path(STATE_DIR) / f"log8_{corner_name}_{freq / 1e6:g}mhz_duty{duty * 100:g}.ic"
+
+
+def startup_all(corners, section, sizing, workdir, workers=2, timeout=3000):
+    """Lock from power-up and from a latched ring at the weakest point, and the stored states of tt."""
+    from concurrent.futures import ProcessPoolExecutor
+    corner, freq = corners[WEAKEST[0]], WEAKEST[1]
+    base = {"section": section, "sizing": str(sizing), "duty": WORST_DUTY, "workdir": str(workdir),
+            "timeout": timeout}
+    jobs = [dict(base, corner=corner, freq_hz=freq),
+            dict(base, corner=corner, freq_hz=freq, pattern=LATCHED_PATTERN)]
+    Path(STATE_DIR).mkdir(parents=True, exist_ok=True)
+    for band_edge in BAND_HZ:
+        jobs.append(dict(base, corner=corners["tt"], freq_hz=band_edge,
+                         state_out=str(state_path("tt", band_edge))))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run_startup, jobs))
+
+
+def sample_all(corners, section, sizing, workdir, seed=1, timeout=3000):
+    """One mismatch sample at both band edges at 5 ps, and again at half and twice the step, one at a time
+    so that the CPU seconds are those of a lone run."""
+    records = []
+    for band_edge in BAND_HZ:
+        path = state_path("tt", band_edge)
+        try:
+            state = path.read_text()
+        except FileNotFoundError:
+            raise LogenError(f"no stored state {path}; run 'gomsizer logen --startup' first") from None
+        for step in SAMPLE_STEPS_S:
+            records.append(run_sample({"section": section, "sizing": str(sizing), "corner": corners["tt"],
+                                       "freq_hz": band_edge, "duty": WORST_DUTY, "state": state, "seed": seed,
+                                       "step": step, "workdir": str(workdir), "timeout": timeout}))
+    return records
+
+
+def startup_report(records):
+    lines = ["Start-up of log8 (lock: every line within 10 deg of its place, drift under 1 deg a period)"]
+    for record in records:
+        state = "locked" if record["locked"] else "NOT LOCKED"
+        lines.append(f"  {record['corner']:8} {record['freq_hz'] / 1e6:5g} MHz  from {record['start']:13} "
+                     f"{state}, within 10 deg after {record['periods_to_lock']} periods, worst line "
+                     f"{max(abs(e) for e in record['errors_deg']):.3f} deg, drift {record['drift_deg']:.3f} deg")
+    return "\n".join(lines)
+
+
+def sample_report(records):
+    import numpy as np
+    lines = [f"One mismatch sample of log8 (tt, seed {records[0]['seed']}, schematic, "
+             f"{records[0]['instances']} device instances, budget {SAMPLE_BUDGET_S:g} CPU s on average)"]
+    for band_edge in BAND_HZ:
+        runs = {record["step_s"]: record for record in records if record["freq_hz"] == band_edge}
+        base = runs[STEP_S]
+        lines.append(f"  {band_edge / 1e6:g} MHz: {base['cpu_s']:.1f} CPU s at 5 ps, drift {base['drift_deg']:.3f} deg")
+        for step in SAMPLE_STEPS_S[1:]:
+            change = float(np.max(np.abs(np.array(runs[step]["errors_deg"]) - np.array(base["errors_deg"]))))
+            lines.append(f"    step {step * 1e12:g} ps: {runs[step]['cpu_s']:.1f} CPU s, largest phase change "
+                         f"{change:.3f} deg")
+    average = sum(r["cpu_s"] for r in records if r["step_s"] == STEP_S) / len(BAND_HZ)
+    lines.append(f"  average of both band edges at 5 ps: {average:.1f} CPU s against {SAMPLE_BUDGET_S:g} s")
+    return "\n".join(lines)

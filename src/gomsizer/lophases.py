@@ -10,7 +10,9 @@ DIVIDER = ("d0", "d90", "d180", "d270")
 
 
 def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file: each vector comes as a (time, value) pair."""
+    """Columns of an ngspice wrdata file: each vector comes as a (time, value) pair.
+
+    names may be a function of the column count, for a file whose width sets its contents."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -24,9 +26,11 @@ def read_wrdata(path, names):
             values = [float(field) for field in line.split()]
         except ValueError:
             raise MeasureError(f"{path}, line {number}: not a row of numbers") from None
+        rows.append(values)
+        if callable(names):
+            names = names(len(values))
         if len(values) != 2 * len(names):
             raise MeasureError(f"{path}, line {number}: {len(values)} columns, {2 * len(names)} expected")
-        rows.append(values)
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     time = [row[0] for row in rows]
@@ -41,6 +45,14 @@ def quadrature_error(time, waves, freq, periods=2):
     first = measure.wrap(lag["d90"] - lag["d0"] - 90)
     second = measure.wrap(lag["d270"] - lag["d180"] - 90)
     return (first + second) / 2
+
+
+def bench_names(columns):
+    """Probe names of a corrector bench file: the divider, then eight lines per stage."""
+    lines, rest = divmod(columns // 2 - len(DIVIDER), PHASES)
+    if columns % 2 or rest or lines < 1:
+        raise MeasureError(f"{columns} columns do not hold the divider and whole stages of {PHASES} lines")
+    return list(DIVIDER) + [name for group in stage_names(lines - 1) for name in group]
 
 
 def stage_names(stages):
@@ -67,13 +79,12 @@ def main(argv=None):
                                      description="phase figures of a corrector bench run")
     parser.add_argument("data", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("freq", type=float, help="LO frequency in Hz")
-    parser.add_argument("stages", type=int, help="core stages ahead of the drive stage")
     options = parser.parse_args(argv)
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / options.data
-    names = list(DIVIDER) + [name for group in stage_names(options.stages) for name in group]
     try:
-        time, waves = read_wrdata(path, names)
-        values = figures(time, waves, options.freq, options.stages)
+        time, waves = read_wrdata(path, bench_names)
+        stages = (len(waves) - len(DIVIDER)) // PHASES - 1
+        values = figures(time, waves, options.freq, stages)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
