@@ -107,6 +107,8 @@ def parser():
                     help="rerun start-up at the weakest point and write the stored locked states of tt")
     lo.add_argument("--sample", action="store_true",
                     help="rerun and time one mismatch sample of log8 at both band edges and three steps")
+    lo.add_argument("--drivers", action="store_true",
+                    help="rerun the mismatch comparison of the drive stage on the lines and behind buffers")
     lo.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
     lo.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
     lo.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
@@ -129,6 +131,9 @@ def run_logen(options):
         records = logen.startup_all(corners, section, options.sizing, Path(options.workdir).resolve(),
                                     options.workers)
         logen.save_runs(options.runs, startup_runs=records)
+    if options.drivers:
+        records = logen.drivers_all(corners, section, Path(options.workdir).resolve(), options.workers)
+        logen.save_runs(options.runs, driver_runs=records)
     if options.sample:
         records = logen.sample_all(corners, section, options.sizing, Path(options.workdir).resolve())
         logen.save_runs(options.runs, sample_runs=records)

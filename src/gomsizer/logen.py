@@ -746,13 +746,13 @@ def format_table(rows):
 # RUN FILE AND REPORT
 
 DEFAULT_RUNS = "sizing/logen_runs.json"
-RUNS_GENERATOR = "gomsizer logen --characterise, --cascade, --startup and --sample; do not edit"
+RUNS_GENERATOR = "gomsizer logen --characterise, --cascade, --drivers, --startup and --sample; do not edit"
 
 
-def save_runs(path, stage_runs=None, cascade_runs=None, startup_runs=None, sample_runs=None):
+def save_runs(path, stage_runs=None, cascade_runs=None, startup_runs=None, sample_runs=None, driver_runs=None):
     path = Path(path)
     document = {"generator": RUNS_GENERATOR, "stage_runs": [], "cascade_runs": [], "startup_runs": [],
-                "sample_runs": []}
+                "sample_runs": [], "driver_runs": []}
     if path.exists():
         document.update(load_runs(path))
     if stage_runs is not None:
@@ -763,6 +763,8 @@ def save_runs(path, stage_runs=None, cascade_runs=None, startup_runs=None, sampl
         document["startup_runs"] = startup_runs
     if sample_runs is not None:
         document["sample_runs"] = sample_runs
+    if driver_runs is not None:
+        document["driver_runs"] = driver_runs
     document["generator"] = RUNS_GENERATOR
     path.write_text(json.dumps(document, indent=1) + "\n")
 
@@ -832,7 +834,8 @@ def report(model, section, document, source):
     else:
         lines.append("")
         lines.append("No cascade runs in the run file: run 'gomsizer logen --cascade' for the table.")
-    for key, write in (("startup_runs", startup_report), ("sample_runs", sample_report)):
+    for key, write in (("driver_runs", driver_report), ("startup_runs", startup_report),
+                       ("sample_runs", sample_report)):
         if document.get(key):
             lines += ["", write(document[key])]
     return "\n".join(lines), chosen
@@ -908,4 +911,91 @@ def sample_report(records):
                          f"{change:.3f} deg")
     average = sum(r["cpu_s"] for r in records if r["step_s"] == STEP_S) / len(BAND_HZ)
     lines.append(f"  average of both band edges at 5 ps: {average:.1f} CPU s against {SAMPLE_BUDGET_S:g} s")
+    return "\n".join(lines)
+
+
+# DRIVERS: LAST STAGE ON THE LINES, OR BUFFERS AHEAD OF IT
+
+DRIVER_BUFFER_UM = ((2.0, 4.0), (6.0, 12.0))  # NMOS, PMOS widths of the two inverters of a line buffer
+DRIVER_SEEDS = 20
+
+
+def driver_deck(section, corner, freq, seed, buffered):
+    """Ideal divider phases into the cascade; with buffered, every line passes two inverters before the
+    drive stage."""
+    period = 1 / freq
+    stop = 12 * period
+    even = [0.0, 0.0, 0.0, 0.0]
+    errors = [even[k // 2] - (45.0 if k % 2 else 0.0) for k in range(PHASES)]
+    lines = corner_header(f"drivers {'buffered' if buffered else 'direct'}, seed {seed}", corner, seed)
+    lines += ["VDD vdd 0 {vdd}", stage_cells(section["pc8"], "pc8d", section["pc8d"])]
+    lines += pulse_sources(freq, errors)
+    previous = [f"in{k}" for k in range(PHASES)]
+    for n in range(1, section["stages"] + 1):
+        outputs = [f"s{n}_{k}" for k in range(PHASES)]
+        lines.append(f"XS{n} {' '.join(previous)} {' '.join(outputs)} vdd 0 pc8")
+        previous = outputs
+    if buffered:
+        for k in range(PHASES):
+            node = previous[k]
+            for j, (wn, wp) in enumerate(DRIVER_BUFFER_UM):
+                out = f"b{k}_{j}"
+                lines.append(f"XBN{k}_{j} {out} {node} 0 0 sg13_lv_nmos w={wn:g}u l=0.13u ng=1")
+                lines.append(f"XBP{k}_{j} {out} {node} vdd vdd sg13_lv_pmos w={wp:g}u l=0.13u ng=1")
+                node = out
+            previous[k] = node
+    lines.append(f"XDRV {' '.join(previous)} {nets('lo')} vdd 0 pc8d")
+    lines += [f"CLINE{k} lo{k} 0 {LINE_LOAD_F:g}" for k in range(PHASES)]
+    lines += [".save " + " ".join(f"v(lo{k})" for k in range(PHASES)) + " i(vdd)",
+              ".options method=gear interp", f".tran {STEP_S:g} {stop:.6e} {stop - 3 * period:.6e} {STEP_S:g}",
+              ".control", "set filetype=binary", "run",
+              f"meas tran isupply avg i(vdd) from={stop - 2 * period:.6e} to={stop:.6e}",
+              "write tran.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_driver(job):
+    import resource
+    from . import measure
+    from .kit import open_kit
+    from .spice import SpiceError, run
+    deck = driver_deck(job["section"], job["corner"], job["freq_hz"], job["seed"], job["buffered"])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = run(deck, open_kit(), job["workdir"], name="drivers", timeout=job["timeout"])
+    except SpiceError as error:
+        raise LogenError(str(error)) from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    time, waves = read_waves(result.folder / "tran.raw", [f"lo{k}" for k in range(PHASES)])
+    return {"arrangement": "buffered" if job["buffered"] else "direct", "seed": job["seed"],
+            "corner": job["corner"].name, "freq_hz": job["freq_hz"],
+            "errors_deg": [round(e, 4) for e in measure.line_errors(time, waves, job["freq_hz"])],
+            "power_uw": round(-read_measure(result.log, "isupply") * job["corner"].vdd * 1e6, 1),
+            "cpu_s": round((after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), 2),
+            "instances": instance_count(deck)}
+
+
+def drivers_all(corners, section, workdir, workers=2, seeds=DRIVER_SEEDS, timeout=3000):
+    from concurrent.futures import ProcessPoolExecutor
+    jobs = [{"section": section, "corner": corners["tt"], "freq_hz": max(BAND_HZ), "seed": seed,
+             "buffered": buffered, "workdir": str(workdir), "timeout": timeout}
+            for buffered in (False, True) for seed in range(1, seeds + 1)]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run_driver, jobs))
+
+
+def driver_report(records):
+    import numpy as np
+    lines = ["Drivers: phase sigma per line over mismatch samples (tt, 864 MHz, ideal divider phases, "
+             f"{LINE_LOAD_F * 1e15:.1f} fF a line)"]
+    for arrangement in ("direct", "buffered"):
+        runs = [r for r in records if r["arrangement"] == arrangement]
+        if len(runs) < 2:
+            raise LogenError(f"fewer than two {arrangement} driver samples")
+        errors = np.array([r["errors_deg"] for r in runs])
+        sigma = errors.std(axis=0, ddof=1)
+        lines.append(f"  {arrangement:8} {len(runs)} samples, {runs[0]['instances']} devices: sigma per line "
+                     f"{sigma.min():.3f} to {sigma.max():.3f} deg (3 sigma {3 * sigma.max():.2f} deg), "
+                     f"supply {np.mean([r['power_uw'] for r in runs]) / 1000:.2f} mW, "
+                     f"{np.mean([r['cpu_s'] for r in runs]):.1f} CPU s a run")
     return "\n".join(lines)

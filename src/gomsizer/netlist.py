@@ -286,6 +286,10 @@ def write_stages(sizing_path, out_dir):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{name}.spice").write_text(render_pc8(section[name], name, label))
         targets.append(folder / f"{name}.spice")
+    if "lobuf" in section:
+        folder = Path(out_dir)
+        (folder / "lobuf.spice").write_text(render_lobuf(section, label))
+        targets.append(folder / "lobuf.spice")
     if not targets:
         raise NetlistError(f"{label}: logen section names no corrector stage ({', '.join(logen.STAGE_CELLS)})")
     return targets
@@ -486,3 +490,26 @@ def write_div2(sizing_path, out_dir, bench_dir):
         (folder / name).write_text(text)
         targets.append(folder / name)
     return targets
+
+
+# LINE BUFFERS AHEAD OF THE DRIVE STAGE
+
+LOBUF_TEMPLATE = "lobuf.sp.j2"
+LOBUF_KEYS = ("first_w_um", "second_w_um", "length_um")
+
+
+def render_lobuf(section, label="sizing/hrm6p.json"):
+    buffers = section.get("lobuf")
+    if not isinstance(buffers, dict):
+        raise NetlistError(f"{label}: logen.lobuf is missing or not an object")
+    nm = {}
+    for key in LOBUF_KEYS:
+        value = buffers.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise NetlistError(f"{label}: logen.lobuf.{key} must be a positive number of microns, got {value!r}")
+        nm[key] = to_grid_nm(value, f"lobuf.{key}", label)
+    p_to_n = buffers.get("p_to_n", logen.P_TO_N)
+    return template(LOBUF_TEMPLATE).render(
+        sizing=label, lines=[{"k": k} for k in range(logen.PHASES)], length=um(nm["length_um"]),
+        first_n=um(nm["first_w_um"]), first_p=um(round(nm["first_w_um"] * p_to_n)),
+        second_n=um(nm["second_w_um"]), second_p=um(round(nm["second_w_um"] * p_to_n)))
