@@ -174,7 +174,7 @@ def test_stage_one_takes_each_divider_phase_twice():
 
 def test_the_cascade_ends_in_the_drive_stage():
     instances = logen.cascade(3)
-    assert [i["cell"] for i in instances] == ["pc8", "pc8", "pc8", "pc8d"]
+    assert [i["cell"] for i in instances] == ["pc8", "pc8", "pc8", "lobuf", "pc8d"]
     assert instances[1]["inputs"] == instances[0]["outputs"]
     assert instances[-1]["outputs"] == [f"LO{k}" for k in range(8)]
 

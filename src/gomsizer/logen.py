@@ -97,7 +97,12 @@ def stage_deck(cells, dut, corner, freq, errors, seed=None, line_load=LINE_LOAD_
     lines = corner_header(f"{dut} stage at {freq / 1e6:g} MHz, {corner.name}", corner, seed)
     lines += ["VDD vdd 0 {vdd}", "VDUT vdut 0 {vdd}", cells]
     lines += pulse_sources(freq, errors)
-    lines.append(f"XSHAPE {nets('in')} {nets('x')} vdd 0 pc8")
+    if dut == "pc8d":
+        # the drive stage takes its inputs through the line buffers, as in log8
+        lines.append(f"XSHAPE {nets('in')} {nets('s')} vdd 0 pc8")
+        lines.append(f"XBUF {nets('s')} {nets('x')} vdd 0 lobuf")
+    else:
+        lines.append(f"XSHAPE {nets('in')} {nets('x')} vdd 0 pc8")
     lines.append(f"XDUT {nets('x')} {nets('y')} vdut 0 {dut}")
     if dut == "pc8d":
         lines += [f"CLINE{k} y{k} 0 {line_load:g}" for k in range(PHASES)]
@@ -132,11 +137,13 @@ def read_measure(log, name):
     return float(match.group(1))
 
 
-def stage_cells(core, dut_name=None, dut=None):
-    from .netlist import render_pc8
+def stage_cells(core, dut_name=None, dut=None, buffers=None):
+    from .netlist import render_lobuf, render_pc8
     text = render_pc8(core, "pc8")
     if dut_name and dut_name != "pc8":
         text += render_pc8(dut, dut_name)
+    if buffers:
+        text += render_lobuf({"lobuf": buffers})
     return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
 
 
@@ -147,7 +154,7 @@ def run_stage(job):
     from .spice import SpiceError, run
 
     corner = job["corner"]
-    cells = stage_cells(job["core"], job["dut"], job.get("drive"))
+    cells = stage_cells(job["core"], job["dut"], job.get("drive"), job.get("buffers") if job["dut"] == "pc8d" else None)
     deck = stage_deck(cells, job["dut"], corner, job["freq_hz"], job["errors"], job.get("seed"))
     try:
         result = run(deck, open_kit(), job["workdir"], name=f"{job['dut']}-{corner.name}", timeout=job["timeout"])
@@ -190,6 +197,7 @@ def plan_jobs(corners, section, workdir, seeds=3, timeout=900, duts=("pc8", "pc8
 
     def add(dut, stage, core, corner, freq, pattern, seed=None):
         jobs.append({"dut": dut, "stage": stage, "core": core, "drive": section.get("pc8d"),
+                     "buffers": section.get("lobuf"),
                      "corner": corner, "freq_hz": freq, "pattern": pattern,
                      "errors": FIT_PATTERNS[pattern], "seed": seed, "workdir": str(workdir),
                      "timeout": timeout})
@@ -362,6 +370,9 @@ def cascade(stages, prefix="S", outputs="LO"):
         nets_out = [f"{prefix}{n}_{k}" for k in range(PHASES)]
         instances.append({"instance": f"XS{n}", "cell": "pc8", "inputs": previous, "outputs": nets_out})
         previous = nets_out
+    buffered = [f"{prefix}B_{k}" for k in range(PHASES)]
+    instances.append({"instance": "XBUF", "cell": "lobuf", "inputs": previous, "outputs": buffered})
+    previous = buffered
     instances.append({"instance": "XDRV", "cell": "pc8d", "inputs": previous,
                       "outputs": [f"{outputs}{k}" for k in range(PHASES)]})
     return instances
@@ -671,8 +682,9 @@ def run_sample(job):
 # CASCADE RUNS AND THE PHASE-CORRECTION TABLE
 
 def cascade_cells(section, sizing):
-    from .netlist import render_div2, render_pc8
-    text = render_div2(sizing) + render_pc8(section["pc8"], "pc8") + render_pc8(section["pc8d"], "pc8d")
+    from .netlist import render_div2, render_lobuf, render_pc8
+    text = (render_div2(sizing) + render_pc8(section["pc8"], "pc8") + render_lobuf(section)
+            + render_pc8(section["pc8d"], "pc8d"))
     return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
 
 
@@ -916,7 +928,6 @@ def sample_report(records):
 
 # DRIVERS: LAST STAGE ON THE LINES, OR BUFFERS AHEAD OF IT
 
-DRIVER_BUFFER_UM = ((2.0, 4.0), (6.0, 12.0))  # NMOS, PMOS widths of the two inverters of a line buffer
 DRIVER_SEEDS = 20
 
 
@@ -928,7 +939,7 @@ def driver_deck(section, corner, freq, seed, buffered):
     even = [0.0, 0.0, 0.0, 0.0]
     errors = [even[k // 2] - (45.0 if k % 2 else 0.0) for k in range(PHASES)]
     lines = corner_header(f"drivers {'buffered' if buffered else 'direct'}, seed {seed}", corner, seed)
-    lines += ["VDD vdd 0 {vdd}", stage_cells(section["pc8"], "pc8d", section["pc8d"])]
+    lines += ["VDD vdd 0 {vdd}", stage_cells(section["pc8"], "pc8d", section["pc8d"], section["lobuf"])]
     lines += pulse_sources(freq, errors)
     previous = [f"in{k}" for k in range(PHASES)]
     for n in range(1, section["stages"] + 1):
@@ -936,14 +947,9 @@ def driver_deck(section, corner, freq, seed, buffered):
         lines.append(f"XS{n} {' '.join(previous)} {' '.join(outputs)} vdd 0 pc8")
         previous = outputs
     if buffered:
-        for k in range(PHASES):
-            node = previous[k]
-            for j, (wn, wp) in enumerate(DRIVER_BUFFER_UM):
-                out = f"b{k}_{j}"
-                lines.append(f"XBN{k}_{j} {out} {node} 0 0 sg13_lv_nmos w={wn:g}u l=0.13u ng=1")
-                lines.append(f"XBP{k}_{j} {out} {node} vdd vdd sg13_lv_pmos w={wp:g}u l=0.13u ng=1")
-                node = out
-            previous[k] = node
+        buffered_nets = [f"b{k}" for k in range(PHASES)]
+        lines.append(f"XBUF {' '.join(previous)} {' '.join(buffered_nets)} vdd 0 lobuf")
+        previous = buffered_nets
     lines.append(f"XDRV {' '.join(previous)} {nets('lo')} vdd 0 pc8d")
     lines += [f"CLINE{k} lo{k} 0 {LINE_LOAD_F:g}" for k in range(PHASES)]
     lines += [".save " + " ".join(f"v(lo{k})" for k in range(PHASES)) + " i(vdd)",
