@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 SIZING := sizing/hrm6p.json
-CELLS := pregain gmunit pc8 pc8d
+CELLS := pregain gmunit div2 pc8 lobuf pc8d
 NETLISTS := $(CELLS:%=cells/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 

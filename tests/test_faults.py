@@ -10,7 +10,7 @@ FAULTS = sorted((ROOT / "tests/faults").glob("*.patch"))
 
 
 def test_faults_present():
-    assert [path.name for path in FAULTS] == ["rppd_unit_long.patch"]
+    assert [path.name for path in FAULTS] == ["corrector_l_to_s.patch", "rppd_unit_long.patch"]
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=lambda path: path.stem)
@@ -25,7 +25,18 @@ def test_fault_applies_to_a_copy(fault, tmp_path):
     result = subprocess.run(["patch", "-p1", "--forward", "-i", str(fault)], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "XR_IP25_1 BBIP IP25_N1 VSS rppd w=2u l=56.15u" in (tmp_path / "cells/pregain.spice").read_text()
+    if fault.stem == "rppd_unit_long":
+        assert "XR_IP25_1 BBIP IP25_N1 VSS rppd w=2u l=56.15u" in (tmp_path / "cells/pregain.spice").read_text()
+    else:
+        drive = (tmp_path / "cells/pc8d.spice").read_text()
+        assert "XA3N Y0 Y3 VSS VSS sg13_lv_nmos w=8u" in drive
+        assert "XA2N Y7 Y2 VSS VSS sg13_lv_nmos w=4u" in drive
+        assert 'if cell == "pc8d" and name == "A3"' in (tmp_path / "layout/pc8.py").read_text()
+
+
+def test_the_swapped_inverter_takes_the_s_type_size():
+    drive = json.loads((ROOT / "sizing/hrm6p.json").read_text())["logen"]["pc8d"]
+    assert drive["unit_w_um"] == 8.0 and drive["unit_w_um"] * drive["ratio"] == 4.0
 
 
 def test_long_unit_is_ten_percent_long():

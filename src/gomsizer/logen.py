@@ -682,8 +682,8 @@ def run_sample(job):
 # CASCADE RUNS AND THE PHASE-CORRECTION TABLE
 
 def cascade_cells(section, sizing):
-    from .netlist import render_div2, render_lobuf, render_pc8
-    text = (render_div2(sizing) + render_pc8(section["pc8"], "pc8") + render_lobuf(section)
+    from .netlist import load_div2, render_div2, render_lobuf, render_pc8
+    text = (render_div2(*load_div2(sizing)) + render_pc8(section["pc8"], "pc8") + render_lobuf(section)
             + render_pc8(section["pc8d"], "pc8d"))
     return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
 

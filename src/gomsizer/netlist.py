@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 from pathlib import Path
@@ -356,141 +357,131 @@ def write_logen(sizing_path, out_dir, bench_dir):
     return targets
 
 
-# DIVIDE-BY-2 OF THE LO GENERATOR AND ITS BENCH
+# DIVIDE-BY-2
 
 DIV2_TEMPLATE = "div2.sp.j2"
 DIV2_BENCH_TEMPLATE = "div2_bench.sp.j2"
-DIV2_WIDTHS = ("pass_n_w_um", "pass_p_w_um", "drive_n_w_um", "drive_p_w_um", "keeper_n_w_um", "keeper_p_w_um")
-DIV2_LENGTHS = ("l_um", "keeper_l_um")
-DIV2_OUTPUTS = ("d0", "d90", "d180", "d270")
-MIN_WIDTH_NM = 150
-MIN_LENGTH_NM = 130
-# The kit's PCell draws a finger under 0.3 um without contacts unless its width is a multiple of 10 nm.
-WIDE_FINGER_NM = 300
+DIV2_SIZES = {  # name: least and largest value in um
+    "clocked_n_w_um": (0.15, 20.0), "clocked_p_w_um": (0.15, 20.0), "clocked_l_um": (0.13, 10.0),
+    "keeper_n_w_um": (0.15, 20.0), "keeper_p_w_um": (0.15, 20.0), "keeper_l_um": (0.13, 10.0),
+}
+DIV2_CLOAD_FF = (1.0, 1000.0)
 
-REFERENCE_BAND_HZ = (864e6, 1728e6)
-DUTIES = (0.48, 0.50, 0.52)
-EDGE_S = 100e-12        # linear 0-100 % edge, 60 ps from 20 % to 80 %
-RAMP_S = 1e-9           # VDD ramp of the power-up runs
-SEED_V = 0.01           # start offset between D0 and D180
-SETTLE_PERIODS = 6      # reference periods before the window
-WINDOW_PERIODS = 6      # division window; the fundamental is taken over its last 4
-POINTS_PER_PERIOD = 500
-MAX_STEP_S = 5e-12
+# Each half drives one output from the other latch through a clocked inverter, and its keeper
+# inverter takes the other output of its own latch.
+DIV2_HALVES = (
+    {"output": "D0", "input": "D90", "partner": "D180", "clock": "LOP", "clock_bar": "LON"},
+    {"output": "D180", "input": "D270", "partner": "D0", "clock": "LOP", "clock_bar": "LON"},
+    {"output": "D90", "input": "D180", "partner": "D270", "clock": "LON", "clock_bar": "LOP"},
+    {"output": "D270", "input": "D0", "partner": "D90", "clock": "LON", "clock_bar": "LOP"},
+)
+
+# BENCH RUNS
+# A run without a start ramps the supply from 0 V. A start gives the outputs D0, D90, D180 and D270
+# as fractions of VDD: both latches or latch 1 alone hold two equal outputs.
+DIV2_BOTH_EQUAL = (1, 0, 1, 0)
+DIV2_ONE_EQUAL = (1, 1, 1, 0)
+DIV2_RUNS = (
+    # name, reference Hz, LOP duty, start, settling reference periods
+    ("lo", 864e6, 0.50, None, 3),
+    ("lo48", 864e6, 0.48, DIV2_BOTH_EQUAL, 3),
+    ("lo52", 864e6, 0.52, DIV2_ONE_EQUAL, 3),
+    ("hi", 1728e6, 0.50, None, 4),
+    ("hi48", 1728e6, 0.48, DIV2_BOTH_EQUAL, 4),
+    ("hi52", 1728e6, 0.52, DIV2_ONE_EQUAL, 4),
+)
+DIV2_COUNTED = 4  # reference periods in which every edge is counted
+DIV2_MEASURED = 4  # the last of those, two output periods, for the phases and the power
+DIV2_SAMPLES = 500  # linearised points a reference period
+DIV2_RAMP_S = 200e-12
+DIV2_EDGE_S = 100e-12  # 0 to 100 %, so 60 ps from 20 to 80 %
+DIV2_MAX_STEP_S = 5e-12
 
 
-def load_div2(path):
-    """The logen.div2 section and its device sizes in whole nanometres."""
+def load_div2(sizing_path):
+    path = Path(sizing_path)
     section = load_logen(path).get("div2")
     if not isinstance(section, dict):
         raise NetlistError(f"sizing file {path} has no 'logen.div2' section")
 
-    missing = [key for key in DIV2_WIDTHS + DIV2_LENGTHS + ("cload_ff",) if key not in section]
+    expected = set(DIV2_SIZES) | {"cload_ff"}
+    missing = sorted(expected - set(section))
     if missing:
-        raise NetlistError(f"{path}: logen.div2 section lacks {', '.join(missing)}")
+        raise NetlistError(f"{path}: logen.div2 lacks {', '.join(missing)}")
+    unknown = sorted(set(section) - expected)
+    if unknown:
+        raise NetlistError(f"{path}: logen.div2 holds unknown keys {', '.join(unknown)}")
 
     sizes = {}
-    for key in DIV2_WIDTHS + DIV2_LENGTHS:
-        nm = to_grid_nm(section[key], key, path, "logen.div2")
-        least = MIN_WIDTH_NM if key in DIV2_WIDTHS else MIN_LENGTH_NM
-        if nm < least:
-            raise NetlistError(f"{path}: logen.div2.{key} = {section[key]} um is below the kit's {um(least)}m")
-        if key in DIV2_WIDTHS and nm < WIDE_FINGER_NM and nm % 10:
-            raise NetlistError(f"{path}: logen.div2.{key} = {section[key]} um is under 0.3 um and off the "
-                               f"10 nm step, which the kit's PCell draws without contacts")
-        sizes[key] = nm
-
-    load = section["cload_ff"]
-    if isinstance(load, bool) or not isinstance(load, (int, float)) or not 0 < load < 1000:
-        raise NetlistError(f"{path}: logen.div2.cload_ff must be a load in fF, got {load!r}")
+    for name, (low, high) in DIV2_SIZES.items():
+        value = section[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise NetlistError(f"{path}: logen.div2.{name} must be a number of microns, got {value!r}")
+        nm = round(value * 1000)
+        if abs(nm - value * 1000) > 1e-6 or nm % GRID_NM:
+            raise NetlistError(f"{path}: logen.div2.{name} = {value} um is off the {GRID_NM} nm grid")
+        if not low <= value <= high:
+            raise NetlistError(f"{path}: logen.div2.{name} = {value} um lies outside {low:g} to {high:g} um")
+        sizes[name] = nm
+    cload = section["cload_ff"]
+    low, high = DIV2_CLOAD_FF
+    if isinstance(cload, bool) or not isinstance(cload, (int, float)) or not low <= cload <= high:
+        raise NetlistError(f"{path}: logen.div2.cload_ff must lie between {low:g} and {high:g} fF, got {cload!r}")
     return section, sizes
 
 
-def div2_latches():
-    """Two latches in a ring; each stage passes the output 90 degrees later and drives its own inverted."""
-    return [
-        {"title": "LATCH 1, TRANSPARENT WHILE LOP IS HIGH", "clock": "LOP", "clock_bar": "LON",
-         "stages": [{"name": "0", "input": "D90", "node": "X0", "opposite": "X180", "output": "D0"},
-                    {"name": "180", "input": "D270", "node": "X180", "opposite": "X0", "output": "D180"}]},
-        {"title": "LATCH 2, TRANSPARENT WHILE LON IS HIGH", "clock": "LON", "clock_bar": "LOP",
-         "stages": [{"name": "90", "input": "D180", "node": "X90", "opposite": "X270", "output": "D90"},
-                    {"name": "270", "input": "D0", "node": "X270", "opposite": "X90", "output": "D270"}]},
-    ]
-
-
-def render_div2(sizing_path):
-    _, sizes = load_div2(sizing_path)
-    return template(DIV2_TEMPLATE).render(
-        sizing=sizing_label(sizing_path),
-        latches=div2_latches(),
-        pass_n_w=um(sizes["pass_n_w_um"]), pass_p_w=um(sizes["pass_p_w_um"]),
-        drive_n_w=um(sizes["drive_n_w_um"]), drive_p_w=um(sizes["drive_p_w_um"]),
-        keeper_n_w=um(sizes["keeper_n_w_um"]), keeper_p_w=um(sizes["keeper_p_w_um"]),
-        l=um(sizes["l_um"]), keeper_l=um(sizes["keeper_l_um"]),
-    )
-
-
 def div2_runs():
-    """Both band edges at every duty cycle; the 50 % runs start from power-up, the others from a forced state."""
     runs = []
-    for band, fref in zip(("lo", "hi"), REFERENCE_BAND_HZ):
-        period = 1 / fref
-        for duty in DUTIES:
-            percent = round(duty * 100)
-            powerup = int(percent == 50)
-            runs.append({
-                "name": f"{band}{percent}",
-                "band": band,
-                "title": (f"{fref / 1e6:g} MHZ REFERENCE, {percent} % DUTY, "
-                          + ("FROM POWER-UP" if powerup else "FROM A FORCED STATE")),
-                "fref": f"{fref:g}",
-                "duty": f"{duty:g}",
-                "powerup": powerup,
-                "step": f"{period / POINTS_PER_PERIOD:.8g}",
-                "start": f"{SETTLE_PERIODS * period:.8g}",
-                "stop": f"{(SETTLE_PERIODS + WINDOW_PERIODS) * period:.8g}",
-                "quad": f"quad_err_{percent}_deg" if band == "hi" else f"quad_err_{percent}_lo_deg",
-                "power": band == "hi" and powerup,
-            })
+    for name, reference, duty, start, settling in DIV2_RUNS:
+        period = 1 / reference
+        band = "lo" if reference < 1e9 else "hi"
+        runs.append({
+            "name": name,
+            "band": band,
+            "reference": f"{reference:g}",
+            "reference_mhz": f"{reference / 1e6:g}",
+            "duty": f"{duty:g}",
+            "up": 1 if start is None else 0,
+            "start": [0, 0, 0, 0] if start is None else list(start),
+            "step": f"{period / DIV2_SAMPLES:.6g}",
+            "stop": f"{DIV2_RAMP_S + (0.5 + settling + DIV2_COUNTED) * period:.6g}",
+            "start_text": "SUPPLY RAMP" if start is None else "OUTPUTS " + " ".join(map(str, start)),
+            "counted": DIV2_COUNTED * DIV2_SAMPLES,
+            "measured": DIV2_MEASURED * DIV2_SAMPLES,
+            "edges": [("lop", DIV2_COUNTED)] + [(node, DIV2_COUNTED // 2) for node in ("d0", "d90", "d180", "d270")],
+            "omega": f"{math.pi * reference:.9g}",
+            "ideal": f"{(duty - 0.5) * 180:g}",
+            "figure": f"quad_err_{duty * 100:g}" + ("_lo" if band == "lo" else "") + "_deg",
+            "power": band == "hi" and duty == 0.5,
+        })
     return runs
 
 
-def div2_bench_values(section, label="sizing/hrm6p.json"):
-    runs = div2_runs()
-    bands = [{"figure": f"div_ok_{band}",
-              "product": " * ".join(f"$ok_{run['name']}" for run in runs if run["band"] == band)}
-             for band in ("lo", "hi")]
-    return {
-        "sizing": label,
-        "cload": f"{section['cload_ff']:g}f",
-        "edge": f"{EDGE_S:g}",
-        "ramp": f"{RAMP_S:g}",
-        "seed": f"{SEED_V:g}",
-        "max_step": f"{MAX_STEP_S:g}",
-        "outputs": DIV2_OUTPUTS,
-        "runs": runs,
-        "bands": bands,
-        "window_periods": WINDOW_PERIODS,
-        "toggles": WINDOW_PERIODS // 2,
-        "dft_points": 4 * POINTS_PER_PERIOD,
-    }
+def render_div2(section, sizes, label="sizing/hrm6p.json"):
+    return template(DIV2_TEMPLATE).render(
+        sizing=label, halves=DIV2_HALVES,
+        clocked_n_w=um(sizes["clocked_n_w_um"]), clocked_p_w=um(sizes["clocked_p_w_um"]),
+        clocked_l=um(sizes["clocked_l_um"]), keeper_n_w=um(sizes["keeper_n_w_um"]),
+        keeper_p_w=um(sizes["keeper_p_w_um"]), keeper_l=um(sizes["keeper_l_um"]))
 
 
-def render_div2_bench(sizing_path):
-    section, _ = load_div2(sizing_path)
-    return template(DIV2_BENCH_TEMPLATE).render(**div2_bench_values(section, sizing_label(sizing_path)))
+def render_div2_bench(section, label="sizing/hrm6p.json"):
+    return template(DIV2_BENCH_TEMPLATE).render(
+        sizing=label, cload=f"{section['cload_ff']:g}f", ramp=f"{DIV2_RAMP_S:g}", edge=f"{DIV2_EDGE_S:g}",
+        max_step=f"{DIV2_MAX_STEP_S:g}", runs=div2_runs())
 
 
 def write_div2(sizing_path, out_dir, bench_dir):
+    section, sizes = load_div2(sizing_path)
+    label = sizing_label(sizing_path)
     targets = []
-    for folder, name, text in ((out_dir, "div2.spice", render_div2(sizing_path)),
-                               (bench_dir, "div2.sp", render_div2_bench(sizing_path))):
+    for folder, name, text in ((out_dir, "div2.spice", render_div2(section, sizes, label)),
+                               (bench_dir, "div2.sp", render_div2_bench(section, label))):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / name).write_text(text)
         targets.append(folder / name)
     return targets
-
 
 # LINE BUFFERS AHEAD OF THE DRIVE STAGE
 
