@@ -928,7 +928,8 @@ def sample_report(records):
 
 # DRIVERS: LAST STAGE ON THE LINES, OR BUFFERS AHEAD OF IT
 
-DRIVER_SEEDS = 20
+DRIVER_SEEDS = 12
+DRIVER_LOCK_POINT = ("ss_hot", 864e6)
 
 
 def driver_deck(section, corner, freq, seed, buffered):
@@ -983,9 +984,12 @@ def run_driver(job):
 
 def drivers_all(corners, section, workdir, workers=2, seeds=DRIVER_SEEDS, timeout=3000):
     from concurrent.futures import ProcessPoolExecutor
-    jobs = [{"section": section, "corner": corners["tt"], "freq_hz": max(BAND_HZ), "seed": seed,
-             "buffered": buffered, "workdir": str(workdir), "timeout": timeout}
-            for buffered in (False, True) for seed in range(1, seeds + 1)]
+    corner, freq = DRIVER_LOCK_POINT
+    jobs = [{"section": section, "corner": corners[corner], "freq_hz": freq, "seed": 0, "buffered": buffered,
+             "workdir": str(workdir), "timeout": timeout} for buffered in (False, True)]
+    jobs += [{"section": section, "corner": corners["tt"], "freq_hz": max(BAND_HZ), "seed": seed,
+              "buffered": buffered, "workdir": str(workdir), "timeout": timeout}
+             for buffered in (False, True) for seed in range(1, seeds + 1)]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(run_driver, jobs))
 
@@ -994,8 +998,15 @@ def driver_report(records):
     import numpy as np
     lines = ["Drivers: phase sigma per line over mismatch samples (tt, 864 MHz, ideal divider phases, "
              f"{LINE_LOAD_F * 1e15:.1f} fF a line)"]
+    for record in records:
+        if record["seed"] == 0:
+            worst = max(abs(e) for e in record["errors_deg"])
+            state = "locked" if worst < LOCK_LIMIT_DEG else "NOT LOCKED"
+            lines.append(f"  {record['arrangement']:8} without mismatch at {record['corner']}, "
+                         f"{record['freq_hz'] / 1e6:g} MHz: {state}, worst line {worst:.3f} deg, "
+                         f"supply {record['power_uw'] / 1000:.2f} mW")
     for arrangement in ("direct", "buffered"):
-        runs = [r for r in records if r["arrangement"] == arrangement]
+        runs = [r for r in records if r["arrangement"] == arrangement and r["seed"]]
         if len(runs) < 2:
             raise LogenError(f"fewer than two {arrangement} driver samples")
         errors = np.array([r["errors_deg"] for r in runs])
