@@ -134,9 +134,9 @@ def test_the_chooser_passes_over_a_design_just_past_a_limit():
     assert logen.choose([choice(8000.1), dear]) is dear
 
 
-def test_without_a_design_that_meets_the_limits_the_residual_comes_first():
-    a = choice(20000.0, residual=0.12, random=2.0)
-    b = choice(10000.0, residual=0.30, random=1.5)
+def test_without_a_design_that_meets_the_limits_the_nearest_is_taken():
+    a = choice(20000.0, residual=0.30, random=2.0)  # worst: power 2.5 times the budget
+    b = choice(10000.0, residual=0.60, random=1.5)  # worst: residual 4 times the limit
     assert not a.meets and not b.meets
     assert logen.choose([a, b]) is a
     assert logen.choose([b, a]) is a

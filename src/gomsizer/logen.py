@@ -466,6 +466,12 @@ class Choice:
     refused: str = ""
 
     @property
+    def shortfall(self):
+        """The worst of residual, random error and power, each against its limit."""
+        return max(self.residual_deg / RESIDUAL_LIMIT_DEG, self.random_3sigma_deg / RANDOM_3SIGMA_LIMIT_DEG,
+                   self.power_uw / POWER_BUDGET_UW)
+
+    @property
     def meets(self):
         return (not self.refused and self.residual_deg <= RESIDUAL_LIMIT_DEG
                 and self.random_3sigma_deg <= RANDOM_3SIGMA_LIMIT_DEG and self.power_uw <= POWER_BUDGET_UW)
@@ -486,7 +492,10 @@ def assess(model, design, corners=MODEL_CORNERS, band=BAND_HZ, duties=DUTY_ENDS)
     return Choice(design, residual, random, power)
 
 
-def candidates(model, drive, stage_counts=range(1, 7)):
+MAX_STAGES = 4  # log8 with four core stages already holds 376 devices against the mc budget of about 160 inverters
+
+
+def candidates(model, drive, stage_counts=range(1, MAX_STAGES + 1)):
     seen = sorted({(key[2], key[3]) for key in model if key[0] == "pc8"})
     designs = []
     for ratio, unit in seen:
@@ -499,8 +508,8 @@ def candidates(model, drive, stage_counts=range(1, 7)):
 def choose(choices):
     """Least power among the designs that meet every limit.
 
-    Where none does, a design that meets the residual comes first, then the least random error,
-    then the least power, and the report says that the limits are missed."""
+    Where none does, the design whose worst figure against its limit is least, and the report says
+    that the limits are missed."""
     if not choices:
         raise LogenError("no design to choose from")
     meeting = [choice for choice in choices if choice.meets]
@@ -509,8 +518,7 @@ def choose(choices):
     usable = [choice for choice in choices if not choice.refused]
     if not usable:
         raise LogenError("every design was refused: " + choices[0].refused)
-    return min(usable, key=lambda c: (c.residual_deg > RESIDUAL_LIMIT_DEG,
-                                      max(c.random_3sigma_deg, RANDOM_3SIGMA_LIMIT_DEG), c.power_uw))
+    return min(usable, key=lambda c: (c.shortfall, c.power_uw))
 
 
 # START-UP AND ONE TIMED MISMATCH SAMPLE
