@@ -27,6 +27,7 @@ $(BIN)/gomsizer: pyproject.toml
 size-default: venv
 	$(BIN)/gomsizer pregain
 	$(BIN)/gomsizer postgain --budget
+	$(BIN)/gomsizer logen
 
 netlists: venv
 	$(BIN)/gomsizer netlist --sizing $(SIZING)

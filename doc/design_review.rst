@@ -99,3 +99,28 @@ These cases were found by reading the plan and the specification. Their parts ar
      - high
      - Run each channel at +V_FS and -V_FS and form G_n and the ``mc`` path weights from half the difference.
      - Pending ``gomsizer:dc_method``.
+
+LO generator, part 1
+--------------------
+
+These cases were found while the divider, the corrector stages and the drive stage were built and simulated. Each changes the plan's LO generator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The drive stage, fed straight from the last core stage, carries 362.4 fF a line and cannot follow its injection at ss_hot and 864 MHz: without mismatch the worst line sits 84° off, and the stage runs of ``pc8d`` behind a plain ``pc8`` do not lock there.
+     - high
+     - Eight two-inverter line buffers (``lobuf``) drive the injection inputs of the drive stage, so the buffers sit inside the last correction.
+     - ``gomsizer logen --drivers`` (lock check at ss_hot and 864 MHz), the ``corrector_hi`` rows.
+   * - 2
+     - Every inverter of a corrector stage conducts against at least one other during part of each edge. The drive stage, sized for the line load, draws 24.0 mW at ff_cold and 864 MHz on its own, three times the plan's 8 mW for the whole LO generator.
+     - high
+     - None yet. The levers are a drive stage without the backward ring, a smaller switch-gate load from narrower switches, and fewer core stages with a stronger first stage.
+     - Pending ``gomsizer:lo_power``.

@@ -119,14 +119,42 @@ def stage_deck(cells, dut, corner, freq, errors, seed=None, line_load=LINE_LOAD_
 
 # RUNS
 
-def read_waves(raw_path, names):
-    from spicelib import RawRead
+def read_raw(raw_path):
+    """Names and values of an ngspice binary raw file of real vectors, one row a point."""
+    import numpy as np
+    path = Path(raw_path)
     try:
-        raw = RawRead(str(raw_path))
-        time = abs(raw.get_trace("time").get_wave())
-        return time, [raw.get_trace(f"v({name})").get_wave() for name in names]
-    except (FileNotFoundError, IndexError, KeyError) as error:
-        raise LogenError(f"{raw_path}: cannot read the run's waveforms ({error})") from None
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise LogenError(f"{path}: the run wrote no waveforms") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise LogenError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {line.split(":", 1)[0]: line.split(":", 1)[1].strip() for line in header if ":" in line}
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise LogenError(f"{path}: no variable or point count in the header") from None
+    if "complex" in fields.get("Flags", ""):
+        raise LogenError(f"{path}: complex vectors, a transient was expected")
+    start = header.index("Variables:") + 1 if "Variables:" in header else None
+    if start is None:
+        raise LogenError(f"{path}: no variable list")
+    names = [line.split()[1].lower() for line in header[start:start + count]]
+    values = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if values.size < count * points:
+        raise LogenError(f"{path}: {values.size} values, {count * points} expected")
+    return names, values[:count * points].reshape(points, count)
+
+
+def read_waves(raw_path, names):
+    names_in_file, values = read_raw(raw_path)
+    index = {name: i for i, name in enumerate(names_in_file)}
+    missing = [name for name in names if f"v({name})" not in index]
+    if missing or "time" not in index:
+        raise LogenError(f"{raw_path}: no vector for {', '.join(missing) or 'time'}")
+    return abs(values[:, index["time"]]), [values[:, index[f"v({name})"]] for name in names]
 
 
 def read_measure(log, name):
@@ -571,18 +599,17 @@ def startup_deck(section, sizing, corner, freq, duty, pattern=None):
 
 def node_state(raw_path, at_time):
     """Every node voltage of a run at the time point nearest at_time, as .ic assignments."""
-    from spicelib import RawRead
-    raw = RawRead(str(raw_path))
-    time = abs(raw.get_trace("time").get_wave())
-    index = int(abs(time - at_time).argmin())
+    names, values = read_raw(raw_path)
+    time = abs(values[:, names.index("time")])
+    row = int(abs(time - at_time).argmin())
     state = {}
-    for name in raw.get_trace_names():
-        low = name.lower()
-        if low.startswith("v(") and low.endswith(")"):
-            node = low[2:-1]
-            if node not in ("vdd", "lop", "lon"):
-                state[node] = float(raw.get_trace(name).get_wave()[index])
-    return float(time[index]), state
+    for column, name in enumerate(names):
+        if name.startswith("v(") and name.endswith(")"):
+            node = name[2:-1]
+            # the model's own internal nodes (name#gp and the like) take no .ic
+            if "#" not in node and node not in ("vdd", "lop", "lon"):
+                state[node] = float(values[row, column])
+    return float(time[row]), state
 
 
 def run_startup(job):

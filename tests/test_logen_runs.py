@@ -1,0 +1,64 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gomsizer import logen
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "sizing" / "logen_runs.json"
+
+
+@pytest.fixture(scope="module")
+def document():
+    return logen.load_runs(RUNS)
+
+
+@pytest.fixture(scope="module")
+def model(document):
+    return logen.fit(document["stage_runs"])
+
+
+@pytest.fixture(scope="module")
+def section():
+    return json.loads((ROOT / "sizing" / "hrm6p.json").read_text())["logen"]
+
+
+def test_the_committed_design_is_the_choice(model, section):
+    choices = [logen.assess(model, design) for design in logen.candidates(model, section["pc8d"])]
+    chosen = logen.choose(choices).design
+    assert (chosen["stages"], chosen["pc8"]["ratio"], chosen["pc8"]["unit_w_um"]) == \
+        (section["stages"], section["pc8"]["ratio"], section["pc8"]["unit_w_um"])
+
+
+def test_the_model_reproduces_the_runs_it_was_fitted_on(document, model, section):
+    core = section["pc8"]
+    for record in document["stage_runs"]:
+        if record["seed"] or record["dut"] != "pc8" or record["ratio"] != core["ratio"] \
+                or record["unit_w_um"] != core["unit_w_um"] or record["freq_hz"] not in logen.FIT_FREQS_HZ:
+            continue
+        point = model[logen.point_key(record)]
+        predicted = logen.centre(point.transfer() @ logen.centre(record["input_deg"]))
+        assert np.max(np.abs(predicted - logen.centre(record["output_deg"]))) < 0.1
+
+
+def test_the_table_starts_from_the_divider_quadrature_error(document, model, section):
+    runs = document["cascade_runs"]
+    rows = logen.table_rows(model, logen.design_of(section), runs)
+    for corner in logen.MODEL_CORNERS:
+        for freq in logen.BAND_HZ:
+            pair = {r["duty"]: r for r in runs if r["corner"] == corner and r["freq_hz"] == freq}
+            low, high = pair[0.48]["quad_err_deg"], pair[0.52]["quad_err_deg"]
+            # hand calculation: (d - 0.5) x 180 deg, so -3.6 and +3.6
+            assert -4.2 < low < -3.0 and 3.0 < high < 4.2
+    for record, model_errors in rows:
+        assert model_errors[0] == pytest.approx(logen.divider_error(record["duty"]))
+
+
+def test_the_model_against_a_cascade_run_it_was_not_fitted_on(document, model, section):
+    # the transistor-level cascade at tt, 864 MHz and 48 %: no stage run saw the divider or the whole chain
+    record = next(r for r in document["cascade_runs"]
+                  if r["corner"] == "tt" and r["freq_hz"] == 864e6 and r["duty"] == 0.48)
+    prediction = logen.predict(model, logen.design_of(section), "tt", 864e6, 0.48, quadrature=record["quad_err_deg"])
+    assert prediction.errors[-1] == pytest.approx(record["stage_err_deg"][-1], abs=0.1)
