@@ -12,12 +12,12 @@ CORE = {"unit_w_um": 0.5, "ratio": 3.0, "length_um": 0.16, "p_to_n": 2.0}
 DRIVE = {"unit_w_um": 8.0, "ratio": 0.5, "length_um": 0.13, "p_to_n": 2.0}
 
 
-def record(dut, stage, corner, freq, inputs, column, seed=0, drift=0.0, power=1000.0, noise=None):
+def record(dut, stage, corner, freq, inputs, column, seed=0, drift=0.0, power=1000.0, noise=None, pattern="mix1"):
     outputs = logen.centre(logen.circulant(column) @ logen.centre(inputs))
     if noise is not None:
         outputs = outputs + noise
     return {"dut": dut, "corner": corner, "freq_hz": freq, "ratio": stage["ratio"], "unit_w_um": stage["unit_w_um"],
-            "seed": seed, "pattern": "mix1", "input_deg": list(map(float, inputs)),
+            "seed": seed, "pattern": pattern, "input_deg": list(map(float, inputs)),
             "output_deg": list(map(float, outputs)), "drift_deg": drift, "power_uw": power}
 
 
@@ -38,6 +38,9 @@ def synthetic(core_gain=0.2, drive_gain=0.8, core_power=1000.0, freqs=(324e6, 43
                 drift = 5.0 if freq in unlocked else 0.0
                 for pattern in logen.FIT_PATTERNS.values():
                     records.append(record(dut, part, corner, freq, pattern, shrink(gain), drift=drift, power=power))
+                if dut == "pc8":
+                    records.append(record(dut, part, corner, freq, logen.TIE_PATTERN, shrink(gain), drift=drift,
+                                          power=power, pattern="tie"))
     return records
 
 
@@ -142,6 +145,13 @@ def test_without_a_design_that_meets_the_limits_the_nearest_is_taken():
     assert logen.choose([b, a]) is a
 
 
+def test_a_design_that_meets_more_limits_comes_first():
+    a = choice(40000.0, residual=0.14, random=2.6)  # misses random and power
+    b = choice(30000.0, residual=0.50, random=3.0)  # misses all three, worst ratio lower
+    assert logen.choose([a, b]) is a
+    assert logen.choose([b, a]) is a
+
+
 def test_an_empty_choice_is_refused():
     with pytest.raises(LogenError, match="no design"):
         logen.choose([])
@@ -204,3 +214,42 @@ def test_the_latched_pattern_is_a_state_of_the_ring():
                 weight = 3.0 if inverter.type == "L" else 1.0
                 votes[1 - pattern[int(inverter.input[1])]] += weight
         assert max(votes, key=votes.get) == pattern[k]
+
+
+# RAW FILES
+
+def raw_bytes(names, rows):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
+    return ("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes()
+
+
+def test_a_raw_file_is_read_by_name(tmp_path):
+    path = tmp_path / "tran.raw"
+    path.write_bytes(raw_bytes(["time", "v(lo0)", "v(n.x1#gp)"], [[0.0, 1.0, 9.0], [1e-12, 0.5, 9.0]]))
+    time, (wave,) = logen.read_waves(path, ["lo0"])
+    assert list(time) == [0.0, 1e-12] and list(wave) == [1.0, 0.5]
+    at, state = logen.node_state(path, 0.9e-12)
+    assert at == 1e-12 and state == {"lo0": 0.5}
+
+
+def test_a_short_raw_file_is_refused(tmp_path):
+    path = tmp_path / "tran.raw"
+    path.write_bytes(raw_bytes(["time", "v(lo0)"], [[0.0, 1.0], [1e-12, 0.5]])[:-8])
+    with pytest.raises(LogenError, match="expected"):
+        logen.read_raw(path)
+
+
+def test_a_text_raw_file_is_refused(tmp_path):
+    path = tmp_path / "tran.raw"
+    path.write_text("Title: test\nValues:\n0 0\n")
+    with pytest.raises(LogenError, match="not a binary raw file"):
+        logen.read_raw(path)
+
+
+def test_a_missing_vector_is_refused(tmp_path):
+    path = tmp_path / "tran.raw"
+    path.write_bytes(raw_bytes(["time", "v(lo0)"], [[0.0, 1.0], [1e-12, 0.5]]))
+    with pytest.raises(LogenError, match="no vector for lo1"):
+        logen.read_waves(path, ["lo1"])

@@ -62,6 +62,7 @@ FIT_PATTERNS = {
     "mix1": (4.0, -3.0, 1.5, 5.0, -4.5, 0.5, 2.5, -6.0),
     "mix2": (-5.0, 2.0, 4.5, -1.5, 3.0, -4.0, -2.5, 3.5),
 }
+TIE_PATTERN = (0.0, -45.0) * 4  # stage 1: each divider phase on two inputs
 
 
 def pulse_sources(freq, errors, vdd="{vdd}", prefix="VIN", net="in"):
@@ -89,7 +90,7 @@ def corner_header(title, corner, seed=None):
     return lines
 
 
-def stage_deck(cells, dut, corner, freq, errors, seed=None, line_load=LINE_LOAD_F):
+def stage_deck(cells, dut, corner, freq, errors, seed=None, line_load=LINE_LOAD_F, tie=False):
     """One corrector stage between a shaping pc8 and its real load, on a supply of its own."""
     period = 1 / freq
     stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
@@ -101,6 +102,9 @@ def stage_deck(cells, dut, corner, freq, errors, seed=None, line_load=LINE_LOAD_
         # the drive stage takes its inputs through the line buffers, as in log8
         lines.append(f"XSHAPE {nets('in')} {nets('s')} vdd 0 pc8")
         lines.append(f"XBUF {nets('s')} {nets('x')} vdd 0 lobuf")
+    elif tie:
+        # stage 1 takes the divider's sharp edges straight, two inputs on each phase
+        lines += [f"RTIE{k} in{k} x{k} 1" for k in range(PHASES)]
     else:
         lines.append(f"XSHAPE {nets('in')} {nets('x')} vdd 0 pc8")
     lines.append(f"XDUT {nets('x')} {nets('y')} vdut 0 {dut}")
@@ -183,7 +187,8 @@ def run_stage(job):
 
     corner = job["corner"]
     cells = stage_cells(job["core"], job["dut"], job.get("drive"), job.get("buffers") if job["dut"] == "pc8d" else None)
-    deck = stage_deck(cells, job["dut"], corner, job["freq_hz"], job["errors"], job.get("seed"))
+    deck = stage_deck(cells, job["dut"], corner, job["freq_hz"], job["errors"], job.get("seed"),
+                      tie=job.get("pattern") == "tie")
     try:
         result = run(deck, open_kit(), job["workdir"], name=f"{job['dut']}-{corner.name}", timeout=job["timeout"])
     except SpiceError as error:
@@ -227,8 +232,8 @@ def plan_jobs(corners, section, workdir, seeds=3, timeout=900, duts=("pc8", "pc8
         jobs.append({"dut": dut, "stage": stage, "core": core, "drive": section.get("pc8d"),
                      "buffers": section.get("lobuf"),
                      "corner": corner, "freq_hz": freq, "pattern": pattern,
-                     "errors": FIT_PATTERNS[pattern], "seed": seed, "workdir": str(workdir),
-                     "timeout": timeout})
+                     "errors": TIE_PATTERN if pattern == "tie" else FIT_PATTERNS[pattern], "seed": seed,
+                     "workdir": str(workdir), "timeout": timeout})
 
     units = [("pc8", stage, stage) for stage in core_candidates()] if "pc8" in duts else []
     if "pc8d" in duts and "pc8d" in section:
@@ -242,6 +247,9 @@ def plan_jobs(corners, section, workdir, seeds=3, timeout=900, duts=("pc8", "pc8
                     add(dut, stage, core, corner, freq, pattern)
             for freq in LOCK_FREQS_HZ:
                 add(dut, stage, core, corner, freq, "mix1")
+            if dut == "pc8":
+                for freq in BAND_HZ:
+                    add(dut, stage, core, corner, freq, "tie")
     for dut, stage, core in units:
         for corner in corners:
             for freq in MC_FREQS_HZ:
@@ -360,10 +368,13 @@ def fit_point(plain, samples):
 
 def fit(records):
     """Stage points from the runs: each needs two or more plain runs, samples are optional."""
-    groups = {}
+    groups, ties = {}, {}
     for record in records:
+        if record.get("pattern") == "tie":
+            ties[point_key(record)] = record
+            continue
         groups.setdefault(point_key(record), ([], []))[1 if record["seed"] else 0].append(record)
-    model = {}
+    model = {("tie",) + key: centre(record["output_deg"]) for key, record in ties.items()}
     for key, (plain, samples) in groups.items():
         if not plain:
             raise LogenError(f"no plain run at {describe(key)}; mismatch samples alone cannot be fitted")
@@ -376,7 +387,7 @@ def fit(records):
 
 
 def describe(key):
-    dut, corner, ratio, unit, freq = key
+    dut, corner, ratio, unit, freq = key[-5:]
     return f"{dut} L/S {ratio:g}, unit {unit:g} um, {corner}, {freq / 1e6:g} MHz"
 
 
@@ -432,7 +443,7 @@ def first_stage_input(duty, quadrature=None):
 def stage_point(model, dut, corner, stage, freq):
     """The fitted point at freq, interpolated between measured frequencies inside the locked range."""
     key_base = (dut, corner, float(stage["ratio"]), float(stage["unit_w_um"]))
-    measured = sorted(key[4] for key in model if key[:4] == key_base)
+    measured = sorted(key[4] for key in model if len(key) == 5 and key[:4] == key_base)
     if not measured:
         raise LogenError(f"no runs of {describe(key_base + (freq,))}")
     locked_freqs = [f for f in measured if model[key_base + (f,)].locked]
@@ -474,9 +485,18 @@ def predict(model, design, corner, freq, duty, quadrature=None):
     vector = np.array(first_stage_input(duty, quadrature))
     covariance = np.zeros((PHASES, PHASES))
     errors, sigma = [float(np.max(np.abs(vector)))], [0.0]
-    for point in points:
+    tie_key = ("tie", "pc8", corner, float(design["pc8"]["ratio"]), float(design["pc8"]["unit_w_um"]), float(freq))
+    if tie_key not in model:
+        raise LogenError(f"no stage-1 run of {describe(tie_key)}")
+    for index, point in enumerate(points):
         transfer = point.transfer()
-        vector = centre(transfer @ vector)
+        if index == 0:
+            # the 45 degree step is far outside the linear range, so stage 1 takes its own run
+            # and only the duty-cycle part goes through the fitted transfer
+            step = vector - np.array(first_stage_input(0.5, 0.0))
+            vector = centre(model[tie_key] + transfer @ step)
+        else:
+            vector = centre(transfer @ vector)
         covariance = projector @ (transfer @ covariance @ transfer.T + point.sigma_deg ** 2 * np.eye(PHASES)) @ projector
         errors.append(float(np.max(np.abs(vector))))
         sigma.append(float(np.sqrt(np.max(np.diag(covariance)))))
@@ -494,10 +514,15 @@ class Choice:
     refused: str = ""
 
     @property
+    def ratios(self):
+        return (self.residual_deg / RESIDUAL_LIMIT_DEG, self.random_3sigma_deg / RANDOM_3SIGMA_LIMIT_DEG,
+                self.power_uw / POWER_BUDGET_UW)
+
+    @property
     def shortfall(self):
-        """The worst of residual, random error and power, each against its limit."""
-        return max(self.residual_deg / RESIDUAL_LIMIT_DEG, self.random_3sigma_deg / RANDOM_3SIGMA_LIMIT_DEG,
-                   self.power_uw / POWER_BUDGET_UW)
+        """Limits missed, then the worst figure against its limit."""
+        missed = [ratio for ratio in self.ratios if ratio > 1]
+        return len(missed), max(self.ratios)
 
     @property
     def meets(self):
@@ -536,8 +561,8 @@ def candidates(model, drive, stage_counts=range(1, MAX_STAGES + 1)):
 def choose(choices):
     """Least power among the designs that meet every limit.
 
-    Where none does, the design whose worst figure against its limit is least, and the report says
-    that the limits are missed."""
+    Where none does, the design that misses the fewest limits, then the one whose worst figure against
+    its limit is least; the report says that the limits are missed."""
     if not choices:
         raise LogenError("no design to choose from")
     meeting = [choice for choice in choices if choice.meets]
