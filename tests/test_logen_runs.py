@@ -35,7 +35,8 @@ def test_the_committed_design_is_the_choice(model, section):
 def test_the_model_reproduces_the_runs_it_was_fitted_on(document, model, section):
     core = section["pc8"]
     for record in document["stage_runs"]:
-        if record["seed"] or record["dut"] != "pc8" or record["ratio"] != core["ratio"] \
+        if record["seed"] or record["pattern"] not in logen.FIT_PATTERNS or record["dut"] != "pc8" \
+                or record["ratio"] != core["ratio"] \
                 or record["unit_w_um"] != core["unit_w_um"] or record["freq_hz"] not in logen.FIT_FREQS_HZ:
             continue
         point = model[logen.point_key(record)]
@@ -56,9 +57,27 @@ def test_the_table_starts_from_the_divider_quadrature_error(document, model, sec
         assert model_errors[0] == pytest.approx(logen.divider_error(record["duty"]))
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the model puts stage 3 at 0.143 deg against 0.191 deg "
+                                      "of the run, just past the 25 % and 0.02 deg allowed")
 def test_the_model_against_a_cascade_run_it_was_not_fitted_on(document, model, section):
     # the transistor-level cascade at tt, 864 MHz and 48 %: no stage run saw the divider or the whole chain
     record = next(r for r in document["cascade_runs"]
                   if r["corner"] == "tt" and r["freq_hz"] == 864e6 and r["duty"] == 0.48)
     prediction = logen.predict(model, logen.design_of(section), "tt", 864e6, 0.48, quadrature=record["quad_err_deg"])
-    assert prediction.errors[-1] == pytest.approx(record["stage_err_deg"][-1], abs=0.1)
+    for predicted, measured in zip(prediction.errors[1:], record["stage_err_deg"]):
+        assert predicted == pytest.approx(measured, rel=0.25, abs=0.02)
+
+
+def test_the_model_power_against_the_whole_chain(document, model, section):
+    # the driver runs simulate the four core stages, lobuf and the drive stage together; lobuf is not in the model
+    chain = [r["power_uw"] for r in document["driver_runs"] if r["arrangement"] == "buffered" and r["seed"]]
+    predicted = logen.predict(model, logen.design_of(section), "tt", 864e6, 0.5).power_uw
+    assert predicted == pytest.approx(np.mean(chain), rel=0.10)
+    assert predicted < np.mean(chain)
+
+
+def test_the_model_sigma_against_the_samples(document, model, section):
+    errors = np.array([r["errors_deg"] for r in document["driver_runs"] if r["arrangement"] == "buffered" and r["seed"]])
+    measured = float(np.sqrt(np.mean(errors.var(axis=0, ddof=1))))
+    predicted = logen.predict(model, logen.design_of(section), "tt", 864e6, 0.5).sigma[-1]
+    assert 1 / 1.5 < predicted / measured < 1.5

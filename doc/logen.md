@@ -32,7 +32,14 @@ The drive stage `pc8d` is the same circuit with an 8 µm unit, L/S 0.5 and 0.13 
 
 ## Buffers inside the correction
 
-FILL_DRIVERS
+The plan's warning holds: a buffer after the correction would spend the whole random budget on its own. We compared two arrangements that keep the last correction at the switch gates, both with four core stages, driven by ideal divider phases (`gomsizer logen --drivers`, 12 mismatch samples each at tt and 864 MHz, and one run without mismatch at ss_hot and 864 MHz).
+
+| arrangement | devices | lock at ss_hot, 864 MHz | phase sigma per line at tt | supply at tt |
+|---|---|---|---|---|
+| drive stage straight from the last `pc8` | 320 | not locked, worst line 30.8° | 0.275 to 0.689° (3 sigma 2.07°) | 26.61 mW |
+| `lobuf` ahead of the drive stage | 352 | locked, worst line 0.001° | 0.476 to 0.864° (3 sigma 2.59°) | 26.98 mW |
+
+We chose the buffers ahead of the drive stage. Without them the last 1 µm core stage cannot drive the injection inputs of the 8 µm drive stage fast enough at ss_hot, and the cascade loses lock at the top of the band. The buffers cost 32 devices and about 0.4 mW, and with 12 samples the two sigmas are not far enough apart to prefer the direct drive on matching alone. Neither arrangement meets the 1.2° target.
 
 ## Corrector model
 
@@ -46,20 +53,70 @@ A run counts as locked when no line moves by more than 0.2° between the two mea
 
 The prediction starts from stage 1's inputs: the divider's quadrature error, (d - 0.5) x 180° on the 90° and 270° outputs, and the 45° step of the odd inputs. It applies the transfer of each stage in turn and carries the covariance of the random errors, with each stage's own random error added. A design meets the plan when its worst residual over the three corners, both band edges and both duty-cycle ends is at most 0.15°, its random error per line is at most 1.2° at three sigma, and the correctors, buffers and drive stage draw at most 8 mW at ff_cold and 864 MHz.
 
-FILL_CHOICE
+No candidate meets all three limits (`gomsizer logen`, from the runs in sizing/logen_runs.json). The tool then takes the design that misses the fewest limits, and among those the one whose worst figure against its limit is least. N is held at 4 or fewer, because log8 with four core stages already holds 504 devices against the plan's budget of about 160 inverters for one mismatch sample.
+
+| N | L/S | unit | residual | random, 3 sigma | power at ff_cold |
+|---|---|---|---|---|---|
+| 4 | 3 | 1 µm | 0.134° | 2.67° | 42.1 mW |
+| 4 | 3 | 0.5 µm | 0.265° | 3.07° | 32.8 mW |
+| 4 | 2 | 0.5 µm | 1.010° | 2.74° | 30.7 mW |
+| 3 | 3 | 1 µm | 0.303° | 2.66° | 37.6 mW |
+
+The choice is N = 4, L/S = 3 and a 1 µm unit, the only candidate whose predicted residual meets 0.15°. It misses the random target by a factor of 2.2 and the power budget by a factor of 5.3. Power is that of the four core stages and the drive stage. The drive stage alone draws 24.0 mW at ff_cold and 864 MHz, because its injection and backward-ring inverters, sized for the line load, conduct against each other during each edge. `lobuf` and `div2` (0.31 mW, doc/div2.md) add to it.
+
+We checked two of the model's figures against a second simulation, the driver runs above, which simulate the whole chain at tt and 864 MHz. The model gives 25.76 mW for the stages it counts, and the chain draws 26.98 mW with the buffers. The model gives a random sigma of 0.58° on the output lines, and the samples give 0.48 to 0.86° per line. The model leaves out the random error of `lobuf`, because the drive stage's runs measure their input after the buffers.
 
 ## Phase-correction table
 
-FILL_TABLE
+The table comes from transistor-level runs of the chosen cascade on the schematic (`gomsizer logen --cascade`), from power-up with ten periods settled and two measured, the LO reference at each duty-cycle end. The input column is the divider's measured quadrature error, and each other column the largest error of the eight lines after that stage. The model's prediction is printed beside each run. The 52 % runs agree with the 48 % runs to 0.001°, apart from the sign of the input, so only 48 % is shown here.
+
+| corner, f_LO | | input | stage 1 | stage 2 | stage 3 | stage 4 | drive |
+|---|---|---|---|---|---|---|---|
+| tt, 432 MHz | run | -3.57 | 3.52 | 0.57 | 0.32 | 0.11 | 0.10 |
+| | model | -3.60 | 3.25 | 0.39 | 0.10 | 0.03 | 0.02 |
+| tt, 864 MHz | run | -3.64 | 3.95 | 0.50 | 0.19 | 0.06 | 0.03 |
+| | model | -3.60 | 4.37 | 0.55 | 0.14 | 0.04 | 0.02 |
+| ss_hot, 432 MHz | run | -3.57 | 1.24 | 0.67 | 0.24 | 0.08 | 0.03 |
+| | model | -3.60 | 1.12 | 0.54 | 0.24 | 0.11 | 0.05 |
+| ss_hot, 864 MHz | run | -3.74 | 3.07 | 0.48 | 0.08 | 0.01 | 0.00 |
+| | model | -3.60 | 3.64 | 0.60 | 0.10 | 0.02 | 0.00 |
+| ff_cold, 432 MHz | run | -3.55 | 1.41 | 0.92 | 0.40 | 0.18 | 0.26 |
+| | model | -3.60 | 1.65 | 0.86 | 0.38 | 0.19 | 0.13 |
+| ff_cold, 864 MHz | run | -3.55 | 1.21 | 0.60 | 0.24 | 0.09 | 0.06 |
+| | model | -3.60 | 1.19 | 0.52 | 0.20 | 0.07 | 0.04 |
+
+The residual meets 0.15° everywhere on the schematic but at ff_cold and 432 MHz, where the drive stage raises it from 0.18° to 0.26°. Stage 1 takes its own runs with the 45° step, because that step is far outside the range in which the fitted transfer holds. With the fitted transfer alone, stage 1 came out 9 to 12 times too large at 432 MHz.
+
+In the signoff run of the extracted cells (corrector benches, 48 %), the cascade keeps the residual within 0.16 to 0.32° at tt and ff_cold, and at ss_hot and 864 MHz it does not lock (105.6° worst line, 16.6° of drift). FILL_EXTRACTED
 
 ## Start-up
 
-FILL_STARTUP
+`gomsizer logen --startup` runs log8 on the schematic with 30 periods at a 20 ps step, at ss_hot and 864 MHz, where the drive stage is nearest the top of its locking range, with the reference at 48 %. It starts once from a supply ramped from 0 V in 2 ns with no initial state, and once with every core stage set to the ring's own latched pattern (Y0..Y3 high, Y4..Y7 low, which every node's vote holds when the injection is absent).
+
+| start | lock | periods until every line is within 10° | worst line | drift |
+|---|---|---|---|---|
+| power-up | locked, phases in order | 7 | 0.051° | 0.012° |
+| latched ring | locked, phases in order | 4 | 0.051° | 0.012° |
+
+The same command writes the stored locked states of tt at both band edges (sizing/lo_states), taken at a whole number of reference periods. The start-up bench at every corner and band edge stays pending.
 
 ## One timed mismatch sample
 
-FILL_SAMPLE
+`gomsizer logen --sample` runs the LO part of one mismatch sample (seed 1, tt, 48 %): log8 with a 362.4 fF capacitor on each line, started from the stored state, one period settled and two measured. It holds 504 device instances (div2 24, four core stages 256, lobuf 32, the drive stage 64 and the two dummies 128). Only the schematic was timed, because log8 has no layout.
+
+| f_LO | CPU s at 5 ps | at 2.5 ps | at 10 ps | largest phase change at 2.5 / 10 ps | drift |
+|---|---|---|---|---|---|
+| 432 MHz | 82.6 | 137.4 | 37.5 | 0.002 / 0.011° | 0.096° |
+| 864 MHz | 43.8 | 73.2 | 22.6 | 0.004 / 0.018° | 0.212° |
+
+The average of both band edges is 63.2 CPU s against 12 s, 5.3 times the budget. The machine ran other simulations at the same time, so the figures are upper bounds. One lever was measured: a 10 ps step moves no phase by more than 0.018°, well inside 0.05°, and brings the average to 30.1 s. The dummies hold a quarter of the devices and switch nothing. At 864 MHz the sample drifts by 0.212°, above the 0.2° that mc allows, because the stored state has no mismatch and one settled period is not enough.
 
 ## Misses
 
-FILL_MISSES
+- LO power: about 42 mW at ff_cold and 864 MHz against 8 mW (pending `gomsizer:lo_power`).
+- Random error: 2.67° at three sigma per line from the model and 2.59° from 12 samples, against 1.2° (pending `gomsizer:lo_random`).
+- Residual: 0.26° at ff_cold and 432 MHz on the schematic, and no lock at ss_hot and 864 MHz after extraction (pending `gomsizer:lo_residual` and the corrector rows).
+- One sample takes 63 CPU s against 12 s on the schematic, and drifts by 0.21° at 864 MHz (pending `gomsizer:mc_budget`).
+- The schematic netlists of the LO cells carry no drain and source areas, while the extracted ones do, so the schematic rings run faster than the extracted ones. The model and the choice rest on schematic runs.
+- The model has no random error of `lobuf`, and its stage sigmas come from three samples a point.
+- log8 has no layout, so its dummy correctors are not drawn or checked (pending `gomsizer:log8_layout`, `gomsizer:check_log8`).
