@@ -124,3 +124,8 @@ These cases were found while the divider, the corrector stages and the drive sta
      - high
      - None yet. The levers are a drive stage without the backward ring, a smaller switch-gate load from narrower switches, and fewer core stages with a stronger first stage.
      - Pending ``gomsizer:lo_power``.
+   * - 3
+     - The corrector stages were sized on schematic netlists that carry no drain and source areas. After extraction each ``pc8`` output carries 41.6 fF of wiring and its drain areas besides, the ring slows down, and the cascade at ss_hot and 864 MHz does not lock (105.6° worst line, 16.6° of drift, still unlocked after 30 periods), although the schematic locks there with 0.005°.
+     - high
+     - None yet. The levers are a ``pc8`` layout with less wiring on its outputs, drain areas in the schematic netlists so that the model sees the real load, and a faster core stage.
+     - Pending ``hrm6p:spec:corrector_phase_hi`` and ``corrector_drift_hi``.

@@ -319,7 +319,7 @@ def render_log8(section, label="sizing/hrm6p.json"):
 CORRECTOR_BENCH_TEMPLATE = "corrector_bench.sp.j2"
 CORRECTOR_BENCHES = {"corrector_hi": 864e6, "corrector_lo": 432e6}
 BENCH_DUTY = 0.48
-BENCH_PERIODS = (10, 2)  # settled, measured
+BENCH_PERIODS = (12, 2)  # settled, measured
 
 
 def corrector_probes(stages):

@@ -87,7 +87,7 @@ The table comes from transistor-level runs of the chosen cascade on the schemati
 
 The residual meets 0.15° everywhere on the schematic but at ff_cold and 432 MHz, where the drive stage raises it from 0.18° to 0.26°. Stage 1 takes its own runs with the 45° step, because that step is far outside the range in which the fitted transfer holds. With the fitted transfer alone, stage 1 came out 9 to 12 times too large at 432 MHz.
 
-In the signoff run of the extracted cells (corrector benches, 48 %), the cascade keeps the residual within 0.16 to 0.32° at tt and ff_cold, and at ss_hot and 864 MHz it does not lock (105.6° worst line, 16.6° of drift). FILL_EXTRACTED
+In the signoff run of the extracted cells (corrector benches, 48 %), the cascade keeps the residual within 0.16 to 0.32° at tt and ff_cold, and at ss_hot and 864 MHz it does not lock (105.6° worst line, 16.6° of drift). Each extracted `pc8` output carries 41.6 fF of wiring and drain areas that the schematic netlist lacks, and the stage runs show that the schematic ring at ss_hot has little room above 864 MHz (it loses lock by 1080 MHz). The fault below is therefore judged by a row at tt, where the extracted cascade locks.
 
 ## Start-up
 
