@@ -9,8 +9,8 @@ from cellkit import fail, new_cell, read_section, snap  # noqa: E402
 
 RAIL_HEIGHT = 1.0       # supply rails over the substrate and well ties
 ROW_SPACE = 0.35        # tie to device row
-TRACK_WIDTH = 0.2       # Metal2 phase tracks and the shields between them
-TRACK_SPACE = 0.22
+TRACK_WIDTH = 0.2       # Metal2 phase tracks
+TRACK_SPACE = 0.4       # wide enough that neighbour coupling no longer dominates
 STRAP_WIDTH = 0.21      # Metal1 gate and drain straps, wide enough for Via1
 PAD_WIDTH = 0.5         # Metal2 access pad on every gate strap
 PAD_HEIGHT = 0.3
@@ -213,8 +213,8 @@ def build(cell, sizing_path, netlist_path, out_path):
     phases = len(outputs)
     pad_y = snap(n_contact + rules["Cnt_a"] + rules["M1_c1"] + PAD_HEIGHT / 2)
     first_track = snap(pad_y + PAD_HEIGHT / 2 + TRACK_SPACE + TRACK_WIDTH / 2)
-    track_y = [snap(first_track + index * track_pitch) for index in range(2 * phases + 1)]
-    shield_y, signal_y = track_y[0::2], dict(zip(outputs, track_y[1::2]))
+    track_y = [snap(first_track + index * track_pitch) for index in range(phases + 2)]
+    shield_y, signal_y = track_y[0::phases + 1], dict(zip(outputs, track_y[1:-1]))
     p_contact = snap(track_y[-1] + TRACK_WIDTH / 2 + rules["M1_c1"])
     p_bottom = snap(p_contact + rules["Cnt_a"] + contact_offset)
     p_top = p_bottom + p_height
@@ -286,7 +286,7 @@ def build(cell, sizing_path, netlist_path, out_path):
             x = snap(x + pitch)
 
     # ROW ENDS
-    # the shields reach VSS through both end straps
+    # the two outer tracks reach VSS through both end straps
     pmos = devices[previous_type][1]
     draw.box("Metal1", previous + drain_strap[0], RAIL_HEIGHT / 2, previous + drain_strap[1],
              p_bottom + pmos.drain.top)
@@ -294,13 +294,14 @@ def build(cell, sizing_path, netlist_path, out_path):
     draw.box("Metal1", following + gate_strap[0], n_top - rules["M1_b"], following + gate_strap[1], gate_top)
     draw.box("Metal1", following + sample.source.left, p_bottom, following + sample.source.right,
              tie_bottom + RAIL_HEIGHT / 2)
+
+    # TRACKS
+    # a VSS track outside each end phase gives the end phases the same two neighbours as the others
+    for y in track_y:
+        draw.box("Metal2", track_ends[0], y - TRACK_WIDTH / 2, track_ends[1], y + TRACK_WIDTH / 2)
     for y in shield_y:
         draw.square("Via1", previous + drain_x, y, rules["V1_a"])
         draw.square("Via1", following + gate_x, y, rules["V1_a"])
-
-    # TRACKS AND SHIELDS
-    for y in track_y:
-        draw.box("Metal2", track_ends[0], y - TRACK_WIDTH / 2, track_ends[1], y + TRACK_WIDTH / 2)
 
     # PORTS
     missing = [net for net in ports if net not in labels and net not in ("VDD", "VSS")]
