@@ -10,8 +10,9 @@ from cellkit import fail, new_cell, read_section, snap  # noqa: E402
 RAIL_HEIGHT = 1.0       # supply rails over the substrate and well ties
 ROW_SPACE = 0.35        # tie to device row
 TRACK_WIDTH = 0.2       # Metal2 phase tracks
-TRACK_SPACE = 0.4       # wide enough that neighbour coupling no longer dominates
+TRACK_SPACE = 0.6
 STRAP_WIDTH = 0.21      # Metal1 gate and drain straps, wide enough for Via1
+DRAIN_OVERLAP = 0.3     # drain strap over the PCell drain strip
 PAD_WIDTH = 0.5         # Metal2 access pad on every gate strap
 PAD_HEIGHT = 0.3
 TIE_MARGIN = 0.4        # end strap to the end of the ties
@@ -215,7 +216,8 @@ def build(cell, sizing_path, netlist_path, out_path):
     first_track = snap(pad_y + PAD_HEIGHT / 2 + TRACK_SPACE + TRACK_WIDTH / 2)
     track_y = [snap(first_track + index * track_pitch) for index in range(phases + 2)]
     shield_y, signal_y = track_y[0::phases + 1], dict(zip(outputs, track_y[1:-1]))
-    p_contact = snap(track_y[-1] + TRACK_WIDTH / 2 + rules["M1_c1"])
+    top_pad_y = snap(track_y[-1] + TRACK_WIDTH / 2 + rules["Mn_b"] + PAD_HEIGHT / 2)
+    p_contact = snap(top_pad_y + PAD_HEIGHT / 2 + rules["M1_c1"])
     p_bottom = snap(p_contact + rules["Cnt_a"] + contact_offset)
     p_top = p_bottom + p_height
 
@@ -266,32 +268,41 @@ def build(cell, sizing_path, netlist_path, out_path):
                          max(channel_edge, head_top))
                 draw.square("Cont", x + gate_x, contact_bottom + rules["Cnt_a"] / 2, rules["Cnt_a"])
 
-            # straps across the gap
-            draw.box("Metal1", x + gate_strap[0], gate_bottom, x + gate_strap[1], gate_top)
-            drain_bottom = nmos.drain.transformed(n_at).bottom
-            drain_top = pmos.drain.transformed(p_at).top
-            draw.box("Metal1", x + drain_strap[0], drain_bottom, x + drain_strap[1], drain_top)
+            # gate riser on Metal3 between the two pads
+            # A Metal1 gate strap would run 0.18 um beside the drain strap across the whole gap and couple
+            # input to output, so the gate crosses the gap on Metal3 and Metal1 stays at the contacts.
+            draw.box("Metal1", x + gate_strap[0], gate_bottom, x + gate_strap[1], pad_y + PAD_HEIGHT / 2)
+            draw.box("Metal1", x + gate_strap[0], top_pad_y - PAD_HEIGHT / 2, x + gate_strap[1], gate_top)
+            for y in (pad_y, top_pad_y):
+                draw.box("Metal2", x + gate_x - PAD_WIDTH / 2, y - PAD_HEIGHT / 2, x + gate_x + PAD_WIDTH / 2,
+                         y + PAD_HEIGHT / 2)
+                draw.square("Via1", x + gate_x, y, rules["V1_a"])
+                draw.square("Via2", x + gate_x, y, rules["Vn_a"])
+            riser_end = rules["Vn_a"] / 2 + rules["Mn_c1"]
+            draw.box("Metal3", x + gate_x - TRACK_WIDTH / 2, pad_y - riser_end, x + gate_x + TRACK_WIDTH / 2,
+                     top_pad_y + riser_end)
 
-            # the pad row under the tracks is where the level above reaches an input
-            draw.box("Metal2", x + gate_x - PAD_WIDTH / 2, pad_y - PAD_HEIGHT / 2, x + gate_x + PAD_WIDTH / 2,
-                     pad_y + PAD_HEIGHT / 2)
-            draw.square("Via1", x + gate_x, pad_y, rules["V1_a"])
+            # drain strap across the gap
+            # The strap stops just inside both devices, because over the channel it would only narrow the
+            # space to the next source strip.
+            drain_bottom = nmos.drain.transformed(n_at).top - DRAIN_OVERLAP
+            drain_top = pmos.drain.transformed(p_at).bottom + DRAIN_OVERLAP
+            draw.box("Metal1", x + drain_strap[0], drain_bottom, x + drain_strap[1], drain_top)
 
             draw.square("Via1", x + drain_x, signal_y[output], rules["V1_a"])
             if input_net in signal_y:
-                draw.square("Via1", x + gate_x, signal_y[input_net], rules["V1_a"])
+                draw.square("Via2", x + gate_x, signal_y[input_net], rules["Vn_a"])
             else:
                 labels[input_net] = (x + gate_strap[0], x + gate_strap[1])
             labels.setdefault(output, (x + drain_strap[0], x + drain_strap[1]))
             x = snap(x + pitch)
 
     # ROW ENDS
-    # the two outer tracks reach VSS through both end straps
+    # the two outer tracks reach VSS through the end strap on the left
     pmos = devices[previous_type][1]
     draw.box("Metal1", previous + drain_strap[0], RAIL_HEIGHT / 2, previous + drain_strap[1],
              p_bottom + pmos.drain.top)
     draw.box("Metal1", following + sample.source.left, RAIL_HEIGHT / 2, following + sample.source.right, n_top)
-    draw.box("Metal1", following + gate_strap[0], n_top - rules["M1_b"], following + gate_strap[1], gate_top)
     draw.box("Metal1", following + sample.source.left, p_bottom, following + sample.source.right,
              tie_bottom + RAIL_HEIGHT / 2)
 
@@ -301,7 +312,6 @@ def build(cell, sizing_path, netlist_path, out_path):
         draw.box("Metal2", track_ends[0], y - TRACK_WIDTH / 2, track_ends[1], y + TRACK_WIDTH / 2)
     for y in shield_y:
         draw.square("Via1", previous + drain_x, y, rules["V1_a"])
-        draw.square("Via1", following + gate_x, y, rules["V1_a"])
 
     # PORTS
     missing = [net for net in ports if net not in labels and net not in ("VDD", "VSS")]
