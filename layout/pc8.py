@@ -10,10 +10,10 @@ from cellkit import fail, new_cell, read_section, snap  # noqa: E402
 RAIL_HEIGHT = 1.0       # supply rails over the substrate and well ties
 ROW_SPACE = 0.35        # tie to device row
 TRACK_WIDTH = 0.2       # Metal2 phase tracks
-TRACK_SPACE = 0.6
+TRACK_SPACE = 0.6       # wider only lengthens the drain straps for no net gain
 STRAP_WIDTH = 0.21      # Metal1 gate and drain straps, wide enough for Via1
 DRAIN_OVERLAP = 0.3     # drain strap over the PCell drain strip
-PAD_WIDTH = 0.5         # Metal2 access pad on every gate strap
+PAD_WIDTH = 0.5         # Metal2 pads under and over the tracks, one pair on every gate
 PAD_HEIGHT = 0.3
 TIE_MARGIN = 0.4        # end strap to the end of the ties
 STAGE_KEYS = ("unit_w_um", "ratio", "length_um")
