@@ -30,6 +30,25 @@ The tool chooses N, L/S and the unit of the core stages `pc8` from three candida
 
 The drive stage `pc8d` is the same circuit with an 8 µm unit, L/S 0.5 and 0.13 µm channels. Here the L-type inverters are the smaller ones, so the injection leads and the ring only shares the error between neighbours. A ring-led drive stage lost lock with the line load at ss_hot and 864 MHz.
 
+## Corrector layout
+
+All 32 inverters of a stage stand in one row, grouped by output in the order C, A, BL, BS. The NMOS devices sit on the VSS rail, the PMOS devices under the VDD rail, and the eight Y tracks run on Metal2 through the gap between them. `pc8d` is drawn by the same script at its own sizes.
+
+- Every track runs the full width of the row, so each phase sees the same length and the same two neighbours. A VSS track outside Y0 and outside Y7 stands in for the missing neighbour.
+- The tracks are 0.6 µm apart. A wider space lengthens every drain strap by more than it saves in track coupling.
+- Each gate crosses the gap on a Metal3 riser between two Metal2 pads, and Metal1 stays at the gate contacts. A Metal1 gate strap beside the drain strap added about 3 fF of input-to-output coupling per phase pair.
+- Drain straps end 0.3 µm inside the devices, because over the channel they only narrow the space to the next source strip.
+
+The extracted wiring of `pc8` (signoff pex, rc) is:
+
+| net | wiring |
+|---|---|
+| Y0..Y7 | 22.2 to 22.4 fF, spread 0.9 % |
+| X0..X7 | 1.9 to 2.1 fF |
+| cell | 139.4 fF, 35.75 x 21.79 µm |
+
+The rest of each Y net is mostly the drain strips and source strips inside the devices, about 9 fF to VDD and VSS, and the coupling to the two neighbouring tracks, about 8 fF. The end columns leave Y4 and Y7 about 0.2 fF below the others.
+
 ## Buffers inside the correction
 
 FILL_DRIVERS
