@@ -125,7 +125,7 @@ These cases were found while the divider, the corrector stages and the drive sta
      - None yet. The levers are a drive stage without the backward ring, a smaller switch-gate load from narrower switches, and fewer core stages with a stronger first stage.
      - Pending ``gomsizer:lo_power``.
    * - 3
-     - The corrector stages were sized on schematic netlists that carry no drain and source areas. After extraction each ``pc8`` output carries 41.6 fF of wiring and its drain areas besides, the ring slows down, and the cascade at ss_hot and 864 MHz does not lock (105.6° worst line, 16.6° of drift, still unlocked after 30 periods), although the schematic locks there with 0.005°.
+     - The corrector stages were sized on schematic netlists that carry no drain and source areas. With the first ``pc8`` layout each extracted output carried 41.6 fF of wiring and its drain areas besides, the ring slowed down, and the cascade at ss_hot and 864 MHz did not lock (105.6° worst line, 16.6° of drift, still unlocked after 30 periods), although the schematic locks there with 0.005°.
      - high
-     - None yet. The levers are a ``pc8`` layout with less wiring on its outputs, drain areas in the schematic netlists so that the model sees the real load, and a faster core stage.
-     - Pending ``hrm6p:spec:corrector_phase_hi`` and ``corrector_drift_hi``.
+     - The phase tracks of ``pc8`` lost their shields and the gates cross on Metal3, which brings the wiring down to 22.2 to 22.4 fF a phase, and the extracted cascade locks at every corner. The schematic netlists still carry no drain areas, so the model rests on a faster ring than the extracted one.
+     - The ``corrector_hi`` and ``corrector_lo`` rows.

@@ -106,7 +106,18 @@ The table comes from transistor-level runs of the chosen cascade on the schemati
 
 The residual meets 0.15° everywhere on the schematic but at ff_cold and 432 MHz, where the drive stage raises it from 0.18° to 0.26°. Stage 1 takes its own runs with the 45° step, because that step is far outside the range in which the fitted transfer holds. With the fitted transfer alone, stage 1 came out 9 to 12 times too large at 432 MHz.
 
-In the signoff run of the extracted cells (corrector benches, 48 %), the cascade keeps the residual within 0.16 to 0.32° at tt and ff_cold, and at ss_hot and 864 MHz it does not lock (105.6° worst line, 16.6° of drift). Each extracted `pc8` output carries 41.6 fF of wiring and drain areas that the schematic netlist lacks, and the stage runs show that the schematic ring at ss_hot has little room above 864 MHz (it loses lock by 1080 MHz). The fault below is therefore judged by a row at tt, where the extracted cascade locks.
+On the extracted cells (signoff's corrector benches, 48 %, from a supply ramped from 0 V with twelve periods settled) the cascade locks at every corner and band edge, and the worst line sits 0.18 to 0.35° off:
+
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `corrector_hi`, 864 MHz | 0.233° | 0.355° | 0.228° |
+| `corrector_lo`, 432 MHz | 0.176° | 0.234° | 0.228° |
+
+The first layout of `pc8` put 41.6 fF of wiring on each output, and with it the extracted cascade did not lock at ss_hot and 864 MHz (105.6° worst line). The present layout has 22.2 to 22.4 fF (see below). The schematic netlists carry no drain areas, so the extracted rings are still slower than the schematic ones on which the model rests.
+
+## Planted fault
+
+`tests/faults/corrector_l_to_s.patch` draws and netlists the L-type inverter A3 of the drive stage at the S-type size, which in `pc8d` is the larger one. It is a fault on the row `corrector_phase_hi`. In signoff's fault run on the extracted cells the patched cascade puts its worst line at 4.06° at tt, 2.95° at ss_hot and 4.92° at ff_cold, so the row fails at two of the three corners and the fault is caught.
 
 ## Start-up
 
@@ -134,7 +145,7 @@ The average of both band edges is 63.2 CPU s against 12 s, 5.3 times the budget.
 
 - LO power: about 42 mW at ff_cold and 864 MHz against 8 mW (pending `gomsizer:lo_power`).
 - Random error: 2.67° at three sigma per line from the model and 2.59° from 12 samples, against 1.2° (pending `gomsizer:lo_random`).
-- Residual: 0.26° at ff_cold and 432 MHz on the schematic, and no lock at ss_hot and 864 MHz after extraction (pending `gomsizer:lo_residual` and the corrector rows).
+- Residual: 0.26° at ff_cold and 432 MHz on the schematic, and 0.18 to 0.35° on the extracted cells (pending `gomsizer:lo_residual`).
 - One sample takes 63 CPU s against 12 s on the schematic, and drifts by 0.21° at 864 MHz (pending `gomsizer:mc_budget`).
 - The schematic netlists of the LO cells carry no drain and source areas, while the extracted ones do, so the schematic rings run faster than the extracted ones. The model and the choice rest on schematic runs.
 - The model has no random error of `lobuf`, and its stage sigmas come from three samples a point.
