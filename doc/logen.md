@@ -24,11 +24,11 @@ A stage holds 32 inverters, four on each output node Y(k). The inputs X(k) are t
 | B | BS(k), backward ring | Y(k) | Y(k+3) | S |
 | C, injection and cascade | C(k) | X(k+4) | Y(k) | S |
 
-Each inverter drives its output 180° plus one stage delay after its input, so A(k) carries phase k forward by 45° and the ring of A inverters closes after eight steps. The latches hold Y(k) and Y(k+4) in opposition, and the weaker backward ring pulls against the rotation. We found the backward ring necessary: without it, or with it as strong as the forward ring, the ring either ran at its own frequency at the ends of the band or settled into a wrong mode. L/S is the width ratio of the two types, and the S-type NMOS width is the unit. PMOS are twice the NMOS width.
+Each inverter drives its output 180° plus one stage delay after its input, so A(k) carries phase k forward by 45° and the ring of A inverters closes after eight steps. The latches hold Y(k) and Y(k+4) in opposition, and the weaker backward ring pulls against the rotation. The structure and the channel length below come from exploratory transients of a cascade netlist of the same structure, written outside the tool and not kept in the repository. In them a ring without the backward set, or with it as strong as the forward ring, either ran at its own frequency at the ends of the band or settled into a wrong mode. L/S is the width ratio of the two types, and the S-type NMOS width is the unit. PMOS are twice the NMOS width.
 
-The tool chooses N, L/S and the unit of the core stages `pc8` from three candidates (L/S 2 with a 0.5 µm unit, L/S 3 with 0.5 µm, L/S 3 with 1 µm), all at a 0.16 µm channel. At L/S 3 in early runs a 0.13 µm channel lost lock at ff_cold and 432 MHz and a 0.20 µm channel at ss_hot and 864 MHz, so 0.16 µm sits between the two.
+The tool chooses N, L/S and the unit of the core stages `pc8` from three candidates (L/S 2 with a 0.5 µm unit, L/S 3 with 0.5 µm, L/S 3 with 1 µm), all at a 0.16 µm channel. In the exploratory runs at L/S 3 a 0.13 µm channel lost lock at ff_cold and 432 MHz and a 0.20 µm channel at ss_hot and 864 MHz, so 0.16 µm sits between the two.
 
-The drive stage `pc8d` is the same circuit with an 8 µm unit, L/S 0.5 and 0.13 µm channels. Here the L-type inverters are the smaller ones, so the injection leads and the ring only shares the error between neighbours. A ring-led drive stage lost lock with the line load at ss_hot and 864 MHz.
+The drive stage `pc8d` is the same circuit with an 8 µm unit, L/S 0.5 and 0.13 µm channels. Here the L-type inverters are the smaller ones, so the injection leads and the ring only shares the error between neighbours. In the exploratory runs a ring-led drive stage lost lock with the line load at ss_hot and 864 MHz.
 
 ## Corrector layout
 
@@ -87,7 +87,7 @@ We checked two of the model's figures against a second simulation, the driver ru
 
 ## Phase-correction table
 
-The table comes from transistor-level runs of the chosen cascade on the schematic (`gomsizer logen --cascade`), from power-up with ten periods settled and two measured, the LO reference at each duty-cycle end. The input column is the divider's measured quadrature error, and each other column the largest error of the eight lines after that stage. The model's prediction is printed beside each run. The 52 % runs agree with the 48 % runs to 0.001°, apart from the sign of the input, so only 48 % is shown here.
+The table comes from transistor-level runs of the chosen cascade on the schematic (`gomsizer logen --cascade`), from a supply ramped from 0 V with twelve periods settled and two measured, the LO reference at each duty-cycle end. The input column is the divider's measured quadrature error, and each other column the largest error of the eight lines after that stage. The model's prediction is printed beside each run. The 52 % runs agree with the 48 % runs to 0.001°, apart from the sign of the input, so only 48 % is shown here.
 
 | corner, f_LO | | input | stage 1 | stage 2 | stage 3 | stage 4 | drive |
 |---|---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ The table comes from transistor-level runs of the chosen cascade on the schemati
 | ff_cold, 864 MHz | run | -3.55 | 1.21 | 0.60 | 0.24 | 0.09 | 0.06 |
 | | model | -3.60 | 1.19 | 0.52 | 0.20 | 0.07 | 0.04 |
 
-The residual meets 0.15° everywhere on the schematic but at ff_cold and 432 MHz, where the drive stage raises it from 0.18° to 0.26°. Stage 1 takes its own runs with the 45° step, because that step is far outside the range in which the fitted transfer holds. With the fitted transfer alone, stage 1 came out 9 to 12 times too large at 432 MHz.
+The residual meets 0.15° everywhere on the schematic but at ff_cold and 432 MHz, where the drive stage raises it from 0.18° to 0.26°. Stage 1 takes its own runs with the 45° step, because that step is far outside the range in which the fitted transfer holds. Before stage 1 had runs of its own, the model put it 8 to 12 times too high at 432 MHz at ss_hot and ff_cold.
 
 On the extracted cells (signoff's corrector benches, 48 %, from a supply ramped from 0 V with twelve periods settled) the cascade locks at every corner and band edge, and the worst line sits 0.18 to 0.35° off:
 
