@@ -5,6 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cellkit  # noqa: E402
 from cellkit import fail, new_cell, read_section, snap  # noqa: E402
 
 TAP_HEIGHT = 0.6        # substrate tie and VSS rail
@@ -57,30 +58,7 @@ def read_sizing(path):
 
 # DEVICES
 
-class Device:
-    """One-finger MOS PCell, with its geometry read back in cell coordinates."""
-
-    def __init__(self, layout, layers, kind, width, length):
-        self.cell = layout.create_cell(kind, "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": "1"})
-        if self.cell is None:
-            fail(f"SG13_dev {kind} PCell not found; set KLAYOUT_PATH to the kit's klayout folder")
-        drawing = layers[0]
-
-        def boxes(name):
-            index = layout.layer(*drawing[name])
-            return [shape.dbox for shape in self.cell.shapes(index).each() if shape.is_box()]
-
-        self.active = pya.DBox()
-        for box in boxes("Activ"):
-            self.active += box
-        self.gate = boxes("GatPoly")[0]
-        strips = sorted({(box.left, box.bottom, box.right, box.top) for box in boxes("Metal1")})
-        if len(strips) != 2 or not boxes("Cont"):
-            fail(f"{kind} w={width:g}u l={length:g}u came out without contacted source and drain")
-        self.left, self.right = (pya.DBox(*strip) for strip in strips)
-        self.width = self.active.width()
-        self.height = self.active.height()
-
+class Device(cellkit.Device):
     def place(self, top, x, y):
         top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(x, y)))
         return Placed(self, pya.DTrans(x, y))

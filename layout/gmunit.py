@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cellkit import fail, new_cell, read_section, snap  # noqa: E402
+from cellkit import Device, fail, new_cell, read_section, snap  # noqa: E402
 
 TAP_HEIGHT = 0.6        # substrate tie and VSS rail
 BAR_WIDTH = 0.4         # Metal1 bar joining a tail to its two switches
@@ -29,31 +29,6 @@ def read_sizing(path):
 
 
 # DEVICES
-
-class Device:
-    """One-finger nmos PCell, with its geometry read back in cell coordinates."""
-
-    def __init__(self, layout, layers, width, length):
-        self.cell = layout.create_cell("nmos", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": "1"})
-        if self.cell is None:
-            fail("SG13_dev nmos PCell not found; set KLAYOUT_PATH to the kit's klayout folder")
-        drawing = layers[0]
-
-        def boxes(name):
-            index = layout.layer(*drawing[name])
-            return [shape.dbox for shape in self.cell.shapes(index).each() if shape.is_box()]
-
-        self.active = pya.DBox()
-        for box in boxes("Activ"):
-            self.active += box
-        self.gate = boxes("GatPoly")[0]
-        strips = sorted(boxes("Metal1"), key=lambda box: box.left)
-        if len(strips) != 2 or not boxes("Cont"):
-            fail(f"nmos w={width:g}u l={length:g}u came out without contacted source and drain")
-        self.left, self.right = strips
-        self.width = self.active.width()
-        self.height = self.active.height()
-
 
 def place(top, device, x, y):
     top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(x, y)))
@@ -91,8 +66,8 @@ def build(sizing_path, out_path):
     sizing = read_sizing(sizing_path)
     rules, layers, layout, top, draw = new_cell("gmunit")
 
-    gm = Device(layout, layers, sizing["gm_w_um"], sizing["gm_l_um"])
-    switch = Device(layout, layers, sizing["switch_w_um"], sizing["switch_l_um"])
+    gm = Device(layout, layers, "nmos", sizing["gm_w_um"], sizing["gm_l_um"])
+    switch = Device(layout, layers, "nmos", sizing["switch_w_um"], sizing["switch_l_um"])
 
     # landings: a square one under the input pins, narrow risers and via pads on the switches
     landing = round_up(max(rules["Cnt_a"] + 2 * rules["M1_c1"], rules["V1_a"] + 2 * rules["V1_c1"],

@@ -1,15 +1,12 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from cellkit import fail, new_cell, read_section, snap  # noqa: E402
-from pc8 import Device, round_up  # noqa: E402
+from pc8 import (RAIL_HEIGHT, STRAP_WIDTH, Device, check_strips, draw_rails, place_inverter,  # noqa: E402
+                 round_up, strap_plan)
 
-RAIL_HEIGHT = 1.0       # supply rails over the substrate and well ties
 ROW_SPACE = 0.35        # tie to device row
-STRAP_WIDTH = 0.21      # Metal1 gate, drain and middle-node straps
 LINES = 8
 SIZE_KEYS = ("first_w_um", "second_w_um", "length_um", "p_to_n")
 
@@ -41,23 +38,11 @@ def build(sizing_path, out_path):
     devices = {stage: (Device(layout, layers, "nmos", n_width, length),
                        Device(layout, layers, "pmos", p_width, length))
                for stage, (n_width, p_width) in widths.items()}
-    sample = devices["first"][0]
-    strips = [(box.left, box.right) for box in (sample.source, sample.drain, sample.gate)]
-    if any([(box.left, box.right) for box in (device.source, device.drain, device.gate)] != strips
-           for pair in devices.values() for device in pair):
-        fail("the NMOS and PMOS PCells place their strips differently, so one strap plan cannot serve both")
+    sample = check_strips(devices)
 
     # HORIZONTAL PLAN
-    # gate strap one Metal1 space left of the drain strap, as in the corrector rows
-    drain_x = snap(sample.drain.center().x)
-    drain_strap = (drain_x - STRAP_WIDTH / 2, drain_x + STRAP_WIDTH / 2)
-    gate_strap = (drain_strap[0] - rules["M1_b"] - STRAP_WIDTH, drain_strap[0] - rules["M1_b"])
-    gate_x = snap((gate_strap[0] + gate_strap[1]) / 2)
-    head = (min(sample.gate.left, gate_x - rules["Cnt_a"] / 2 - rules["Cnt_d"]),
-            max(sample.gate.right, gate_x + rules["Cnt_a"] / 2 + rules["Cnt_d"]))
-    pitch = round_up(max(sample.width + rules["Act_b"],
-                         drain_strap[1] + rules["M1_b"] - sample.source.left,
-                         head[1] - head[0] + rules["Gat_b"]))
+    # the strap plan of the corrector rows
+    drain_x, drain_strap, gate_strap, gate_x, head, pitch = strap_plan(sample, rules)
     line_pitch = 2 * pitch
 
     # one spare inverter position at each row end for the end straps
@@ -97,13 +82,7 @@ def build(sizing_path, out_path):
     middle_y = snap((gate_bottom + gate_top) / 2)
 
     # TIES AND RAILS
-    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{snap(right - left):g}u", "l": f"{RAIL_HEIGHT:g}u"})
-    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{snap(right - left):g}u", "l": f"{RAIL_HEIGHT:g}u"})
-    top.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(left, 0)))
-    top.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(left, tie_bottom)))
-    draw.box("Metal1", left, 0, right, RAIL_HEIGHT)
-    draw.box("Metal1", left, tie_bottom, right, height)
-    draw.box("NWell", left - rules["NW_e"], p_bottom - rules["NW_c"], right + rules["NW_e"], height + rules["NW_e"])
+    draw_rails(layout, top, draw, rules, left, right, p_bottom, tie_bottom)
 
     # LINES
     gate = sample.gate
@@ -112,25 +91,8 @@ def build(sizing_path, out_path):
         for index, stage in enumerate(("first", "second")):
             x = snap(line * line_pitch + index * pitch)
             nmos, pmos = devices[stage]
-            n_at = pya.DTrans(x, n_top - nmos.height)
-            p_at = pya.DTrans(x, p_bottom)
-            top.insert(pya.DCellInstArray(nmos.cell.cell_index(), n_at))
-            top.insert(pya.DCellInstArray(pmos.cell.cell_index(), p_at))
-
-            # sources to the rails
-            source = nmos.source.transformed(n_at)
-            draw.box("Metal1", source.left, RAIL_HEIGHT / 2, source.right, source.bottom + rules["Cnt_c"])
-            source = pmos.source.transformed(p_at)
-            draw.box("Metal1", source.left, source.top - rules["Cnt_c"], source.right, tie_bottom + RAIL_HEIGHT / 2)
-
-            # gate heads and contacts, one above the NMOS and one below the PMOS
-            for contact_bottom, channel_edge in ((n_contact, n_top), (p_contact, p_bottom)):
-                head_bottom = contact_bottom - rules["Cnt_d"]
-                head_top = contact_bottom + rules["Cnt_a"] + rules["Cnt_d"]
-                draw.box("GatPoly", x + head[0], head_bottom, x + head[1], head_top)
-                draw.box("GatPoly", x + gate.left, min(channel_edge, head_bottom), x + gate.right,
-                         max(channel_edge, head_top))
-                draw.square("Cont", x + gate_x, contact_bottom + rules["Cnt_a"] / 2, rules["Cnt_a"])
+            n_at, p_at = place_inverter(top, draw, rules, (nmos, pmos), x,
+                                        (n_top, p_bottom, tie_bottom, n_contact, p_contact), (gate, gate_x, head))
 
             # gate and drain straps
             draw.box("Metal1", x + gate_strap[0], gate_bottom, x + gate_strap[1], gate_top)

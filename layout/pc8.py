@@ -5,6 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cellkit  # noqa: E402
 from cellkit import fail, new_cell, read_section, snap  # noqa: E402
 
 RAIL_HEIGHT = 1.0       # supply rails over the substrate and well ties
@@ -137,28 +138,84 @@ def plan_columns(ports, inverters):
 
 # DEVICES
 
-class Device:
-    """One-finger MOS PCell, with its geometry read back in cell coordinates."""
+class Device(cellkit.Device):
+    """A device whose left strip is its source and right strip its drain."""
 
-    def __init__(self, layout, layers, kind, width, length):
-        self.cell = layout.create_cell(kind, "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": "1"})
-        if self.cell is None:
-            fail(f"SG13_dev {kind} PCell not found; set KLAYOUT_PATH to the kit's klayout folder")
+    @property
+    def source(self):
+        return self.left
 
-        def boxes(name):
-            index = layout.layer(*layers[0][name])
-            return [shape.dbox for shape in self.cell.shapes(index).each() if shape.is_box()]
+    @property
+    def drain(self):
+        return self.right
 
-        self.active = pya.DBox()
-        for box in boxes("Activ"):
-            self.active += box
-        self.gate = boxes("GatPoly")[0]
-        strips = sorted({(box.left, box.right): box for box in boxes("Metal1")}.values(), key=lambda box: box.left)
-        if len(strips) != 2 or not boxes("Cont"):
-            fail(f"{kind} w={width:g}u l={length:g}u came out without contacted source and drain")
-        self.source, self.drain = strips
-        self.width = self.active.width()
-        self.height = self.active.height()
+
+# SHARED WITH THE LINE BUFFERS
+
+def check_strips(devices):
+    """Every device's source, drain and gate strips sit where the sample's do, so one strap plan serves all."""
+    sample = next(iter(devices.values()))[0]
+    strips = [(box.left, box.right) for box in (sample.source, sample.drain, sample.gate)]
+    if any([(box.left, box.right) for box in (device.source, device.drain, device.gate)] != strips
+           for pair in devices.values() for device in pair):
+        fail("the NMOS and PMOS PCells place their strips differently, so one strap plan cannot serve both")
+    return sample
+
+
+def strap_plan(sample, rules):
+    """Drain strap, gate strap one Metal1 space to its left, gate head and inverter pitch, in device coordinates."""
+    drain_x = snap(sample.drain.center().x)
+    drain_strap = (drain_x - STRAP_WIDTH / 2, drain_x + STRAP_WIDTH / 2)
+    gate_strap = (drain_strap[0] - rules["M1_b"] - STRAP_WIDTH, drain_strap[0] - rules["M1_b"])
+    gate_x = snap((gate_strap[0] + gate_strap[1]) / 2)
+    head = (min(sample.gate.left, gate_x - rules["Cnt_a"] / 2 - rules["Cnt_d"]),
+            max(sample.gate.right, gate_x + rules["Cnt_a"] / 2 + rules["Cnt_d"]))
+    pitch = round_up(max(sample.width + rules["Act_b"],
+                         drain_strap[1] + rules["M1_b"] - sample.source.left,
+                         head[1] - head[0] + rules["Gat_b"]))
+    return drain_x, drain_strap, gate_strap, gate_x, head, pitch
+
+
+def draw_rails(layout, top, draw, rules, left, right, p_bottom, tie_bottom):
+    """Substrate and well ties under Metal1 rails, and the well over the PMOS row."""
+    height = tie_bottom + RAIL_HEIGHT
+    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{snap(right - left):g}u", "l": f"{RAIL_HEIGHT:g}u"})
+    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{snap(right - left):g}u", "l": f"{RAIL_HEIGHT:g}u"})
+    top.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(left, 0)))
+    top.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(left, tie_bottom)))
+    draw.box("Metal1", left, 0, right, RAIL_HEIGHT)
+    draw.box("Metal1", left, tie_bottom, right, height)
+    draw.box("NWell", left - rules["NW_e"], p_bottom - rules["NW_c"], right + rules["NW_e"], height + rules["NW_e"])
+
+
+def place_inverter(top, draw, rules, pair, x, rows, plan):
+    """One NMOS and PMOS at x with their sources on the rails and their gate heads and contacts.
+
+    rows is (n_top, p_bottom, tie_bottom, n_contact, p_contact); plan is (gate, gate_x, head).
+    Returns the placements of the two devices."""
+    nmos, pmos = pair
+    n_top, p_bottom, tie_bottom, n_contact, p_contact = rows
+    gate, gate_x, head = plan
+    n_at = pya.DTrans(x, n_top - nmos.height)
+    p_at = pya.DTrans(x, p_bottom)
+    top.insert(pya.DCellInstArray(nmos.cell.cell_index(), n_at))
+    top.insert(pya.DCellInstArray(pmos.cell.cell_index(), p_at))
+
+    # sources to the rails
+    source = nmos.source.transformed(n_at)
+    draw.box("Metal1", source.left, RAIL_HEIGHT / 2, source.right, source.bottom + rules["Cnt_c"])
+    source = pmos.source.transformed(p_at)
+    draw.box("Metal1", source.left, source.top - rules["Cnt_c"], source.right, tie_bottom + RAIL_HEIGHT / 2)
+
+    # gate heads and contacts, one above the NMOS and one below the PMOS
+    for contact_bottom, channel_edge in ((n_contact, n_top), (p_contact, p_bottom)):
+        head_bottom = contact_bottom - rules["Cnt_d"]
+        head_top = contact_bottom + rules["Cnt_a"] + rules["Cnt_d"]
+        draw.box("GatPoly", x + head[0], head_bottom, x + head[1], head_top)
+        draw.box("GatPoly", x + gate.left, min(channel_edge, head_bottom), x + gate.right,
+                 max(channel_edge, head_top))
+        draw.square("Cont", x + gate_x, contact_bottom + rules["Cnt_a"] / 2, rules["Cnt_a"])
+    return n_at, p_at
 
 
 def build(cell, sizing_path, netlist_path, out_path):
@@ -173,23 +230,10 @@ def build(cell, sizing_path, netlist_path, out_path):
     kinds = sorted({inverter_type(name) for name in inverters})
     devices = {kind: (Device(layout, layers, "nmos", widths[kind][0], length),
                       Device(layout, layers, "pmos", widths[kind][1], length)) for kind in kinds}
-    sample = devices[kinds[0]][0]
-    strips = [(box.left, box.right) for box in (sample.source, sample.drain, sample.gate)]
-    if any([(box.left, box.right) for box in (device.source, device.drain, device.gate)] != strips
-           for pair in devices.values() for device in pair):
-        fail("the NMOS and PMOS PCells place their strips differently, so one strap plan cannot serve both")
+    sample = check_strips(devices)
 
     # HORIZONTAL PLAN
-    # gate strap one Metal1 space left of the drain strap, both in device coordinates
-    drain_x = snap(sample.drain.center().x)
-    drain_strap = (drain_x - STRAP_WIDTH / 2, drain_x + STRAP_WIDTH / 2)
-    gate_strap = (drain_strap[0] - rules["M1_b"] - STRAP_WIDTH, drain_strap[0] - rules["M1_b"])
-    gate_x = snap((gate_strap[0] + gate_strap[1]) / 2)
-    head = (min(sample.gate.left, gate_x - rules["Cnt_a"] / 2 - rules["Cnt_d"]),
-            max(sample.gate.right, gate_x + rules["Cnt_a"] / 2 + rules["Cnt_d"]))
-    pitch = round_up(max(sample.width + rules["Act_b"],
-                         drain_strap[1] + rules["M1_b"] - sample.source.left,
-                         head[1] - head[0] + rules["Gat_b"]))
+    drain_x, drain_strap, gate_strap, gate_x, head, pitch = strap_plan(sample, rules)
     count = sum(len(members) for members in columns)
 
     # the row ends get the straps of a neighbour inverter, so the end inverters couple as the others do
@@ -230,13 +274,7 @@ def build(cell, sizing_path, netlist_path, out_path):
     height = tie_bottom + RAIL_HEIGHT
 
     # TIES AND RAILS
-    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{snap(right - left):g}u", "l": f"{RAIL_HEIGHT:g}u"})
-    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{snap(right - left):g}u", "l": f"{RAIL_HEIGHT:g}u"})
-    top.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(left, 0)))
-    top.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(left, tie_bottom)))
-    draw.box("Metal1", left, 0, right, RAIL_HEIGHT)
-    draw.box("Metal1", left, tie_bottom, right, height)
-    draw.box("NWell", left - rules["NW_e"], p_bottom - rules["NW_c"], right + rules["NW_e"], height + rules["NW_e"])
+    draw_rails(layout, top, draw, rules, left, right, p_bottom, tie_bottom)
 
     # INVERTERS
     gate_bottom = n_contact - rules["M1_c1"]
@@ -248,25 +286,8 @@ def build(cell, sizing_path, netlist_path, out_path):
         for name in members:
             input_net, output = inverters[name]
             nmos, pmos = devices[inverter_type(name)]
-            n_at = pya.DTrans(x, n_top - nmos.height)
-            p_at = pya.DTrans(x, p_bottom)
-            top.insert(pya.DCellInstArray(nmos.cell.cell_index(), n_at))
-            top.insert(pya.DCellInstArray(pmos.cell.cell_index(), p_at))
-
-            # sources to the rails
-            source = nmos.source.transformed(n_at)
-            draw.box("Metal1", source.left, RAIL_HEIGHT / 2, source.right, source.bottom + rules["Cnt_c"])
-            source = pmos.source.transformed(p_at)
-            draw.box("Metal1", source.left, source.top - rules["Cnt_c"], source.right, tie_bottom + RAIL_HEIGHT / 2)
-
-            # gate heads and contacts, one above the NMOS and one below the PMOS
-            for contact_bottom, channel_edge in ((n_contact, n_top), (p_contact, p_bottom)):
-                head_bottom = contact_bottom - rules["Cnt_d"]
-                head_top = contact_bottom + rules["Cnt_a"] + rules["Cnt_d"]
-                draw.box("GatPoly", x + head[0], head_bottom, x + head[1], head_top)
-                draw.box("GatPoly", x + gate.left, min(channel_edge, head_bottom), x + gate.right,
-                         max(channel_edge, head_top))
-                draw.square("Cont", x + gate_x, contact_bottom + rules["Cnt_a"] / 2, rules["Cnt_a"])
+            n_at, p_at = place_inverter(top, draw, rules, (nmos, pmos), x,
+                                        (n_top, p_bottom, tie_bottom, n_contact, p_contact), (gate, gate_x, head))
 
             # gate riser on Metal3 between the two pads
             # A Metal1 gate strap would run 0.18 um beside the drain strap across the whole gap and couple
