@@ -91,24 +91,34 @@ class Drawer:
         text = self.layout.layer(*self.text[layer])
         self.cell.shapes(text).insert(pya.DText(name, pya.DTrans((left + right) / 2, (bottom + top) / 2)))
 
-    def stack(self, x, y, low, high, rules):
-        """Via stack from metal index low to high (1 = Metal1, 6 = TopMetal1)."""
+    def stack(self, x, y, low, high, rules, cuts=1):
+        """Via stack from metal index low to high (1 = Metal1, 6 = TopMetal1).
+
+        Via1 to Via4 are arrays of cuts x cuts; TopVia1 is a single cut.
+        """
         metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
         vias = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-        pad = snap(max(rules["Vn_a"] + 2 * rules["Mn_c1"], rules["Mn_d"] ** 0.5) + 0.1)
+        pitch = rules["Vn_a"] + rules["Vn_b"]
+        array = rules["Vn_a"] + (cuts - 1) * pitch
+        pad = snap(max(array + 2 * rules["Mn_c1"], rules["Mn_d"] ** 0.5) + 0.1)
         for level in range(low, high + 1):
             metal = metals[level - 1]
             if metal == "TopMetal1":
                 size = max(rules["TM1_a"], rules["TV1_a"] + 2 * rules["TV1_d"])
             elif metal == "Metal5" and high == 6:
-                size = snap(rules["TV1_a"] + 2 * rules["TV1_c"] + 0.2)
+                size = max(pad, snap(rules["TV1_a"] + 2 * rules["TV1_c"] + 0.2))
             else:
                 size = pad
             self.square(metal, x, y, size)
+        offsets = [(k - (cuts - 1) / 2) * pitch for k in range(cuts)]
         for level in range(low, high):
             via = vias[level - 1]
-            size = rules["TV1_a"] if via == "TopVia1" else rules["Vn_a"]
-            self.square(via, x, y, size)
+            if via == "TopVia1":
+                self.square(via, x, y, rules["TV1_a"])
+                continue
+            for dx in offsets:
+                for dy in offsets:
+                    self.square(via, x + dx, y + dy, rules["Vn_a"])
 
 
 class Device:

@@ -8,6 +8,8 @@ from cellkit import fail, new_cell, read_section, snap  # noqa: E402
 
 TRACK_PITCH = 0.8       # Metal2 channel tracks
 TRACK_WIDTH = 0.4
+OUTPUT_WIDTH = 1.0      # output tracks, wide for the series resistance to the cmim
+STACK_CUTS = 2          # via arrays of the cmim plate stacks
 OUTPUT_SPACE = 1.6       # extra room each side of an output track
 UNIT_GAP = 1.0          # poly to poly between units
 STUB_WIDTH = 1.0
@@ -112,7 +114,8 @@ def build(sizing_path, out_path):
 
         for net, y in track_y.items():
             xs = vias[net]
-            draw.box("Metal2", min(xs) - 0.5, y - TRACK_WIDTH / 2, max(xs) + 0.5, y + TRACK_WIDTH / 2)
+            half = (OUTPUT_WIDTH if net in outputs[side] else TRACK_WIDTH) / 2
+            draw.box("Metal2", min(xs) - 0.5, y - half, max(xs) + 0.5, y + half)
 
         # stubs
         for index, pair in enumerate(nets):
@@ -122,7 +125,10 @@ def build(sizing_path, out_path):
             stop = tap_outer if net == "VSS" else track_y[net] + sign * 0.3
             draw.box("Metal1", x - STUB_WIDTH / 2, min(start, stop), x + STUB_WIDTH / 2, max(start, stop))
             if net != "VSS":
-                draw.square("Via1", x, track_y[net], rules["Vn_a"])
+                # two cuts, because a single Via1 adds about 9 ohm to every unit end
+                pitch = rules["Vn_a"] + rules["Vn_b"]
+                for dx in (-pitch / 2, pitch / 2):
+                    draw.square("Via1", x + dx, track_y[net], rules["Vn_a"])
 
         # substrate tie
         tap = layout.create_cell("ptap1", "SG13_dev", {
@@ -139,7 +145,7 @@ def build(sizing_path, out_path):
 
             # top plate strap from the track
             xc = snap(x0 + cap_w / 2)
-            draw.stack(xc, track_y[net], 2, 6, rules)
+            draw.stack(xc, track_y[net], 2, 6, rules, cuts=STACK_CUTS)
             plate_near = y0 if sign > 0 else y0 + cap_l
             draw.box("TopMetal1", xc - STRAP_WIDTH / 2, min(track_y[net], plate_near + sign * 2.0),
                      xc + STRAP_WIDTH / 2, max(track_y[net], plate_near + sign * 2.0))
@@ -149,7 +155,7 @@ def build(sizing_path, out_path):
             tab_y = (tap_inner + tap_outer) / 2
             plate_y = y0 - rules["Mim_c"] if sign > 0 else y0 + cap_l + rules["Mim_c"]
             draw.box("Metal5", tab_x - 1.0, min(tab_y - 0.5, plate_y), tab_x + 1.0, max(tab_y + 0.5, plate_y))
-            draw.stack(tab_x, tab_y, 1, 5, rules)
+            draw.stack(tab_x, tab_y, 1, 5, rules, cuts=STACK_CUTS)
 
     # VSS rails joining both ties
     for x in (tap_left + 0.5, tap_right - 0.5):

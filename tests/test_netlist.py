@@ -62,7 +62,7 @@ def test_device_sizes(netlist):
             assert values == {"w": "2u", "l": "51.045u"}
             assert words[3] == "VSS"
         else:
-            assert values == {"w": "35.925u", "l": "35.925u"}
+            assert values == {"w": "35.83u", "l": "35.83u"}
 
 
 def test_dummies_tied_to_vss(netlist):

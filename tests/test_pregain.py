@@ -38,7 +38,7 @@ def test_unit_drawn_on_grid(kit):
     assert sizing.unit_l_nm % 5 == 0
     assert abs(sizing.unit_error) < 0.5 * 260 * 5e-9 / 2.012e-6 + 1e-9  # half a grid step of length
     assert sizing.cap_side_nm % 5 == 0
-    assert sizing.cap == pytest.approx(kit.cmim().capacitance(35.925e-6, 35.925e-6), rel=1e-9, abs=0)
+    assert sizing.cap == pytest.approx(kit.cmim().capacitance(35.83e-6, 35.83e-6), rel=1e-9, abs=0)
     assert 1.9e-12 < sizing.cap < 2e-12
 
 
@@ -178,7 +178,7 @@ def test_write_creates_file(tmp_path, cli):
     pregain = document["pregain"]
     assert pregain["unit_w_um"] == 2.0
     assert pregain["unit_l_um"] == 51.045
-    assert pregain["cap_w_um"] == pregain["cap_l_um"] == 35.925
+    assert pregain["cap_w_um"] == pregain["cap_l_um"] == 35.83
     assert pregain["dummies_per_end"] == 2
     assert len(pregain["pattern"]) == 44
     assert pregain["dividers"]["QN35"] == {

@@ -11,6 +11,8 @@ PAPER_PARALLEL = 7.96e3  # ohm, R1||R2 quoted with eq. (3) of the white-space tr
 UNITS = 5
 RTOL = 1e-9  # relative slack on kit limits, so that 8p typed as 8e-12 still passes
 WIRING = 20e-15  # F on each chain node, back-annotated from the extracted layout
+UNIT_WIRING = 23.4  # ohm in series with every unit, back-annotated from the R and C extraction
+CAP_WIRING = 12.7  # ohm from each output to its cmim top plate, from the same extraction
 
 DIVIDERS = ("IP25", "IP35", "IN25", "IN35", "QP25", "QP35", "QN25", "QN35")
 PHASES = {
@@ -85,40 +87,44 @@ def centroid(pattern, divider):
 
 # DIVIDER RESPONSE
 
-def divider_gain(frequency, unit, end_cap, load, r1, wiring=0.0):
+def divider_gain(frequency, unit, end_cap, load, r1, wiring=0.0, unit_wiring=0.0, cap_wiring=0.0):
     """V(output)/V(input) of one five-unit divider with its common-mode node at AC ground.
 
     Every inner node carries the body capacitance of two unit ends and the wiring; the
-    output also carries the load.
+    output also carries the load, behind the resistance cap_wiring. unit_wiring adds to
+    every unit.
     """
     omega = 2j * math.pi * frequency
+    conductance = 1 / (unit + unit_wiring)
     nodes = UNITS - 1
     admittance = np.zeros((nodes, nodes), dtype=complex)
     current = np.zeros(nodes, dtype=complex)
     for k in range(nodes):
-        admittance[k, k] = 2 / unit + omega * (2 * end_cap + wiring)
+        admittance[k, k] = 2 * conductance + omega * (2 * end_cap + wiring)
         if k + 1 == r1:
-            admittance[k, k] += omega * load
+            admittance[k, k] += 1 / (cap_wiring + 1 / (omega * load))
         if k > 0:
-            admittance[k, k - 1] = -1 / unit
+            admittance[k, k - 1] = -conductance
         if k < nodes - 1:
-            admittance[k, k + 1] = -1 / unit
-    current[0] = 1 / unit
+            admittance[k, k + 1] = -conductance
+    current[0] = conductance
     return np.linalg.solve(admittance, current)[r1 - 1]
 
 
-def divider_cutoff(unit, end_cap, load, r1, wiring=0.0):
+def divider_cutoff(unit, end_cap, load, r1, wiring=0.0, unit_wiring=0.0, cap_wiring=0.0):
     """Frequency where the gain is 3.01 dB below its DC value."""
     if not (unit > 0 and load > 0) or r1 not in range(1, UNITS):
         raise PregainError("divider model needs a positive unit and load, and 1 <= r1 < 5")
     if not (end_cap >= 0 and wiring >= 0):
         raise PregainError("body and wiring capacitance must not be negative")
+    check_resistance(unit, unit_wiring, cap_wiring)
     dc = (UNITS - r1) / UNITS
     parallel = unit * r1 * (UNITS - r1) / UNITS
     guess = 1 / (2 * math.pi * parallel * load)
 
     def excess(log_frequency):
-        gain = abs(divider_gain(math.exp(log_frequency), unit, end_cap, load, r1, wiring)) / dc
+        gain = abs(divider_gain(math.exp(log_frequency), unit, end_cap, load, r1, wiring,
+                                unit_wiring, cap_wiring)) / dc
         return gain - 1 / math.sqrt(2)
 
     low, high = math.log(guess) - 8, math.log(guess) + 1
@@ -128,10 +134,18 @@ def divider_cutoff(unit, end_cap, load, r1, wiring=0.0):
     return math.exp(brentq(excess, low, high, xtol=1e-12))
 
 
-def load_for_cutoff(fc, unit, end_cap, wiring, c1):
+def check_resistance(unit, unit_wiring, cap_wiring):
+    for name, value in (("unit", unit_wiring), ("cmim", cap_wiring)):
+        if not (math.isfinite(value) and 0 <= value < unit):
+            raise PregainError(f"{name} wiring resistance {value:g} ohm must lie between 0 and the "
+                               f"{unit:g} ohm unit")
+
+
+def load_for_cutoff(fc, unit, end_cap, wiring, c1, unit_wiring=0.0, cap_wiring=0.0):
     """cmim value that puts the mean cutoff of the 2/5 and 3/5 dividers on fc."""
     def error(load):
-        cutoffs = [divider_cutoff(unit, end_cap, load, r1, wiring) for r1 in (3, 2)]
+        cutoffs = [divider_cutoff(unit, end_cap, load, r1, wiring, unit_wiring, cap_wiring)
+                   for r1 in (3, 2)]
         return sum(cutoffs) / len(cutoffs) - fc
 
     if error(c1) > 0:
@@ -181,6 +195,8 @@ class Pregain:
     cap: float  # F, drawn square
     end_cap: float  # F, rppd body at each unit end
     wiring: float  # F, allowance on each chain node
+    unit_wiring: float  # ohm, allowance in series with each unit
+    cap_wiring: float  # ohm, allowance from each output to its cmim
     cutoff_25: float  # Hz, 2/5 divider as drawn
     cutoff_35: float  # Hz, 3/5 divider as drawn
     unit_sigma: float  # relative, one unit's local variation
@@ -205,8 +221,8 @@ def above(value, limit):
     return value > limit * (1 + RTOL)
 
 
-def size(kit, fc=10e6, c1=2e-12, width=2e-6, wiring=WIRING,
-         resistor_corner="res_typ", capacitor_corner="cap_typ"):
+def size(kit, fc=10e6, c1=2e-12, width=2e-6, wiring=WIRING, unit_wiring=UNIT_WIRING,
+         cap_wiring=CAP_WIRING, resistor_corner="res_typ", capacitor_corner="cap_typ"):
     limits = kit.limits()
     rppd = kit.rppd(resistor_corner)
     cmim = kit.cmim(capacitor_corner)
@@ -241,14 +257,16 @@ def size(kit, fc=10e6, c1=2e-12, width=2e-6, wiring=WIRING,
 
     # capacitor: C1 is the whole node, so the cmim gives what the body and wiring leave
     end_cap = rppd.end_capacitance(unit_w_nm * 1e-9, unit_l_nm * 1e-9)
-    load = load_for_cutoff(fc, unit, end_cap, wiring, c1)
+    check_resistance(unit, unit_wiring, cap_wiring)
+    load = load_for_cutoff(fc, unit, end_cap, wiring, c1, unit_wiring, cap_wiring)
     cap_side_nm, cap = cmim_square(cmim, limits, load)
 
-    cutoffs = [divider_cutoff(unit, end_cap, cap, r1, wiring) for r1 in (3, 2)]
+    cutoffs = [divider_cutoff(unit, end_cap, cap, r1, wiring, unit_wiring, cap_wiring) for r1 in (3, 2)]
 
     return Pregain(fc=fc, c1=c1, parallel=parallel, unit_target=unit_target,
                    unit_w_nm=unit_w_nm, unit_l_nm=unit_l_nm, unit=unit,
                    cap_side_nm=cap_side_nm, cap=cap, end_cap=end_cap, wiring=wiring,
+                   unit_wiring=unit_wiring, cap_wiring=cap_wiring,
                    cutoff_25=cutoffs[0], cutoff_35=cutoffs[1],
                    unit_sigma=rppd.mismatch(unit_w_nm * 1e-9, unit_l_nm * 1e-9),
                    resistor_corner=resistor_corner, capacitor_corner=capacitor_corner)
@@ -277,6 +295,8 @@ def section(sizing):
         "cap_f": float(f"{sizing.cap:.6e}"),
         "end_cap_f": float(f"{sizing.end_cap:.6e}"),
         "wiring_f": sizing.wiring,
+        "unit_wiring_ohm": sizing.unit_wiring,
+        "cap_wiring_ohm": sizing.cap_wiring,
         "cutoff_25_hz": round(sizing.cutoff_25, 1),
         "cutoff_35_hz": round(sizing.cutoff_35, 1),
         "pair_sigma_pct": round(pair_sigma(sizing.unit_sigma) * 100, 4),
@@ -325,7 +345,8 @@ def report(sizing):
         f"R {sizing.unit:9.2f} ohm   error {sizing.unit_error:+.2f} ohm "
         f"({sizing.unit_error / sizing.unit_target * 100:+.4f} %)",
         f"  rppd body   {sizing.end_cap * 1e15:8.3f} fF at each unit end",
-        f"  wiring      {sizing.wiring * 1e15:8.3f} fF on each chain node",
+        f"  wiring      {sizing.wiring * 1e15:8.3f} fF on each chain node, "
+        f"{sizing.unit_wiring:.1f} ohm on each unit, {sizing.cap_wiring:.1f} ohm to each cmim",
         f"  cmim        w {nm_to_um(sizing.cap_side_nm):8.3f} um   l {nm_to_um(sizing.cap_side_nm):8.3f} um   "
         f"C {sizing.cap * 1e12:9.5f} pF",
         f"  cutoff      2/5 {sizing.cutoff_25 / 1e6:8.4f} MHz   3/5 {sizing.cutoff_35 / 1e6:8.4f} MHz   "
