@@ -129,3 +129,43 @@ These cases were found while the divider, the corrector stages and the drive sta
      - high
      - The phase tracks of ``pc8`` lost their shields and the gates cross on Metal3, which brings the wiring down to 22.2 to 22.4 fF a phase, and the extracted cascade locks at every corner. The schematic netlists still carry no drain areas, so the model rests on a faster ring than the extracted one.
      - The ``corrector_hi`` and ``corrector_lo`` rows.
+
+Review of the changes for the LO reference, start-up, the DC method, the run-time budgets and the optimiser
+-----------------------------------------------------------------------------------------------------------
+
+These cases were found in the plan after it took in the second review, R and C extraction and the optimiser. Only the extraction case has its part built; the others name the rows that wait for theirs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - At 0.03 s per unit inverter and ns, eight 4/8/16 µm buffers of 1 µm units, the switch gates, three corrector rings, ``div2`` and a second ``hrm6p_core`` in one ``mc`` deck cost 103 to 160 s a sample, 3.4 to 5.3 hours for 240 samples on two cores.
+     - high
+     - ``mc`` splits into an LO transient of ``log8`` into a capacitive line load and DC operating points of ``hrm6p_core`` in a separate netlist; the LO deck is budgeted by device instances.
+     - ``gomsizer logen --sample`` timed one schematic sample of the first design at 63 CPU s (doc/logen.md). Pending ``gomsizer:mc_budget`` and the ``mc`` rows (``hrm6p:spec:lo_phase0_3sigma`` and the rest, ``hrm6p:spec:mc_drift``).
+   * - 11
+     - Four whole-block ``tran`` runs a point at 60 to 120 s, with every fault on a ``tran`` row repeating all six points, take the signoff run past 40 minutes on two cores before the layout checks.
+     - high
+     - ``tran`` uses the same split without mismatch. A ``block`` bench runs the whole extracted block at four points (zero, +I, +Q) and holds HRR3 and HRR5 at 36 dB and its agreement with ``tran`` (1 dB on HRR, 0.2° on every phase, 0.3 dB on pout, 3 % on supply power).
+     - The ``block`` rows are written in signoff/hrm6p.toml (``block_hrr3`` to ``block_agree_power_432``) and wait for the bench and the block: pending ``hrm6p:spec:block_*``, ``gomsizer:hrm6p``.
+   * - 12
+     - The kit draws mismatch per instance in netlist order and signoff renumbers extracted devices, so ``make crosscheck`` cannot repeat the worst ``mc`` sample from its seed; a fresh draw lands within 1 dB of it with a probability of about 2 %.
+     - medium
+     - The crosscheck compares distributions: 40 whole-block mismatch transients at tt and 864 MHz against the 40 ``mc`` samples there.
+     - Pending ``gomsizer:crosscheck``. The renumbering was seen on ``pregain``: after the R and C change its extracted device order changed, and the same seed gave pair-ratio σ of 0.104 to 0.136 % against 0.092 to 0.111 % before (doc/pregain.md).
+   * - 13
+     - ``pregain`` holds only rppd and cmim, and Magic's resistance extraction can fail on a cell with no MOS, so R and C extraction on every cell could fail the first cell in CI.
+     - medium
+     - Cells with transistors are extracted with "rc"; ``pregain`` keeps "c" only where "rc" fails.
+     - "rc" does not fail on ``pregain``: every cell, ``pregain`` included, takes the library's ``parasitics = "rc"``, and the pex check passes on it (doc/pregain.md, Extraction). Its wiring resistance first put AQP25 at 9.751 MHz, below the cutoff row, and the layout and the cmim were changed for it.
+   * - 14
+     - At 45 % duty cycle the pairs 0/4 and 2/6 sit ±4.5° from the mean, which alone gives HRR3 = HRR5 = 28.1 dB; with 1.2° of random error per line the correctors would need 30 times of correction.
+     - high
+     - The LOP and LON range is 48 to 52 % (3.6° of input error), the systematic residual is budgeted at 0.15°, and N, L/S and the HRR constraint are judged at both ends.
+     - Rows ``div2_quad_48`` and ``div2_quad_52`` hold the divider's error at both ends at 864 and 432 MHz (doc/div2.md). ``gomsizer logen`` chooses N and L/S with both ends applied, and the corrector benches run at 48 % with stretch rows against 0.15° (doc/logen.md). The ``tran`` row ``lo_residual`` and the benches that drive the worse end wait: pending ``hrm6p:spec:lo_residual``, ``gomsizer:lo_residual``, ``gomsizer:lo_duty_cycle``.
