@@ -257,7 +257,6 @@ def size(kit, fc=10e6, c1=2e-12, width=2e-6, wiring=WIRING, unit_wiring=UNIT_WIR
 
     # capacitor: C1 is the whole node, so the cmim gives what the body and wiring leave
     end_cap = rppd.end_capacitance(unit_w_nm * 1e-9, unit_l_nm * 1e-9)
-    check_resistance(unit, unit_wiring, cap_wiring)
     load = load_for_cutoff(fc, unit, end_cap, wiring, c1, unit_wiring, cap_wiring)
     cap_side_nm, cap = cmim_square(cmim, limits, load)
 
