@@ -2,6 +2,10 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 KLAYOUT ?= klayout
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder
+# and deletes them after loading, so two KLayout runs at once (parallel fault builds) can lose a file.
+# Each run therefore gets a temporary folder of its own.
+KLAYOUT_RUN = mkdir -p build/tmp/$(basename $(@F)) && TMPDIR=$(CURDIR)/build/tmp/$(basename $(@F)) $(KLAYOUT)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
@@ -45,14 +49,14 @@ gds: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/cellkit.py $(SIZING)
 	mkdir -p build/gds
-	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd out=$@ -r layout/$*.py
+	$(KLAYOUT_RUN) -zz -rd sizing=$(SIZING) -rd out=$@ -r layout/$*.py
 
 build/gds/pc8.gds: cells/pc8.spice
 
 # the drive stage is the same drawing at its own sizes
 build/gds/pc8d.gds: layout/pc8.py layout/cellkit.py $(SIZING) cells/pc8d.spice
 	mkdir -p build/gds
-	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd cell=pc8d -rd out=$@ -r layout/pc8.py
+	$(KLAYOUT_RUN) -zz -rd sizing=$(SIZING) -rd cell=pc8d -rd out=$@ -r layout/pc8.py
 
 check-layout: $(GDS) venv
 	$(BIN)/python layout/check_pregain.py build/gds/pregain.gds
