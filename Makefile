@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 SIZING := sizing/hrm6p.json
-CELLS := pregain gmunit div2 pc8 lobuf pc8d
+CELLS := pregain gmunit div2 pc8 pc8last lodrv
 NETLISTS := $(CELLS:%=cells/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -53,10 +53,12 @@ build/gds/%.gds: layout/%.py layout/cellkit.py $(SIZING)
 
 build/gds/pc8.gds: cells/pc8.spice
 
-# the drive stage is the same drawing at its own sizes
-build/gds/pc8d.gds: layout/pc8.py layout/cellkit.py $(SIZING) cells/pc8d.spice
+build/gds/lodrv.gds: cells/lodrv.spice
+
+# the last corrector stage is the same drawing under its own name, so that a fault can change it alone
+build/gds/pc8last.gds: layout/pc8.py layout/cellkit.py $(SIZING) cells/pc8last.spice
 	mkdir -p build/gds
-	$(KLAYOUT_RUN) -zz -rd sizing=$(SIZING) -rd cell=pc8d -rd out=$@ -r layout/pc8.py
+	$(KLAYOUT_RUN) -zz -rd sizing=$(SIZING) -rd cell=pc8last -rd out=$@ -r layout/pc8.py
 
 check-layout: $(GDS) venv
 	$(BIN)/python layout/check_pregain.py build/gds/pregain.gds

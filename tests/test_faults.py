@@ -28,15 +28,16 @@ def test_fault_applies_to_a_copy(fault, tmp_path):
     if fault.stem == "rppd_unit_long":
         assert "XR_IP25_1 BBIP IP25_N1 VSS rppd w=2u l=56.15u" in (tmp_path / "cells/pregain.spice").read_text()
     else:
-        drive = (tmp_path / "cells/pc8d.spice").read_text()
-        assert "XA3N Y0 Y3 VSS VSS sg13_lv_nmos w=8u" in drive
-        assert "XA2N Y7 Y2 VSS VSS sg13_lv_nmos w=4u" in drive
-        assert 'if cell == "pc8d" and name == "A3"' in (tmp_path / "layout/pc8.py").read_text()
+        last = (tmp_path / "cells/pc8last.spice").read_text()
+        assert "XA3N Y0 Y3 VSS VSS sg13_lv_nmos w=1u" in last
+        assert "XA2N Y7 Y2 VSS VSS sg13_lv_nmos w=3u" in last
+        assert "w=1u" not in (tmp_path / "cells/pc8.spice").read_text().split("XA3N")[1].splitlines()[0]
+        assert 'if cell == "pc8last" and name == "A3"' in (tmp_path / "layout/pc8.py").read_text()
 
 
 def test_the_swapped_inverter_takes_the_s_type_size():
-    drive = json.loads((ROOT / "sizing/hrm6p.json").read_text())["logen"]["pc8d"]
-    assert drive["unit_w_um"] == 8.0 and drive["unit_w_um"] * drive["ratio"] == 4.0
+    last = json.loads((ROOT / "sizing/hrm6p.json").read_text())["logen"]["pc8last"]
+    assert last["unit_w_um"] == 1.0 and last["unit_w_um"] * last["ratio"] == 3.0
 
 
 def test_long_unit_is_ten_percent_long():

@@ -9,7 +9,6 @@ from gomsizer.logen import LogenError
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
 CORE = {"unit_w_um": 0.5, "ratio": 3.0, "length_um": 0.16, "p_to_n": 2.0}
-DRIVE = {"unit_w_um": 8.0, "ratio": 0.5, "length_um": 0.13, "p_to_n": 2.0}
 
 
 def record(dut, stage, corner, freq, inputs, column, seed=0, drift=0.0, power=1000.0, noise=None, pattern="mix1"):
@@ -29,18 +28,17 @@ def shrink(gain):
     return column
 
 
-def synthetic(core_gain=0.2, drive_gain=0.8, core_power=1000.0, freqs=(324e6, 432e6, 864e6, 1080e6),
-              unlocked=(1080e6,), stage=CORE):
+def synthetic(core_gain=0.2, core_power=1000.0, freqs=(324e6, 432e6, 864e6, 1080e6), unlocked=(1080e6,),
+              stage=CORE):
     records = []
     for corner in logen.MODEL_CORNERS:
         for freq in freqs:
-            for dut, part, gain, power in (("pc8", stage, core_gain, core_power), ("pc8d", DRIVE, drive_gain, 5000.0)):
-                drift = 5.0 if freq in unlocked else 0.0
-                for pattern in logen.FIT_PATTERNS.values():
-                    records.append(record(dut, part, corner, freq, pattern, shrink(gain), drift=drift, power=power))
-                if dut == "pc8":
-                    records.append(record(dut, part, corner, freq, logen.TIE_PATTERN, shrink(gain), drift=drift,
-                                          power=power, pattern="tie"))
+            drift = 5.0 if freq in unlocked else 0.0
+            for pattern in logen.FIT_PATTERNS.values():
+                records.append(record("pc8", stage, corner, freq, pattern, shrink(core_gain), drift=drift,
+                                      power=core_power))
+            records.append(record("pc8", stage, corner, freq, logen.TIE_PATTERN, shrink(core_gain), drift=drift,
+                                  power=core_power, pattern="tie"))
     return records
 
 
@@ -112,15 +110,15 @@ def test_a_duty_cycle_out_of_range_is_refused():
 
 def test_each_stage_multiplies_the_error_by_its_gain():
     model = logen.fit(synthetic(core_gain=0.2))
-    design = {"pc8": CORE, "pc8d": DRIVE, "stages": 2}
+    design = {"pc8": CORE, "stages": 2}
     prediction = logen.predict(model, design, "tt", 864e6, 0.5)
     # the alternating error of the odd inputs is an eigenvector: gain g - (1 - g) = 2 g - 1
     assert prediction.errors[1] == pytest.approx(prediction.errors[0] * abs(2 * 0.2 - 1))
-    assert prediction.power_uw == pytest.approx(2 * 1000 + 5000)
+    assert prediction.power_uw == pytest.approx(2 * 1000)
 
 
 def choice(power, residual=0.1, random=1.0, stages=3):
-    return logen.Choice({"pc8": CORE, "pc8d": DRIVE, "stages": stages}, residual, random, power)
+    return logen.Choice({"pc8": CORE, "stages": stages}, residual, random, power)
 
 
 def test_the_chooser_takes_the_least_power_in_either_order():
@@ -182,11 +180,18 @@ def test_stage_one_takes_each_divider_phase_twice():
     assert logen.first_inputs() == ["D0", "D0", "D90", "D90", "D180", "D180", "D270", "D270"]
 
 
-def test_the_cascade_ends_in_the_drive_stage():
+def test_the_cascade_ends_in_the_last_stage_and_the_line_drivers():
     instances = logen.cascade(3)
-    assert [i["cell"] for i in instances] == ["pc8", "pc8", "pc8", "lobuf", "pc8d"]
+    assert [i["cell"] for i in instances] == ["pc8", "pc8", "pc8last", "lodrv"]
     assert instances[1]["inputs"] == instances[0]["outputs"]
     assert instances[-1]["outputs"] == [f"LO{k}" for k in range(8)]
+
+
+@pytest.mark.parametrize("invert, first", [(True, "S3_4"), (False, "S3_0")])
+def test_an_inverting_driver_takes_line_k_from_node_k_plus_4(invert, first):
+    drivers = logen.cascade(3, invert=invert)[-1]
+    assert drivers["inputs"][0] == first
+    assert sorted(drivers["inputs"]) == sorted(logen.cascade(3)[-2]["outputs"])
 
 
 def test_every_stage_has_eight_inverters_of_each_kind():

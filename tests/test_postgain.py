@@ -431,17 +431,23 @@ def within_target(figures):
 
 
 def test_chosen_swing_is_the_largest_within_target(committed, corners, tmp_path):
+    # 6 um switches at 80.2 uA, the sizing before the switch width study
+    _, design = committed
+    sizes = dict(postgain.DEFAULT_SIZES, switch_w_um=6.0)
+    vfs, results = postgain.choose_vfs(open_kit(), sizes, design, corners, 80.2e-6, tmp_path)
+    assert vfs == 0.75
+    assert all(within_target(results[0.75][name]) for name in postgain.BENCH_CORNERS)
+    assert not all(within_target(results[0.8][name]) for name in postgain.BENCH_CORNERS)
+
+
+def test_committed_swing_held_at_its_floor(committed, corners, tmp_path):
     section, design = committed
-    grid = postgain.VFS_GRID
-    assert all(within_target(section["corners"][name]) for name in postgain.BENCH_CORNERS)
-    larger = [vfs for vfs in grid if vfs > section["vfs_v"]]
-    assert section["vfs_v"] in grid
+    assert section["vfs_v"] == postgain.VFS_MIN
+    assert section["corners"]["ss_hot"]["comp_db"] > postgain.COMPRESSION_TARGET_DB
     sizes = {name: section[name] for name in postgain.DEFAULT_SIZES}
-    for vfs in larger[:1]:
-        trial = postgain.trial_section(sizes, design, section["iref_ua"] * 1e-6, vfs)
-        figures = [postgain.characterise(open_kit(), trial, design, corners[name], tmp_path)
-                   for name in postgain.BENCH_CORNERS]
-        assert not all(within_target(f) for f in figures)
+    with pytest.raises(postgain.SwingError, match="no V_FS from 0.75 V") as error:
+        postgain.choose_vfs(open_kit(), sizes, design, corners, section["iref_ua"] * 1e-6, tmp_path)
+    assert not within_target(error.value.results[postgain.VFS_MIN]["ss_hot"])
 
 
 # COMMAND
@@ -520,3 +526,220 @@ def test_line_units_count_active_and_dummy(design):
     assert units[0] == units[4] == (17, 7)
     assert units[2] == units[6] == (17, 7)
     assert units[1] == units[3] == (24, 0)
+
+
+# SWITCH WIDTH
+
+CONFIG = REPO / "signoff" / "hrm6p.toml"
+PASSING = {"vcm_v": 0.6, "i_unit_ua": 84.0, "i_err_pct": 0.0, "bb_headroom_v": 0.2, "bb_floor_v": 0.2,
+           "gm_us": 250.0, "comp_db": 0.2, "comp_fs_db": 0.4, "noise_pa": 3.3, "noise_white_pa": 2.7,
+           "noise_dbc": -160.0}
+
+
+@pytest.fixture
+def rows(monkeypatch):
+    monkeypatch.chdir(REPO)
+    return postgain.read_rows(CONFIG)[0]
+
+
+def point(width, load_ff, **changes):
+    """Figures that hold every row at every corner, with changes given as figure=(corner, value)."""
+    figures = {corner: dict(PASSING) for corner in postgain.BENCH_CORNERS}
+    for name, (corner, value) in changes.items():
+        figures[corner][name] = value
+    return postgain.WidthPoint(width, load_ff * 1e-15, figures, 84e-6, 0.75)
+
+
+def test_rows_read_from_the_signoff_configuration(monkeypatch):
+    monkeypatch.chdir(REPO)
+    rows, left_out = postgain.read_rows(CONFIG)
+    assert [row.name for row in rows] == ["gmunit_gm", "gmunit_current", "gmunit_comp", "gmunit_noise",
+                                          "gmunit_bb_headroom", "gmunit_bb_floor"]
+    comp = rows[2]
+    assert (comp.figure, comp.low, comp.high, comp.unit) == ("comp_db", -0.5, 0.5, "dB")
+    assert comp.corners == postgain.BENCH_CORNERS
+    assert dict(left_out) == {"gmunit_comp_fs": "stretch", "gmunit_gm_sigma": "40 mismatch samples",
+                              "gmunit_noise_current": "stretch"}
+
+
+@pytest.mark.parametrize("first, second", [((3.0, 184.4), (4.0, 243.8)), ((4.0, 243.8), (3.0, 184.4))])
+def test_least_passing_width_chosen_in_either_order(rows, first, second):
+    chosen, verdicts = postgain.choose_width([point(*first), point(*second)], rows)
+    assert chosen.point.width == 3.0
+    assert chosen.point.load == pytest.approx(184.4e-15, rel=1e-9, abs=0)
+    assert all(not verdict.failures for verdict in verdicts)
+
+
+@pytest.mark.parametrize("comp, holds", [(0.499, True), (0.501, False), (-0.501, False)])
+def test_compression_row_edge(rows, comp, holds):
+    chosen, verdicts = postgain.choose_width([point(3.0, 184.4, comp_db=("ss_hot", comp)), point(6.0, 362.5)],
+                                             rows)
+    assert (chosen.point.width == 3.0) is holds
+    if not holds:
+        assert verdicts[0].failures == (f"gmunit_comp at ss_hot: {comp:.4g} dB, limit -0.5 to 0.5 dB",)
+
+
+def test_width_failing_gm_refused(rows):
+    chosen, verdicts = postgain.choose_width([point(3.0, 184.4, gm_us=("ff_cold", 188.2)), point(6.0, 362.5)],
+                                             rows)
+    assert chosen.point.width == 6.0
+    assert verdicts[0].failures == ("gmunit_gm at ff_cold: 188.2 uS, limit at least 188.3 uS",)
+
+
+def test_every_width_refused_names_each_row(rows):
+    with pytest.raises(postgain.WidthError, match="2 um: gmunit_bb_headroom at ss_hot.*3 um: gmunit_comp") as error:
+        postgain.choose_width([point(2.0, 123.0, bb_headroom_v=("ss_hot", 0.049)),
+                               point(3.0, 184.4, comp_db=("tt", 0.6))], rows)
+    assert len(error.value.verdicts) == 2
+
+
+def test_missing_corner_refused(rows):
+    incomplete = point(3.0, 184.4)
+    del incomplete.figures["ff_cold"]
+    chosen, verdicts = postgain.choose_width([incomplete, point(6.0, 362.5)], rows)
+    assert chosen.point.width == 6.0
+    assert verdicts[0].failures == ("no figures at ff_cold",)
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), "0.2", True])
+def test_missing_or_garbled_figure_refused(rows, value):
+    damaged = point(3.0, 184.4)
+    if value is None:
+        del damaged.figures["tt"]["comp_db"]
+    else:
+        damaged.figures["tt"]["comp_db"] = value
+    chosen, verdicts = postgain.choose_width([damaged, point(6.0, 362.5)], rows)
+    assert chosen.point.width == 6.0
+    assert verdicts[0].failures == ("gmunit_comp: no comp_db at tt",)
+
+
+@pytest.mark.parametrize("load", [0.0, -1.0, float("nan"), None])
+def test_width_without_a_load_refused(rows, load):
+    unloaded = postgain.WidthPoint(3.0, load, point(3.0, 1.0).figures)
+    chosen, verdicts = postgain.choose_width([unloaded, point(6.0, 362.5)], rows)
+    assert chosen.point.width == 6.0
+    assert verdicts[0].failures[0].startswith("no LO line load")
+
+
+def test_width_without_a_sizing_refused(rows):
+    stopped = postgain.WidthPoint(2.5, 154.7e-15, point(2.5, 1.0).figures, 95e-6, 0.75,
+                                  refusal="no sizing: no IREF up to 95.0 uA")
+    chosen, verdicts = postgain.choose_width([stopped, point(6.0, 362.5)], rows)
+    assert chosen.point.width == 6.0
+    assert verdicts[0].failures == ("no sizing: no IREF up to 95.0 uA",)
+
+
+def test_repeated_width_refused(rows):
+    with pytest.raises(PostgainError, match="repeat"):
+        postgain.choose_width([point(3.0, 184.4), point(3.0, 183.0)], rows)
+
+
+def test_no_width_or_no_row_refused(rows):
+    with pytest.raises(PostgainError, match="no switch width"):
+        postgain.choose_width([], rows)
+    with pytest.raises(PostgainError, match="no gmunit row"):
+        postgain.choose_width([point(3.0, 184.4)], [])
+
+
+@pytest.mark.parametrize("headroom, floor, tightest", [(0.055, 0.06, "gmunit_bb_headroom"),
+                                                        (0.06, 0.055, "gmunit_bb_floor")])
+def test_tightest_row_in_either_order(rows, headroom, floor, tightest):
+    verdict = postgain.judge(point(3.0, 184.4, bb_headroom_v=("ss_hot", headroom), bb_floor_v=("tt", floor)),
+                             rows)
+    row, corner, margin, share = verdict.tightest
+    assert row.name == tightest
+    assert margin == pytest.approx(0.005, abs=1e-12)
+    assert share == pytest.approx(0.1, rel=1e-9)
+
+
+def test_row_margin_shares_by_hand(rows):
+    by_name = {row.name: row for row in rows}
+    # two-sided: of half the window; one-sided in dB: the power ratio; otherwise: of the limit
+    assert postgain.row_margin(by_name["gmunit_comp"], 0.4) == pytest.approx((0.1, 0.2))
+    assert postgain.row_margin(by_name["gmunit_noise"], -159.45) == pytest.approx((3.0, 10 ** 0.3 - 1))
+    assert postgain.row_margin(by_name["gmunit_gm"], 207.13) == pytest.approx((18.83, 0.1))
+
+
+@pytest.mark.parametrize("text, message", [(None, "not found"), ("[[spec]\nname = 1\n", "not valid TOML")])
+def test_missing_or_garbled_signoff_configuration_refused(tmp_path, text, message):
+    path = tmp_path / "hrm6p.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(PostgainError, match=message):
+        postgain.read_rows(path)
+
+
+def test_garbled_signoff_case_refused():
+    with pytest.raises(PostgainError, match="not valid TOML"):
+        postgain.read_rows(CASES / "signoff_gmunit_garbled.toml")
+
+
+def changed_config(tmp_path, old, new):
+    text = CONFIG.read_text()
+    assert old in text
+    path = tmp_path / "hrm6p.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('figure = "gmunit.comp_db"', 'figure = "gmunit.compression_db"', "does not print"),
+    ('min = 188.3', 'min = "188.3"', "no number"),
+    ('name = "gmunit_current"\nfigure = "gmunit.i_err_pct"\nmin = -10',
+     'name = "gmunit_current"\nfigure = "gmunit.i_err_pct"\nmin = 10', "at or above max"),
+    ('min = 188.3\n', 'min = 188.3\nat = {vdd = [1.0, 1.2]}\n', "sweeps"),
+    ('min = 188.3\n', 'min = 188.3\ncorners = ["slow"]\n', "names corners"),
+    ('min = 188.3\nunit = "uS"', 'unit = "uS"', "neither min nor max"),
+    ('include = "signoff/hrm6p.limits.toml"', 'include = "signoff/nothing.toml"', "nothing.toml not found"),
+])
+def test_damaged_row_refused(tmp_path, monkeypatch, old, new, message):
+    monkeypatch.chdir(REPO)
+    with pytest.raises(PostgainError, match=message):
+        postgain.read_rows(changed_config(tmp_path, old, new))
+
+
+def test_configuration_without_gmunit_rows_refused(tmp_path):
+    path = tmp_path / "hrm6p.toml"
+    path.write_text('[[spec]]\nname = "pregain_pair_ip"\nfigure = "pregain.pair_dev_ip_pct"\nmax = 0.5\n')
+    with pytest.raises(PostgainError, match="no gmunit row"):
+        postgain.read_rows(path)
+
+
+def test_row_limited_to_fewer_corners_judged_there_only(tmp_path, monkeypatch):
+    monkeypatch.chdir(REPO)
+    path = changed_config(tmp_path, 'min = 188.3\n', 'min = 188.3\ncorners = ["ss_hot"]\n')
+    rows, _ = postgain.read_rows(path)
+    assert rows[0].corners == ("ss_hot",)
+    verdict = postgain.judge(point(3.0, 184.4, gm_us=("tt", 100.0)), rows)
+    assert verdict.failures == ()
+
+
+@pytest.mark.parametrize("text, message", [("6,4,x", "not a list"), ("6,4,4", "repeat"),
+                                           ("6,4,3.002", "off the 5 nm grid"), ("6,0.1", "outside")])
+def test_bad_width_list_refused(text, message):
+    with pytest.raises(PostgainError, match=message):
+        postgain.parse_widths(text)
+
+
+def test_width_list_of_the_command(cli, tmp_path):
+    status, _, err = cli("postgain", "--switch-widths", "6,x")
+    assert status == 2 and "not a list of widths" in err
+    status, _, err = cli("postgain", "--switch-widths", "--spec", str(tmp_path / "none.toml"))
+    assert status == 2 and "none.toml not found" in err
+
+
+def test_committed_width_repeats_its_sizing(committed, corners, tmp_path):
+    section, design = committed
+    width = section["switch_w_um"]
+    assert postgain.DEFAULT_SIZES["switch_w_um"] == width
+    result = postgain.width_point(open_kit(), corners, tmp_path, width)
+    assert result.refusal == ""
+    assert (round(result.iref * 1e6, 1), result.vfs) == (section["iref_ua"], section["vfs_v"])
+    written = postgain.section(result.sizing)
+    assert {key: value for key, value in written.items() if key != "corners"} == \
+        {key: value for key, value in section.items() if key != "corners"}
+    for corner, figures in section["corners"].items():
+        for name, value in figures.items():
+            assert result.figures[corner][name] == pytest.approx(value, rel=1e-3, abs=1e-4), (corner, name)
+    active, dummy = postgain.lo_load(open_kit(), section, design, corners["tt"], tmp_path)
+    assert result.load == pytest.approx(24 * active, rel=1e-6, abs=0)

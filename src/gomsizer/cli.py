@@ -8,8 +8,9 @@ from fractions import Fraction
 from . import equations
 from .equations import EquationError
 from .kit import KitError, open_kit, snap_nm
-from . import logen, postgain
+from . import lodrv, logen, lohrr, postgain
 from .logen import LogenError
+from .lohrr import LohrrError
 from .netlist import (NetlistError, load_div2, load_logen, load_postgain, load_pregain, write_div2, write_gmunit,
                       write_logen, write_pregain, write_stages)
 from .postgain import PostgainError
@@ -52,6 +53,12 @@ def parser():
                            f"section of this sizing file (default {DEFAULT_SIZING})")
     post.add_argument("--budget", action="store_true",
                       help="print the current, power and noise budget of the sized paths")
+    post.add_argument("--switch-widths", nargs="?", const=postgain.SWITCH_WIDTHS_TEXT, metavar="UM,UM,...",
+                      help="size the unit at each switch width, judge it by the gmunit rows and choose the least "
+                           f"width that holds them; with --write, write that width (default "
+                           f"{postgain.SWITCH_WIDTHS_TEXT})")
+    post.add_argument("--spec", default=postgain.SIGNOFF_CONFIG,
+                      help=f"signoff configuration whose gmunit rows judge the widths (default {postgain.SIGNOFF_CONFIG})")
     post.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file for --budget (default {DEFAULT_SIZING})")
     post.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
     post.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
@@ -93,6 +100,20 @@ def parser():
     montecarlo.add_argument("--samples", type=int, default=40000, help="draws (default 40000)")
     montecarlo.add_argument("--seed", type=int, default=1, help="seed (default 1)")
 
+    hrr = commands.add_parser("lohrr", help="HRR3 and HRR5 from the covariance of the LO line errors")
+    source = hrr.add_mutually_exclusive_group(required=True)
+    source.add_argument("--runs", metavar="JSON", help="sampled line errors: a list of 8-lists, or records with "
+                        "errors_deg (and corner, freq_hz) under --key")
+    source.add_argument("--covariance", metavar="JSON", help="8 x 8 covariance of the line errors in deg^2")
+    source.add_argument("--line-3sigma-deg", type=float, help="3 sigma of every line, with --pair-correlation")
+    hrr.add_argument("--pair-correlation", type=float, help="correlation of line k with k + 4 (default 0)")
+    hrr.add_argument("--key", default="samples", help="key of the records in the run file (default samples)")
+    hrr.add_argument("--residual", help="systematic residual: a magnitude r in degrees (even pairs at +-r), "
+                     "eight comma-separated values, or 'mean' of the samples (default zero)")
+    hrr.add_argument("--sigma-a", type=float, default=0.01, help="relative gain sigma of a path (default 0.01)")
+    hrr.add_argument("--draws", type=int, default=lohrr.DRAWS, help=f"draws (default {lohrr.DRAWS})")
+    hrr.add_argument("--seed", type=int, default=lohrr.SEED, help=f"seed (default {lohrr.SEED})")
+
     faults = commands.add_parser("faults", help="HRR and ratio predictions for the planted faults")
     faults.add_argument("--unit-error", type=float, default=0.10, help="resistance step of the rppd unit")
     faults.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file (default {DEFAULT_SIZING})")
@@ -107,12 +128,38 @@ def parser():
                     help="rerun start-up at the weakest point and write the stored locked states of tt")
     lo.add_argument("--sample", action="store_true",
                     help="rerun and time one mismatch sample of log8 at both band edges and three steps")
-    lo.add_argument("--drivers", action="store_true",
-                    help="rerun the mismatch comparison of the drive stage on the lines and behind buffers")
     lo.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
     lo.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
     lo.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
+    drivers = commands.add_parser("lodrv", help="the last two stages and the line drivers with mismatch")
+    drivers.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file (default {DEFAULT_SIZING})")
+    drivers.add_argument("--runs", default=lodrv.DEFAULT_RUNS, help=f"run file (default {lodrv.DEFAULT_RUNS})")
+    drivers.add_argument("--logen-runs", default=logen.DEFAULT_RUNS,
+                         help=f"run file holding the cascade runs (default {logen.DEFAULT_RUNS})")
+    drivers.add_argument("--study", action="store_true",
+                         help="rerun the study: 20 mismatch samples and one plain run at each corner and band edge")
+    drivers.add_argument("--samples", type=int, default=lodrv.STUDY_SAMPLES, help="samples a point (default 20)")
+    drivers.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
+    drivers.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
+    drivers.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
     return top
+
+
+def run_lodrv(options):
+    from pathlib import Path
+    section = load_logen(options.sizing)
+    if options.study:
+        if options.samples < lodrv.STUDY_SAMPLES:
+            raise LogenError(f"the study needs at least {lodrv.STUDY_SAMPLES} samples a point")
+        document = logen.load_runs(options.logen_runs)
+        records = lodrv.study_all(postgain.read_corners(options.limits), section, document,
+                                  Path(options.workdir).resolve(), options.workers, options.samples,
+                                  progress=lambda done, total, r: print(f"  {done}/{total} {r['corner']} "
+                                                                        f"{r['freq_hz'] / 1e6:g} MHz seed {r['seed']}",
+                                                                        flush=True))
+        lodrv.save_runs(options.runs, records, section["lodrv"])
+    text, _ = lodrv.study_report(lodrv.load_runs(options.runs))
+    print(text)
 
 
 def run_logen(options):
@@ -131,9 +178,6 @@ def run_logen(options):
         records = logen.startup_all(corners, section, options.sizing, Path(options.workdir).resolve(),
                                     options.workers)
         logen.save_runs(options.runs, startup_runs=records)
-    if options.drivers:
-        records = logen.drivers_all(corners, section, Path(options.workdir).resolve(), options.workers)
-        logen.save_runs(options.runs, driver_runs=records)
     if options.sample:
         records = logen.sample_all(corners, section, options.sizing, Path(options.workdir).resolve())
         logen.save_runs(options.runs, sample_runs=records)
@@ -177,19 +221,40 @@ def parse_ratio(text):
 def run_postgain(options):
     design = postgain.plan(parse_ratio(options.ratio))
     print(postgain.table_report(design))
-    if options.write:
+    if options.switch_widths:
+        sizing = choose_switch_width(options, design)
+    elif options.write:
         sizing = postgain.size(open_kit(), postgain.read_corners(options.limits), options.workdir,
                                ratio=design.ratio)
-        section = postgain.section(sizing)
-        postgain.write_section(options.write, section)
-        print(f"\nchose V_FS {sizing.vfs:g} V and IREF {sizing.iref * 1e6:.1f} uA; "
-              f"wrote the postgain section of {options.write}")
+    if options.write:
+        postgain.write_section(options.write, postgain.section(sizing))
+        print(f"\nchose V_FS {sizing.vfs:g} V and IREF {sizing.iref * 1e6:.1f} uA at "
+              f"{sizing.sizes['switch_w_um']:g} um switches; wrote the postgain section of {options.write}")
+        if not sizing.within_target:
+            print(f"V_FS is held at {postgain.VFS_MIN:g} V, where the unit misses the "
+                  f"{postgain.COMPRESSION_TARGET_DB:g} dB sizing target or the rails at some corner")
     if options.budget:
         section, sized = postgain.load_section(options.write or options.sizing)
         result = postgain.budget(open_kit(), postgain.read_corners(options.limits), section, sized,
                                  options.workdir)
         print()
         print(postgain.budget_report(result))
+
+
+def choose_switch_width(options, design):
+    widths = postgain.parse_widths(options.switch_widths)
+    rows, left_out = postgain.read_rows(options.spec)
+    kit, corners = open_kit(), postgain.read_corners(options.limits)
+    points = [postgain.width_point(kit, corners, options.workdir, width, design.ratio) for width in widths]
+    try:
+        chosen, verdicts = postgain.choose_width(points, rows)
+    except postgain.WidthError as error:
+        print()
+        print(postgain.width_report(error.verdicts, None, rows, left_out, options.spec))
+        raise
+    print()
+    print(postgain.width_report(verdicts, chosen, rows, left_out, options.spec))
+    return chosen.point.sizing
 
 
 def run_table1(options):
@@ -221,6 +286,25 @@ def run_montecarlo(options):
                                       options.quad_3sigma_deg, options.samples, options.seed))
 
 
+def run_lohrr(options):
+    residual = lohrr.parse_residual(options.residual)
+    if options.pair_correlation is not None and options.line_3sigma_deg is None:
+        raise LohrrError("--pair-correlation goes with --line-3sigma-deg")
+    settings = dict(sigma_a=options.sigma_a, draws=options.draws, seed=options.seed)
+    if options.runs:
+        results = [(group.label, lohrr.hrr_from_samples(group.errors, residual, name=group.label, **settings))
+                   for group in lohrr.read_run_file(options.runs, options.key)]
+    else:
+        if options.covariance:
+            label, covariance = "covariance", lohrr.read_covariance(options.covariance)
+        else:
+            correlation = options.pair_correlation or 0.0
+            label = f"{options.line_3sigma_deg:g} deg 3 sigma, rho {correlation:g}"
+            covariance = lohrr.pair_covariance(options.line_3sigma_deg, correlation)
+        results = [(label, lohrr.hrr_from_covariance(covariance, residual, **settings))]
+    print(lohrr.report(results, residual))
+
+
 def drawn_unit_error(sizing_path):
     """Resistance step of the pre-gain unit drawn 10 % long, as the planted fault draws it."""
     try:
@@ -247,6 +331,7 @@ COMMANDS = {
     "eq1": lambda options: print(equations.equation_report("eq1")),
     "eq2": lambda options: print(equations.equation_report("eq2")),
     "fig7": run_fig7, "montecarlo": run_montecarlo, "faults": run_faults, "logen": run_logen,
+    "lohrr": run_lohrr, "lodrv": run_lodrv,
 }
 
 
@@ -258,7 +343,7 @@ def main(argv=None):
 
     try:
         COMMANDS[options.command](options)
-    except (KitError, PregainError, PostgainError, NetlistError, EquationError, LogenError) as error:
+    except (KitError, PregainError, PostgainError, NetlistError, EquationError, LogenError, LohrrError) as error:
         print(f"gomsizer {options.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PHASES = 8
-STAGE_CELLS = ("pc8", "pc8d")
+STAGE_CELLS = ("pc8", "pc8last")
 P_TO_N = 2.0
 
 
@@ -57,7 +57,12 @@ EDGE_S = 100e-12  # 0-100 %, so 60 ps between 20 and 80 %
 STEP_S = 5e-12
 SETTLE_PERIODS = 4
 MEASURE_PERIODS = 2
-LINE_LOAD_F = 362.4e-15  # 24 active units of switch gate a line, gomsizer postgain --budget at tt
+LINE_GATES_F = 243.8e-15  # 24 active units and the dummies at 4 um switches, gomsizer postgain --budget at tt
+# An estimate of the LO tracks of hrm6p_core, which is not drawn yet: about 300 um of Metal3 a line at
+# 0.2 fF/um over the 14 paths and the dummy quads.
+LINE_WIRING_F = 60e-15
+LINE_LOAD_F = LINE_GATES_F + LINE_WIRING_F
+NODE_EDGE_S = 103.5e-12  # slowest 20 to 80 % edge of a last-stage node at 864 MHz (ss_hot), gomsizer lodrv
 FIT_PATTERNS = {
     "mix1": (4.0, -3.0, 1.5, 5.0, -4.5, 0.5, 2.5, -6.0),
     "mix2": (-5.0, 2.0, 4.5, -1.5, 3.0, -4.0, -2.5, 3.5),
@@ -90,7 +95,7 @@ def corner_header(title, corner, seed=None):
     return lines
 
 
-def stage_deck(cells, dut, corner, freq, errors, seed=None, line_load=LINE_LOAD_F, tie=False):
+def stage_deck(cells, dut, corner, freq, errors, seed=None, tie=False):
     """One corrector stage between a shaping pc8 and its real load, on a supply of its own."""
     period = 1 / freq
     stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
@@ -98,20 +103,13 @@ def stage_deck(cells, dut, corner, freq, errors, seed=None, line_load=LINE_LOAD_
     lines = corner_header(f"{dut} stage at {freq / 1e6:g} MHz, {corner.name}", corner, seed)
     lines += ["VDD vdd 0 {vdd}", "VDUT vdut 0 {vdd}", cells]
     lines += pulse_sources(freq, errors)
-    if dut == "pc8d":
-        # the drive stage takes its inputs through the line buffers, as in log8
-        lines.append(f"XSHAPE {nets('in')} {nets('s')} vdd 0 pc8")
-        lines.append(f"XBUF {nets('s')} {nets('x')} vdd 0 lobuf")
-    elif tie:
+    if tie:
         # stage 1 takes the divider's sharp edges straight, two inputs on each phase
         lines += [f"RTIE{k} in{k} x{k} 1" for k in range(PHASES)]
     else:
         lines.append(f"XSHAPE {nets('in')} {nets('x')} vdd 0 pc8")
     lines.append(f"XDUT {nets('x')} {nets('y')} vdut 0 {dut}")
-    if dut == "pc8d":
-        lines += [f"CLINE{k} y{k} 0 {line_load:g}" for k in range(PHASES)]
-    else:
-        lines.append(f"XLOAD {nets('y')} {nets('z')} vdd 0 pc8")
+    lines.append(f"XLOAD {nets('y')} {nets('z')} vdd 0 pc8")
     lines += [".save " + " ".join(f"v(x{k}) v(y{k})" for k in range(PHASES)) + " i(vdut)",
               ".options method=gear",
               f".tran {STEP_S:g} {stop:.6e} {start:.6e} {STEP_S:g}",
@@ -169,13 +167,11 @@ def read_measure(log, name):
     return float(match.group(1))
 
 
-def stage_cells(core, dut_name=None, dut=None, buffers=None):
-    from .netlist import render_lobuf, render_pc8
+def stage_cells(core, dut_name=None, dut=None):
+    from .netlist import render_pc8
     text = render_pc8(core, "pc8")
     if dut_name and dut_name != "pc8":
         text += render_pc8(dut, dut_name)
-    if buffers:
-        text += render_lobuf({"lobuf": buffers})
     return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
 
 
@@ -186,7 +182,7 @@ def run_stage(job):
     from .spice import SpiceError, run
 
     corner = job["corner"]
-    cells = stage_cells(job["core"], job["dut"], job.get("drive"), job.get("buffers") if job["dut"] == "pc8d" else None)
+    cells = stage_cells(job["core"], job["dut"], job["stage"])
     deck = stage_deck(cells, job["dut"], corner, job["freq_hz"], job["errors"], job.get("seed"),
                       tie=job.get("pattern") == "tie")
     try:
@@ -224,20 +220,17 @@ def core_candidates():
             for ratio, unit in CORE_CANDIDATES]
 
 
-def plan_jobs(corners, section, workdir, seeds=3, timeout=900, duts=("pc8", "pc8d")):
+def plan_jobs(corners, section, workdir, seeds=3, timeout=900, duts=("pc8",)):
     """Every stage run of the characterisation: fits, lock edges and mismatch samples."""
     jobs = []
 
     def add(dut, stage, core, corner, freq, pattern, seed=None):
-        jobs.append({"dut": dut, "stage": stage, "core": core, "drive": section.get("pc8d"),
-                     "buffers": section.get("lobuf"),
+        jobs.append({"dut": dut, "stage": stage, "core": core,
                      "corner": corner, "freq_hz": freq, "pattern": pattern,
                      "errors": TIE_PATTERN if pattern == "tie" else FIT_PATTERNS[pattern], "seed": seed,
                      "workdir": str(workdir), "timeout": timeout})
 
     units = [("pc8", stage, stage) for stage in core_candidates()] if "pc8" in duts else []
-    if "pc8d" in duts and "pc8d" in section:
-        units.append(("pc8d", section["pc8d"], section["pc8"]))
 
     # plain runs of every unit first, so that a shortened run still fits the model
     for dut, stage, core in units:
@@ -258,7 +251,7 @@ def plan_jobs(corners, section, workdir, seeds=3, timeout=900, duts=("pc8", "pc8
     return jobs
 
 
-def characterise(corners, section, workdir, workers=4, seeds=3, progress=None, duts=("pc8", "pc8d")):
+def characterise(corners, section, workdir, workers=4, seeds=3, progress=None, duts=("pc8",)):
     from concurrent.futures import ProcessPoolExecutor
     jobs = plan_jobs(corners, section, workdir, seeds, duts=duts)
     records = []
@@ -401,18 +394,23 @@ def first_inputs():
     return [DIVIDER_PHASES[k // 2] for k in range(PHASES)]
 
 
-def cascade(stages, prefix="S", outputs="LO"):
-    """Instances of the core stages and the drive stage, input nets to output nets."""
+def inverting(section):
+    """True when the line drivers have an odd number of inverters, so that line k reads node k + 4."""
+    return len(section["lodrv"]["inverters"]) % 2 == 1
+
+
+def cascade(stages, prefix="S", outputs="LO", invert=True):
+    """Instances of the core stages, the last stage and the line drivers, input nets to output nets."""
     instances = []
     previous = first_inputs()
     for n in range(1, stages + 1):
         nets_out = [f"{prefix}{n}_{k}" for k in range(PHASES)]
-        instances.append({"instance": f"XS{n}", "cell": "pc8", "inputs": previous, "outputs": nets_out})
+        cell = "pc8last" if n == stages else "pc8"
+        instances.append({"instance": f"XS{n}", "cell": cell, "inputs": previous, "outputs": nets_out})
         previous = nets_out
-    buffered = [f"{prefix}B_{k}" for k in range(PHASES)]
-    instances.append({"instance": "XBUF", "cell": "lobuf", "inputs": previous, "outputs": buffered})
-    previous = buffered
-    instances.append({"instance": "XDRV", "cell": "pc8d", "inputs": previous,
+    shift = PHASES // 2 if invert else 0
+    instances.append({"instance": "XDRV", "cell": "lodrv",
+                      "inputs": [previous[(k + shift) % PHASES] for k in range(PHASES)],
                       "outputs": [f"{outputs}{k}" for k in range(PHASES)]})
     return instances
 
@@ -421,7 +419,7 @@ def cascade(stages, prefix="S", outputs="LO"):
 
 RESIDUAL_LIMIT_DEG = 0.15
 RANDOM_3SIGMA_LIMIT_DEG = 1.2
-POWER_BUDGET_UW = 8000.0
+POWER_BUDGET_UW = 9270.0  # the LO's share of the block's 20 mW at ff_cold, row lo_power; the model counts the correctors
 BUDGET_CORNER = "ff_cold"
 MODEL_CORNERS = ("tt", "ss_hot", "ff_cold")
 
@@ -479,8 +477,8 @@ class Prediction:
 def predict(model, design, corner, freq, duty, quadrature=None):
     import numpy as np
     stages = design["stages"]
+    # the last stage has the core stage's sizes, and the model reads it from the core stage's runs
     points = [stage_point(model, "pc8", corner, design["pc8"], freq)] * stages
-    points.append(stage_point(model, "pc8d", corner, design["pc8d"], freq))
     projector = np.eye(PHASES) - np.ones((PHASES, PHASES)) / PHASES
     vector = np.array(first_stage_input(duty, quadrature))
     covariance = np.zeros((PHASES, PHASES))
@@ -510,7 +508,7 @@ class Choice:
     design: dict
     residual_deg: float  # worst over corners, band edges and duty-cycle ends
     random_3sigma_deg: float
-    power_uw: float  # at ff_cold and 864 MHz, cascade and drive stage
+    power_uw: float  # at ff_cold and 864 MHz, the corrector stages
     refused: str = ""
 
     @property
@@ -548,13 +546,13 @@ def assess(model, design, corners=MODEL_CORNERS, band=BAND_HZ, duties=DUTY_ENDS)
 MAX_STAGES = 4  # log8 with four core stages already holds 376 devices against the mc budget of about 160 inverters
 
 
-def candidates(model, drive, stage_counts=range(1, MAX_STAGES + 1)):
+def candidates(model, stage_counts=range(1, MAX_STAGES + 1)):
     seen = sorted({(key[2], key[3]) for key in model if key[0] == "pc8"})
     designs = []
     for ratio, unit in seen:
         core = {"unit_w_um": unit, "ratio": ratio, "length_um": CORE_LENGTH_UM, "p_to_n": P_TO_N}
         for stages in stage_counts:
-            designs.append({"pc8": core, "pc8d": drive, "stages": stages})
+            designs.append({"pc8": core, "stages": stages})
     return designs
 
 
@@ -742,9 +740,9 @@ def run_sample(job):
 # CASCADE RUNS AND THE PHASE-CORRECTION TABLE
 
 def cascade_cells(section, sizing):
-    from .netlist import load_div2, render_div2, render_lobuf, render_pc8
-    text = (render_div2(*load_div2(sizing)) + render_pc8(section["pc8"], "pc8") + render_lobuf(section)
-            + render_pc8(section["pc8d"], "pc8d"))
+    from .netlist import load_div2, render_div2, render_lodrv, render_pc8
+    text = (render_div2(*load_div2(sizing)) + render_pc8(section["pc8"], "pc8")
+            + render_pc8(section["pc8last"], "pc8last") + render_lodrv(section))
     return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
 
 
@@ -777,7 +775,7 @@ def run_cascade(job):
     stages = [figures[f"stage{n}_err_deg"] for n in range(1, section["stages"] + 2)]
     return {"corner": corner.name, "freq_hz": freq, "duty": duty, "quad_err_deg": round(figures["quad_err_deg"], 4),
             "stage_err_deg": [round(e, 4) for e in stages], "drift_deg": round(figures["drift_deg"], 4),
-            "stages": section["stages"]}
+            "stages": section["stages"], "power_uw": round(read_measure(result.log, "power_uw"), 1)}
 
 
 def cascade_all(corners, section, sizing, workdir, workers=2, timeout=1800):
@@ -796,7 +794,8 @@ def table_rows(model, design, cascade_runs):
             raise LogenError(f"a cascade run has {record['stages']} stages, the design {design['stages']}")
         prediction = predict(model, design, record["corner"], record["freq_hz"], record["duty"],
                              quadrature=record["quad_err_deg"])
-        rows.append((record, [divider_error(record["duty"])] + prediction.errors[1:]))
+        # the line drivers correct nothing, so the model carries the last stage's error to the lines
+        rows.append((record, [divider_error(record["duty"])] + prediction.errors[1:] + prediction.errors[-1:]))
     return rows
 
 
@@ -804,7 +803,7 @@ def format_table(rows):
     lines = []
     for record, model_errors in rows:
         stages = len(record["stage_err_deg"])
-        heads = ["input"] + [f"stage {n}" for n in range(1, stages)] + ["drive"]
+        heads = ["input"] + [f"stage {n}" for n in range(1, stages)] + ["lines"]
         lines.append(f"{record['freq_hz'] / 1e6:g} MHz, LO reference duty {record['duty'] * 100:g} %, "
                      f"{record['corner']}")
         lines.append(f"  {'':8}" + "".join(f"{head:>9}" for head in heads))
@@ -818,13 +817,13 @@ def format_table(rows):
 # RUN FILE AND REPORT
 
 DEFAULT_RUNS = "sizing/logen_runs.json"
-RUNS_GENERATOR = "gomsizer logen --characterise, --cascade, --drivers, --startup and --sample; do not edit"
+RUNS_GENERATOR = "gomsizer logen --characterise, --cascade, --startup and --sample; do not edit"
 
 
-def save_runs(path, stage_runs=None, cascade_runs=None, startup_runs=None, sample_runs=None, driver_runs=None):
+def save_runs(path, stage_runs=None, cascade_runs=None, startup_runs=None, sample_runs=None):
     path = Path(path)
     document = {"generator": RUNS_GENERATOR, "stage_runs": [], "cascade_runs": [], "startup_runs": [],
-                "sample_runs": [], "driver_runs": []}
+                "sample_runs": []}
     if path.exists():
         document.update(load_runs(path))
     if stage_runs is not None:
@@ -835,8 +834,6 @@ def save_runs(path, stage_runs=None, cascade_runs=None, startup_runs=None, sampl
         document["startup_runs"] = startup_runs
     if sample_runs is not None:
         document["sample_runs"] = sample_runs
-    if driver_runs is not None:
-        document["driver_runs"] = driver_runs
     document["generator"] = RUNS_GENERATOR
     path.write_text(json.dumps(document, indent=1) + "\n")
 
@@ -851,7 +848,7 @@ def check_cascade_record(record, index, source):
             raise LogenError(f"{source}: cascade run {index} has no usable {key}")
     if len(record["stage_err_deg"]) != record["stages"] + 1:
         raise LogenError(f"{source}: cascade run {index} lists {len(record['stage_err_deg'])} stages, "
-                         f"not {record['stages']} and the drive stage")
+                         f"not {record['stages']} and the lines")
 
 
 def cascade_runs(document, source):
@@ -864,7 +861,7 @@ def cascade_runs(document, source):
 
 
 def design_of(section):
-    return {"pc8": section["pc8"], "pc8d": section["pc8d"], "stages": section["stages"]}
+    return {"pc8": section["pc8"], "stages": section["stages"]}
 
 
 def choice_line(choice):
@@ -879,19 +876,19 @@ def choice_line(choice):
 
 
 def report(model, section, document, source):
-    choices = [assess(model, design) for design in candidates(model, section["pc8d"])]
+    choices = [assess(model, design) for design in candidates(model)]
     chosen = choose(choices)
     lines = ["Corrector model: every candidate over tt, ss_hot and ff_cold, 432 and 864 MHz, duty 48 and 52 %",
              f"(limits: residual {RESIDUAL_LIMIT_DEG} deg, random {RANDOM_3SIGMA_LIMIT_DEG} deg at 3 sigma, "
-             f"{POWER_BUDGET_UW / 1000:g} mW at {BUDGET_CORNER} and 864 MHz for the correctors and drive stage)"]
+             f"{POWER_BUDGET_UW / 1000:g} mW at {BUDGET_CORNER} and 864 MHz for the correctors)"]
     lines += [choice_line(choice) for choice in choices]
     lines.append("")
     verdict = "meets every limit" if chosen.meets else "no design meets every limit; the nearest"
     lines.append(f"Choice ({verdict}):")
     lines.append(choice_line(chosen))
-    drive = section["pc8d"]
-    lines.append(f"  drive stage pc8d: unit {drive['unit_w_um']:g} um, L/S {drive['ratio']:g}, "
-                 f"driving {LINE_LOAD_F * 1e15:.1f} fF a line")
+    drivers = section["lodrv"]["inverters"]
+    lines.append("  line drivers lodrv: " + ", then ".join(f"{d['fingers']} x {d['w_um']:g} um" for d in drivers)
+                 + f" NMOS a line, driving {LINE_LOAD_F * 1e15:.1f} fF a line")
     committed = design_of(section)
     if (committed["stages"], committed["pc8"]["ratio"], committed["pc8"]["unit_w_um"]) != \
             (chosen.design["stages"], chosen.design["pc8"]["ratio"], chosen.design["pc8"]["unit_w_um"]):
@@ -906,7 +903,7 @@ def report(model, section, document, source):
     else:
         lines.append("")
         lines.append("No cascade runs in the run file: run 'gomsizer logen --cascade' for the table.")
-    for key, write in (("driver_runs", driver_report), ("startup_runs", startup_report),
+    for key, write in (("startup_runs", startup_report),
                        ("sample_runs", sample_report)):
         if document.get(key):
             lines += ["", write(document[key])]
@@ -916,7 +913,7 @@ def report(model, section, document, source):
 # START-UP AND SAMPLE CAMPAIGNS
 
 STATE_DIR = "sizing/lo_states"
-WEAKEST = ("ss_hot", 864e6)  # the drive stage carries the line load nearest the top of its locking range
+WEAKEST = ("ss_hot", 864e6)  # the last stage carries the drivers nearest the top of its locking range
 SAMPLE_STEPS_S = (STEP_S, STEP_S / 2, STEP_S * 2)
 SAMPLE_BUDGET_S = 12.0
 WORST_DUTY = 0.48
@@ -983,96 +980,4 @@ def sample_report(records):
                          f"{change:.3f} deg")
     average = sum(r["cpu_s"] for r in records if r["step_s"] == STEP_S) / len(BAND_HZ)
     lines.append(f"  average of both band edges at 5 ps: {average:.1f} CPU s against {SAMPLE_BUDGET_S:g} s")
-    return "\n".join(lines)
-
-
-# DRIVERS: LAST STAGE ON THE LINES, OR BUFFERS AHEAD OF IT
-
-DRIVER_SEEDS = 12
-DRIVER_LOCK_POINT = ("ss_hot", 864e6)
-
-
-def driver_deck(section, corner, freq, seed, buffered):
-    """Ideal divider phases into the cascade; with buffered, every line passes two inverters before the
-    drive stage."""
-    period = 1 / freq
-    stop = 12 * period
-    even = [0.0, 0.0, 0.0, 0.0]
-    errors = [even[k // 2] - (45.0 if k % 2 else 0.0) for k in range(PHASES)]
-    lines = corner_header(f"drivers {'buffered' if buffered else 'direct'}, seed {seed}", corner, seed)
-    lines += ["VDD vdd 0 {vdd}", stage_cells(section["pc8"], "pc8d", section["pc8d"], section["lobuf"])]
-    lines += pulse_sources(freq, errors)
-    previous = [f"in{k}" for k in range(PHASES)]
-    for n in range(1, section["stages"] + 1):
-        outputs = [f"s{n}_{k}" for k in range(PHASES)]
-        lines.append(f"XS{n} {' '.join(previous)} {' '.join(outputs)} vdd 0 pc8")
-        previous = outputs
-    if buffered:
-        buffered_nets = [f"b{k}" for k in range(PHASES)]
-        lines.append(f"XBUF {' '.join(previous)} {' '.join(buffered_nets)} vdd 0 lobuf")
-        previous = buffered_nets
-    lines.append(f"XDRV {' '.join(previous)} {nets('lo')} vdd 0 pc8d")
-    lines += [f"CLINE{k} lo{k} 0 {LINE_LOAD_F:g}" for k in range(PHASES)]
-    lines += [".save " + " ".join(f"v(lo{k})" for k in range(PHASES)) + " i(vdd)",
-              ".options method=gear interp", f".tran {STEP_S:g} {stop:.6e} {stop - 3 * period:.6e} {STEP_S:g}",
-              ".control", "set filetype=binary", "run",
-              f"meas tran isupply avg i(vdd) from={stop - 2 * period:.6e} to={stop:.6e}",
-              "write tran.raw", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def run_driver(job):
-    import resource
-    from . import measure
-    from .kit import open_kit
-    from .spice import SpiceError, run
-    deck = driver_deck(job["section"], job["corner"], job["freq_hz"], job["seed"], job["buffered"])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        result = run(deck, open_kit(), job["workdir"], name="drivers", timeout=job["timeout"])
-    except SpiceError as error:
-        raise LogenError(str(error)) from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    time, waves = read_waves(result.folder / "tran.raw", [f"lo{k}" for k in range(PHASES)])
-    return {"arrangement": "buffered" if job["buffered"] else "direct", "seed": job["seed"],
-            "corner": job["corner"].name, "freq_hz": job["freq_hz"],
-            "errors_deg": [round(e, 4) for e in measure.line_errors(time, waves, job["freq_hz"])],
-            "power_uw": round(-read_measure(result.log, "isupply") * job["corner"].vdd * 1e6, 1),
-            "cpu_s": round((after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), 2),
-            "instances": instance_count(deck)}
-
-
-def drivers_all(corners, section, workdir, workers=2, seeds=DRIVER_SEEDS, timeout=3000):
-    from concurrent.futures import ProcessPoolExecutor
-    corner, freq = DRIVER_LOCK_POINT
-    jobs = [{"section": section, "corner": corners[corner], "freq_hz": freq, "seed": 0, "buffered": buffered,
-             "workdir": str(workdir), "timeout": timeout} for buffered in (False, True)]
-    jobs += [{"section": section, "corner": corners["tt"], "freq_hz": max(BAND_HZ), "seed": seed,
-              "buffered": buffered, "workdir": str(workdir), "timeout": timeout}
-             for buffered in (False, True) for seed in range(1, seeds + 1)]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(run_driver, jobs))
-
-
-def driver_report(records):
-    import numpy as np
-    lines = ["Drivers: phase sigma per line over mismatch samples (tt, 864 MHz, ideal divider phases, "
-             f"{LINE_LOAD_F * 1e15:.1f} fF a line)"]
-    for record in records:
-        if record["seed"] == 0:
-            worst = max(abs(e) for e in record["errors_deg"])
-            state = "locked" if worst < LOCK_LIMIT_DEG else "NOT LOCKED"
-            lines.append(f"  {record['arrangement']:8} without mismatch at {record['corner']}, "
-                         f"{record['freq_hz'] / 1e6:g} MHz: {state}, worst line {worst:.3f} deg, "
-                         f"supply {record['power_uw'] / 1000:.2f} mW")
-    for arrangement in ("direct", "buffered"):
-        runs = [r for r in records if r["arrangement"] == arrangement and r["seed"]]
-        if len(runs) < 2:
-            raise LogenError(f"fewer than two {arrangement} driver samples")
-        errors = np.array([r["errors_deg"] for r in runs])
-        sigma = errors.std(axis=0, ddof=1)
-        lines.append(f"  {arrangement:8} {len(runs)} samples, {runs[0]['instances']} devices: sigma per line "
-                     f"{sigma.min():.3f} to {sigma.max():.3f} deg (3 sigma {3 * sigma.max():.2f} deg), "
-                     f"supply {np.mean([r['power_uw'] for r in runs]) / 1000:.2f} mW, "
-                     f"{np.mean([r['cpu_s'] for r in runs]):.1f} CPU s a run")
     return "\n".join(lines)

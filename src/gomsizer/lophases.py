@@ -66,7 +66,7 @@ def figures(time, waves, freq, stages):
     for n, group in enumerate(groups, 1):
         errors = measure.line_errors(time, [waves[name] for name in group], freq)
         result[f"stage{n}_err_deg"] = max(abs(e) for e in errors)
-    last = errors  # the drive stage's lines
+    last = errors  # the lines out of the drivers
     for k, error in enumerate(last):
         result[f"phase_err{k}_deg"] = error
     result["phase_worst_deg"] = max(abs(e) for e in last)

@@ -287,10 +287,10 @@ def write_stages(sizing_path, out_dir):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{name}.spice").write_text(render_pc8(section[name], name, label))
         targets.append(folder / f"{name}.spice")
-    if "lobuf" in section:
+    if "lodrv" in section:
         folder = Path(out_dir)
-        (folder / "lobuf.spice").write_text(render_lobuf(section, label))
-        targets.append(folder / "lobuf.spice")
+        (folder / "lodrv.spice").write_text(render_lodrv(section, label))
+        targets.append(folder / "lodrv.spice")
     if not targets:
         raise NetlistError(f"{label}: logen section names no corrector stage ({', '.join(logen.STAGE_CELLS)})")
     return targets
@@ -312,8 +312,10 @@ def render_log8(section, label="sizing/hrm6p.json"):
     stages = check_stage_count(section, label)
     for name in logen.STAGE_CELLS:
         check_stage(section.get(name), name, label)
+    lodrv_sizes(section, label)
     dummies = [{"instance": "XDUM1", "cell": "pc8"}, {"instance": "XDUM2", "cell": "pc8"}]
-    return template(LOG8_TEMPLATE).render(sizing=label, stages=logen.cascade(stages), dummies=dummies)
+    return template(LOG8_TEMPLATE).render(sizing=label, stages=logen.cascade(stages, invert=logen.inverting(section)),
+                                          dummies=dummies)
 
 
 CORRECTOR_BENCH_TEMPLATE = "corrector_bench.sp.j2"
@@ -336,9 +338,10 @@ def render_corrector_bench(section, freq, data, label="sizing/hrm6p.json", duty=
     settled, measured = BENCH_PERIODS
     return template(CORRECTOR_BENCH_TEMPLATE).render(
         sizing=label, freq_mhz=f"{freq / 1e6:g}", duty_pct=f"{duty * 100:g}", duty=f"{duty:g}",
-        tref=f"{period / 2:.6e}", stages=logen.cascade(stages, prefix="s", outputs="lo"),
+        tref=f"{period / 2:.6e}",
+        stages=logen.cascade(stages, prefix="s", outputs="lo", invert=logen.inverting(section)),
         line_load=f"{logen.LINE_LOAD_F * 1e15:g}f", stop=f"{(settled + measured) * period:.6e}",
-        start=f"{(settled - 0.5) * period:.6e}", data=data,
+        start=f"{(settled - 0.5) * period:.6e}", measure_from=f"{settled * period:.6e}", data=data,
         probes=" ".join(f"v({name})" for name in corrector_probes(stages)))
 
 
@@ -348,6 +351,7 @@ def write_logen(sizing_path, out_dir, bench_dir):
     outputs = [(out_dir, "log8.spice", render_log8(section, label))]
     for name, freq in CORRECTOR_BENCHES.items():
         outputs.append((bench_dir, f"{name}.sp", render_corrector_bench(section, freq, f"{name}.txt", label)))
+    outputs.append((bench_dir, "lodrv.sp", render_lodrv_bench(section, label)))
     targets = []
     for folder, name, text in outputs:
         folder = Path(folder)
@@ -483,24 +487,84 @@ def write_div2(sizing_path, out_dir, bench_dir):
         targets.append(folder / name)
     return targets
 
-# LINE BUFFERS AHEAD OF THE DRIVE STAGE
+# LINE DRIVERS
 
-LOBUF_TEMPLATE = "lobuf.sp.j2"
-LOBUF_KEYS = ("first_w_um", "second_w_um", "length_um")
+LODRV_TEMPLATE = "lodrv.sp.j2"
+LODRV_MAX_FINGERS = 32
 
 
-def render_lobuf(section, label="sizing/hrm6p.json"):
-    buffers = section.get("lobuf")
-    if not isinstance(buffers, dict):
-        raise NetlistError(f"{label}: logen.lobuf is missing or not an object")
-    nm = {}
-    for key in LOBUF_KEYS:
-        value = buffers.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise NetlistError(f"{label}: logen.lobuf.{key} must be a positive number of microns, got {value!r}")
-        nm[key] = to_grid_nm(value, f"lobuf.{key}", label)
-    p_to_n = buffers.get("p_to_n", logen.P_TO_N)
-    return template(LOBUF_TEMPLATE).render(
-        sizing=label, lines=[{"k": k} for k in range(logen.PHASES)], length=um(nm["length_um"]),
-        first_n=um(nm["first_w_um"]), first_p=um(round(nm["first_w_um"] * p_to_n)),
-        second_n=um(nm["second_w_um"]), second_p=um(round(nm["second_w_um"] * p_to_n)))
+def lodrv_sizes(section, label="sizing/hrm6p.json"):
+    """Gate length and, for each inverter of a line, the finger count and the NMOS and PMOS finger
+    widths, all in nm."""
+    drivers = section.get("lodrv")
+    if not isinstance(drivers, dict):
+        raise NetlistError(f"{label}: logen.lodrv is missing or not an object")
+    length = drivers.get("length_um")
+    if isinstance(length, bool) or not isinstance(length, (int, float)) or not length > 0:
+        raise NetlistError(f"{label}: logen.lodrv.length_um must be a positive number of microns, got {length!r}")
+    length_nm = to_grid_nm(length, "lodrv.length_um", label, "logen")
+    p_to_n = drivers.get("p_to_n", logen.P_TO_N)
+    if isinstance(p_to_n, bool) or not isinstance(p_to_n, (int, float)) or not p_to_n > 0:
+        raise NetlistError(f"{label}: logen.lodrv.p_to_n must be a positive number, got {p_to_n!r}")
+    inverters = drivers.get("inverters")
+    if not isinstance(inverters, list) or not inverters:
+        raise NetlistError(f"{label}: logen.lodrv.inverters must be a list of at least one inverter")
+    sizes = []
+    for index, inverter in enumerate(inverters):
+        where = f"logen.lodrv.inverters[{index}]"
+        if not isinstance(inverter, dict):
+            raise NetlistError(f"{label}: {where} is not an object")
+        width, fingers = inverter.get("w_um"), inverter.get("fingers")
+        if isinstance(width, bool) or not isinstance(width, (int, float)) or not width > 0:
+            raise NetlistError(f"{label}: {where}.w_um must be a positive number of microns, got {width!r}")
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or not 1 <= fingers <= LODRV_MAX_FINGERS:
+            raise NetlistError(f"{label}: {where}.fingers must be a whole number from 1 to {LODRV_MAX_FINGERS}, "
+                               f"got {fingers!r}")
+        n_width = to_grid_nm(width, f"lodrv.inverters[{index}].w_um", label, "logen")
+        p_width = round(n_width * p_to_n)
+        if p_width % GRID_NM:
+            raise NetlistError(f"{label}: {where} gives a PMOS finger of {p_width} nm, off the {GRID_NM} nm grid")
+        sizes.append((fingers, n_width, p_width))
+    return length_nm, sizes
+
+
+def lodrv_devices(k, length_nm, sizes):
+    """Devices of line k: inverter s, finger f is XL<k>S<s>F<f>N and ...P."""
+    devices = []
+    node = f"I{k}"
+    for stage, (fingers, n_width, p_width) in enumerate(sizes, start=1):
+        output = f"O{k}" if stage == len(sizes) else f"M{k}_{stage}"
+        for finger in range(fingers):
+            for kind, model, rail, width in (("N", "sg13_lv_nmos", "VSS", n_width),
+                                             ("P", "sg13_lv_pmos", "VDD", p_width)):
+                devices.append({"name": f"L{k}S{stage}F{finger}{kind}", "drain": output, "gate": node,
+                                "rail": rail, "model": model, "w": um(width), "l": um(length_nm)})
+        node = output
+    return devices
+
+
+LODRV_BENCH_TEMPLATE = "lodrv_bench.sp.j2"
+LODRV_BENCH_HZ = 864e6
+LODRV_BENCH_PERIODS = 3  # the edges and delays are read in the second and third, the supply in the third
+LODRV_BENCH_STEP_S = 5e-12
+
+
+def render_lodrv_bench(section, label="sizing/hrm6p.json"):
+    lodrv_sizes(section, label)
+    period = 1 / LODRV_BENCH_HZ
+    # a linear ramp reaches 20 to 80 % in 0.6 of its time
+    ramp = logen.NODE_EDGE_S / 0.6
+    # an inverting chain takes output k from an input half a period away
+    shift = 0.5 if logen.inverting(section) else 0.0
+    delays = [f"{((k / logen.PHASES + shift) % 1) * period:.6e}" for k in range(logen.PHASES)]
+    stop = LODRV_BENCH_PERIODS * period
+    return template(LODRV_BENCH_TEMPLATE).render(
+        sizing=label, freq_mhz=f"{LODRV_BENCH_HZ / 1e6:g}", period=f"{period:.6e}", ramp=f"{ramp:.6e}",
+        node_edge_ps=f"{logen.NODE_EDGE_S * 1e12:g}", line_load=f"{logen.LINE_LOAD_F * 1e15:g}f", delays=delays,
+        step=f"{LODRV_BENCH_STEP_S:g}", stop=f"{stop:.6e}", measure_from=f"{stop - period:.6e}")
+
+
+def render_lodrv(section, label="sizing/hrm6p.json"):
+    length_nm, sizes = lodrv_sizes(section, label)
+    lines = [{"k": k, "devices": lodrv_devices(k, length_nm, sizes)} for k in range(logen.PHASES)]
+    return template(LODRV_TEMPLATE).render(sizing=label, count=len(sizes), lines=lines)
