@@ -169,3 +169,43 @@ These cases were found in the plan after it took in the second review, R and C e
      - high
      - The LOP and LON range is 48 to 52 % (3.6° of input error), the systematic residual is budgeted at 0.15°, and N, L/S and the HRR constraint are judged at both ends.
      - Rows ``div2_quad_48`` and ``div2_quad_52`` hold the divider's error at both ends at 864 and 432 MHz (doc/div2.md). ``gomsizer logen`` chooses N and L/S with both ends applied, and the corrector benches run at 48 % with stretch rows against 0.15° (doc/logen.md). The ``tran`` row ``lo_residual`` and the benches that drive the worse end wait: pending ``hrm6p:spec:lo_residual``, ``gomsizer:lo_residual``, ``gomsizer:lo_duty_cycle``.
+
+Review of the LO generator change after its first design
+--------------------------------------------------------
+
+These cases were found in the plan after its first LO design missed its budgets. The change replaces the line buffers and the contention drive stage with the line drivers ``lodrv``, chooses the switch width with the LO load, judges the LO by HRR from the sampled covariance of its line errors, and moves the correctors to band tracking. The band-tracking correctors are not built yet, so findings 18 and part of 19 name the rows that wait for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - At ff_cold and 864 MHz the line load alone costs 2.2 mW at 183 fF, contention-free drivers for 60 ps about 3.9 mW, and a last stage large enough for 0.4° a line about 8.6 mW, so the LO draws at least 13 mW and the block 22.4 mW.
+     - high
+     - The LO budget is what the block's 20 mW leaves after the measured path power. The levers are the switch width, the gm margin, band tracking, stage size and channel length.
+     - The row ``lo_power`` holds the supply of the divider, cascade and drivers at ff_cold and 864 MHz against the 9.27 mW that the paths (9.73 mW, doc/gmunit.md) leave, and the stretch row ``lodrv_power`` the drivers alone. The switch width is chosen by ``gomsizer postgain --switch-widths`` (4 µm, doc/gmunit.md). Both rows miss (doc/lodrv.md): pending ``hrm6p:spec:lo_power``, ``gomsizer:lo_power``.
+   * - 16
+     - The halving of the ``mc`` cost by a 10 ps step was measured on the schematic; on the extracted cascade it saves a third, so 300 devices average about 18 s a sample and 240 samples take 73 core-minutes against 48.
+     - medium
+     - The instance cap is about 200 at 10 ps, and one extracted sample and one ``startup`` run are timed before N, the stage sizes and the finger counts are fixed.
+     - ``log8`` now holds 680 device instances, 272 of them in ``lodrv``, whose fingers are separate instances for matching (doc/lodrv.md). No extracted sample is timed yet: pending ``gomsizer:mc_budget``, ``gomsizer:log8_layout``.
+   * - 17
+     - With 1 % path gain σ and 0.15° of residual, 1.15° a line gives HRR3 39.1 dB for independent lines but 36.3 dB when lines k and k + 4 move together, as they do at ff_cold and 432 MHz.
+     - high
+     - The LO is judged by HRR mean - 3σ of at least 39 dB from the equation layer fed with the sampled covariance of the line errors.
+     - ``gomsizer lohrr`` (doc/lohrr.md); tests/test_lohrr.py gives 39.10 dB for independent lines and 36.31 dB for paired ones at that point. The mismatch study of the last two stages and ``lodrv`` feeds it at the six points (doc/lodrv.md). Pending ``gomsizer:lo_random``.
+   * - 18
+     - Every locked row runs at 432 and 864 MHz only, so with four bands the inner bands never reach CI, and switched bands break the argument that lock at both edges implies lock between them.
+     - high
+     - A ``bands`` bench runs the LO part from stored states at each boundary in both bands, and ``startup`` runs in every band at its least-margin points.
+     - Not built: the correctors do not track the band yet. Pending ``gomsizer:band_correctors``, ``gomsizer:bands``, ``gomsizer:logen_startup``.
+   * - 19
+     - A taper charges all random error to the last stage, while a half-size stage before the last leaves 0.25 to 0.33° of its 0.72 to 0.96° at the output at ff_cold and 432 MHz.
+     - medium
+     - The random budget is split over every stage with its measured downstream correction.
+     - The study measures the σ that the stage before the last leaves at its output and the part of it that reaches the lines through the last stage (doc/lodrv.md). The split of the budget over band-tracking stages waits for them: pending ``gomsizer:band_correctors``.
