@@ -106,6 +106,7 @@ def test_the_least_point_is_found_in_either_order():
 
 @pytest.mark.parametrize("name, message", [("lodrv_runs_garbled.json", "not valid JSON"),
                                            ("lodrv_runs_short_row.json", "8 finite values in errors_deg"),
+                                           ("lodrv_runs_bool.json", "8 finite values in errors_deg"),
                                            ("no_such_file.json", "no study runs")])
 def test_a_bad_run_file_is_refused(name, message):
     with pytest.raises(LogenError, match=message):

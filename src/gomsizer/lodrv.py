@@ -176,7 +176,8 @@ def load_runs(path):
                 raise LogenError(f"{path}: study run {index} has no usable {key}")
         for key in ("errors_deg", "before_last_deg", "last_deg"):
             values = record[key]
-            if len(values) != PHASES or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+            if len(values) != PHASES or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                                                and math.isfinite(v) for v in values):
                 raise LogenError(f"{path}: study run {index} has no {PHASES} finite values in {key}")
     return document
 

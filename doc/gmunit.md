@@ -87,7 +87,7 @@ tests/test_postgain.py runs the bench on the schematic and checks two of its fig
 
 ## Results
 
-signoff runs the bench on the extracted unit and replica (R and C) at the three corners. The figures below are from signoff on the working tree of this change: `signoff run signoff/hrm6p.toml --only drc,lvs,pex -v` (DRC, LVS and extraction of every cell pass, 8.725 fF of wiring in `gmunit`) and then `signoff sim signoff/hrm6p.toml gmunit --corner C` at each corner, which also runs the 40 mismatch samples of the sigma row.
+signoff runs the bench on the extracted unit and replica (R and C) at the three corners. The figures below are from `signoff run signoff/hrm6p.toml` in the CI run of commit 50f9ad7 on a clean clone (8.725 fF of wiring in `gmunit`), which also runs the 40 mismatch samples of the sigma row.
 
 | row | tt | ss_hot | ff_cold |
 |---|---|---|---|

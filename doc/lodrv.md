@@ -49,7 +49,7 @@ tests/test_lodrv.py checks two figures by other means at tt, on the schematic:
 
 ## Results on the extracted cell
 
-signoff runs the bench on the extracted `lodrv` (R and C). The figures are from `signoff sim signoff/hrm6p.toml lodrv` at each corner on the tree of this change.
+signoff runs the bench on the extracted `lodrv` (R and C). The figures are from `signoff run signoff/hrm6p.toml` in the CI run of commit 50f9ad7 on a clean clone.
 
 | row | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -61,7 +61,7 @@ The edge row holds. The delay σ misses the drivers' share by a factor of 2.2 to
 
 ## Measured at the six points
 
-`gomsizer lodrv --study` runs the last two corrector stages and `lodrv` into the line load with mismatch, 20 samples and one run without mismatch at each corner and band edge, on the schematic, with the reference at its worse end (48 %). The stage in front of them is a `pc8` without mismatch (`mm_ok=0` on its devices), fed by ideal phases that carry stage 1's largest error at that point from the cascade runs in the divider's pattern (even pairs ± that error). Each run settles six periods and measures two at a 10 ps step, and no run drifts by more than 0.062° between its two periods. The HRR columns come from `gomsizer lohrr` (doc/lohrr.md) fed with each point's sampled covariance, the residual of its run without mismatch and 1 % path gain σ. The figures are from sizing/lodrv_runs.json, written by that command on the tree of this change.
+`gomsizer lodrv --study` runs the last two corrector stages and `lodrv` into the line load with mismatch, 20 samples and one run without mismatch at each corner and band edge, on the schematic, with the reference at its worse end (48 %). The stage in front of them is a `pc8` without mismatch (`mm_ok=0` on its devices), fed by ideal phases that carry stage 1's largest error at that point from the cascade runs in the divider's pattern (even pairs ± that error). Each run settles six periods and measures two at a 10 ps step, and no run drifts by more than 0.062° between its two periods. The HRR columns come from `gomsizer lohrr` (doc/lohrr.md) fed with each point's sampled covariance, the residual of its run without mismatch and 1 % path gain σ. The figures are from sizing/lodrv_runs.json, written by that command on the tree committed as 170e951.
 
 | point | σ a line | σ a quad | k, k + 4 | residual | stage before the last | reaches the lines | correction | HRR3 | HRR5 | HRR3, 2.5 % of sets | HRR5, 2.5 % of sets |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -98,7 +98,7 @@ The table comes from transistor-level runs of the committed cascade on the schem
 
 The residual meets 0.15° on the schematic everywhere but at tt and ff_cold at 432 MHz. There the drivers add to the last stage's error (0.11° to 0.17° and 0.18° to 0.38°), because the ring nodes are slow at 432 MHz (200 ps from 20 to 80 %, doc/lodrv.md) and unlike in shape, so identical first inverters switch them at different points. Stage 1 takes its own runs with the 45° step, because that step is far outside the range in which the fitted transfer holds.
 
-On the extracted cells (signoff's corrector benches, 48 %, from a supply ramped from 0 V with twelve periods settled, `signoff run signoff/hrm6p.toml` on the tree of this change) the cascade locks at every corner and band edge:
+On the extracted cells (signoff's corrector benches, 48 %, from a supply ramped from 0 V with twelve periods settled, `signoff run signoff/hrm6p.toml` in the CI run of commit 50f9ad7) the cascade locks at every corner and band edge:
 
 | bench | | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -111,7 +111,7 @@ The row `lo_power` fails at 27.81 mW against 9.27 mW (pending `hrm6p:spec:lo_pow
 
 ## Planted fault
 
-`tests/faults/corrector_l_to_s.patch` draws and netlists the L-type inverter A3 of the last stage `pc8last` at the S-type size, a third of its width. It is a fault on the row `corrector_phase_hi`. In signoff's fault run on the extracted cells the patched cascade puts its worst line at 15.8 to 18.6° over the three corners, against 3.6°, so the fault is caught at every corner.
+`tests/faults/corrector_l_to_s.patch` draws and netlists the L-type inverter A3 of the last stage `pc8last` at the S-type size, a third of its width. It is a fault on the row `corrector_phase_hi`. In signoff's fault run on the extracted cells (CI run of commit 50f9ad7) the patched cascade puts its worst line at 15.8 to 18.6° over the three corners, against 3.6°, so the fault is caught at every corner.
 
 ## Start-up
 

@@ -26,7 +26,7 @@ For HRR3 and HRR5 the command prints the mean, σ and mean - 3σ over every draw
 
 Other code calls `lohrr.hrr_from_samples(errors, residual_deg=None, sigma_a=0.01)` with an S x 8 array in degrees, or `lohrr.hrr_from_covariance(covariance_deg2, residual_deg=None, sigma_a=0.01)`. Each returns an `LoHrr` whose `harmonics[n]` give `mean`, `sigma`, `floor` (mean - 3σ) and `set_point`, with `worst()` and `passes`.
 
-The table below comes from `gomsizer lohrr --line-3sigma-deg X --pair-correlation rho --residual 0.15` with the default 1 % path gain σ, 40000 draws and seed 1, run on the tree that added the command (on top of commit a23d94f).
+The table below comes from `gomsizer lohrr --line-3sigma-deg X --pair-correlation rho --residual 0.15` with the default 1 % path gain σ, 40000 draws and seed 1, run on the tree that commit 170e951 added the command in.
 
 | 3σ per line | rho | HRR3 mean - 3σ | HRR5 mean - 3σ | HRR3 set 2.5 % | HRR5 set 2.5 % | verdict |
 |---|---|---|---|---|---|---|
