@@ -258,3 +258,12 @@ def test_a_missing_vector_is_refused(tmp_path):
     path.write_bytes(raw_bytes(["time", "v(lo0)"], [[0.0, 1.0], [1e-12, 0.5]]))
     with pytest.raises(LogenError, match="no vector for lo1"):
         logen.read_waves(path, ["lo1"])
+
+
+def test_saving_runs_drops_a_key_that_no_command_writes(tmp_path):
+    path = tmp_path / "runs.json"
+    path.write_text(json.dumps({"generator": "x", "stage_runs": [], "driver_runs": [{"seed": 1}]}))
+    logen.save_runs(path, cascade_runs=[])
+    document = json.loads(path.read_text())
+    assert "driver_runs" not in document
+    assert document["generator"] == logen.RUNS_GENERATOR

@@ -825,7 +825,9 @@ def save_runs(path, stage_runs=None, cascade_runs=None, startup_runs=None, sampl
     document = {"generator": RUNS_GENERATOR, "stage_runs": [], "cascade_runs": [], "startup_runs": [],
                 "sample_runs": []}
     if path.exists():
-        document.update(load_runs(path))
+        # keys that no command writes any more are dropped
+        stored = load_runs(path)
+        document.update({key: stored[key] for key in document if key in stored})
     if stage_runs is not None:
         document["stage_runs"] = stage_runs
     if cascade_runs is not None:
