@@ -38,7 +38,7 @@ benches/lodrv.sp is rendered from templates/lodrv_bench.sp.j2 with the sizing. I
 | `lodrv_delay0_sigma`..`lodrv_delay7_sigma` | σ at most 0.868 ps (40 samples at ss_hot, where the drivers are slowest) | the drivers' share of the 0.27° guide per quad: half its variance, 0.19° a quad, which is 0.27° or 0.868 ps a line at 864 MHz |
 | `lodrv_power` | at most 3.9 mW, stretch | the plan's estimate for contention-free drivers |
 
-A step of 5 ps moves the delays by 0.06 ps against 2 ps (ss_hot, schematic).
+With an earlier sizing (4 x 1, 4 x 3 and 8 x 4 µm) a 5 ps step moved the delays by 0.06 ps against 2 ps, at ss_hot on the schematic.
 
 ## Checks of the bench
 
@@ -57,11 +57,11 @@ signoff runs the bench on the extracted `lodrv` (R and C). The figures are from 
 | `lodrv_power` (mW, stretch) | 8.01 | 6.44 | 9.88 |
 | `lodrv_delay0_sigma`..`lodrv_delay7_sigma` (ps, 40 samples) | | 1.93 to 2.37, missed | |
 
-The edge row holds. The delay σ misses the drivers' share by a factor of 2.2 to 2.7 (pending `hrm6p:spec:lodrv_delay*_sigma`), and the supply misses the plan's estimate. The bench's ramps are as slow as the slowest node at every corner, so at tt and ff_cold they overstate the drivers' supply; the study below gives it with the real last stage in front.
+The edge row holds. The delay σ misses the drivers' share by a factor of 2.2 to 2.7 (pending `hrm6p:spec:lodrv_delay*_sigma`), and the supply misses the plan's estimate. The bench's ramps are as slow as the slowest node at every corner, so at tt and ff_cold they overstate the drivers' supply. The study below gives it with the real last stage in front.
 
 ## Measured at the six points
 
-`gomsizer lodrv --study` runs the last two corrector stages and `lodrv` into the line load with mismatch, 20 samples and one run without mismatch at each corner and band edge, on the schematic, with the reference at its worse end (48 %). The stage in front of them is a `pc8` without mismatch (`mm_ok=0` on its devices), fed by ideal phases that carry stage 1's largest error at that point from the cascade runs in the divider's pattern (even pairs ± that error). Each run settles six periods and measures two at a 10 ps step, and no run drifts by more than 0.062° between its two periods. The HRR columns come from `gomsizer lohrr` (doc/lohrr.md) fed with each point's sampled covariance, the residual of its run without mismatch and 1 % path gain σ. The figures are from sizing/lodrv_runs.json, written by that command on the tree committed as 170e951.
+`gomsizer lodrv --study` runs the last two corrector stages and `lodrv` into the line load with mismatch, 20 samples and one run without mismatch at each corner and band edge, on the schematic, with the reference at its worse end (48 %). The stage in front of them is a `pc8` without mismatch (`mm_ok=0` on its devices), fed by ideal phases that carry stage 1's largest error at that point in the divider's pattern (even pairs ± that error). That error was read from the cascade runs of the first design, whose stage 1 this change leaves as it was, and each record keeps the input it was given. Each run settles six periods and measures two at a 10 ps step, and no run drifts by more than 0.062° between its two periods. The HRR columns come from `gomsizer lohrr` (doc/lohrr.md) fed with each point's sampled covariance, the residual of its run without mismatch and 1 % path gain σ. The figures are from sizing/lodrv_runs.json, written by that command on the tree committed as 170e951.
 
 | point | σ a line | σ a quad | k, k + 4 | residual | stage before the last | reaches the lines | correction | HRR3 | HRR5 | HRR3, 2.5 % of sets | HRR5, 2.5 % of sets |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -83,13 +83,13 @@ The edge row holds. The delay σ misses the drivers' share by a factor of 2.2 to
 | ff_cold, 432 MHz | 1.2863 | -0.1018 | -1.0544 | -0.0967 | 1.2193 |
 | ff_cold, 864 MHz | 0.2794 | -0.0457 | -0.1310 | -0.0472 | 0.1683 |
 
-No point comes near 39 dB. The worst is ff_cold at 432 MHz, where the ring runs far above the injected frequency: the last two stages leave 1.12° a quad with lines k and k + 4 moving together (correlation 0.95), as the review predicted. At 864 MHz the drivers are the larger part. At ss_hot and 864 MHz the lines are nearly uncorrelated, the stage before the last passes only 0.198° of its 0.221°, and the lines carry 0.744°, most of it from `lodrv`, whose delay σ on the extracted cell is 2.0 to 2.4 ps (0.6 to 0.7° at 864 MHz).
+No point comes near 39 dB. The worst is ff_cold at 432 MHz, where the ring runs far above the injected frequency: the last two stages leave 1.12° a quad with lines k and k + 4 moving together (correlation 0.95), as the review predicted. At 864 MHz the last stage and the drivers add most of the error. At ss_hot and 864 MHz the lines are nearly uncorrelated, the stage before the last passes only 0.198° of its 0.221°, and the lines carry 0.744°, most of it from `lodrv`, whose delay σ on the extracted cell is 1.9 to 2.4 ps (0.60 to 0.74° at 864 MHz).
 
 Without mismatch, at ff_cold and 864 MHz, the last stage draws 4.53 mW and `lodrv` 10.53 mW (at tt 2.41 and 8.40 mW, at ss_hot 1.40 and 6.62 mW). The whole LO chain draws 29.01 mW there on the schematic and 27.81 mW on the extracted cells (doc/logen.md), against the 9.27 mW that the block's 20 mW leaves.
 
 ## What limits the drivers, and the next step
 
-The drivers cannot come within their share at the power the block leaves. Their share of the quad guide is 0.868 ps a line, and the extracted chain gives 2.0 to 2.4 ps at ss_hot while drawing 10.5 mW at ff_cold, more than the whole LO budget. The edge row sets the last inverter's size, the ring sets the first inverter's, and between them the first inverter, two 1 µm fingers, drives a second inverter twelve times its width. Its slow output and its own current mismatch then dominate the delay σ, and a larger first inverter stopped the extracted last stage from locking at ss_hot and 864 MHz.
+The drivers cannot come within their share at the power the block leaves. Their share of the quad guide is 0.868 ps a line, and the extracted chain gives 1.9 to 2.4 ps at ss_hot while drawing 10.5 mW at ff_cold, more than the whole LO budget. The edge row sets the last inverter's size, the ring sets the first inverter's, and between them the first inverter, two 1 µm fingers, drives a second inverter six times its width. Its slow output and its own current mismatch then dominate the delay σ, and a larger first inverter stopped the extracted last stage from locking at ss_hot and 864 MHz.
 
 The next step is the last stage. A larger, band-tracking last stage can carry a first driver inverter of 4 x 1 µm or more (four 1 µm fingers with a second inverter of 4 x 3 µm and a last of 8 x 4 µm gave 0.88 to 1.37 ps at ss_hot on the schematic, from a 115 ps node edge), and the chain can then taper by about 3 a stage with more fingers in every inverter. The edge limit should be reconsidered against the switch quad's need, because each picosecond of edge at ss_hot costs supply at ff_cold, and the line load (303.8 fF, 60 fF of it the estimate for the core's tracks) should be measured on a drawn `hrm6p_core`.
 
