@@ -1,7 +1,5 @@
 import importlib.util
 import json
-import os
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -9,13 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, build_layout
 
 CHECKER = REPO / "layout" / "check_pregain.py"
 BUILDER = REPO / "layout" / "pregain.py"
 SIZING = REPO / "sizing" / "hrm6p.json"
-KIT_KLAYOUT = Path("ihp-sg13g2") / "libs.tech" / "klayout"
-BUILD_TIMEOUT = 300  # s
 CHECK_TIMEOUT = 120  # s
 
 
@@ -42,29 +38,6 @@ class Layout:
         return self.gds
 
 
-def build_layout(sizing, gds):
-    """Runs the layout script in batch KLayout; returns why it failed, or None."""
-    klayout = shutil.which("klayout")
-    if klayout is None:
-        return "klayout not found on PATH"
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        return "PDK_ROOT is not set"
-    kit = Path(pdk_root) / KIT_KLAYOUT
-    if not kit.is_dir():
-        return f"kit klayout folder missing: {kit}"
-
-    command = [klayout, "-zz", "-rd", f"sizing={sizing}", "-rd", f"out={gds}", "-r", str(BUILDER)]
-    try:
-        result = subprocess.run(command, cwd=REPO, env={**os.environ, "KLAYOUT_PATH": str(kit)},
-                                capture_output=True, text=True, timeout=BUILD_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        return f"klayout timed out after {BUILD_TIMEOUT} s"
-    if result.returncode != 0 or not gds.is_file():
-        return f"klayout exited with status {result.returncode}, no {gds.name}:\n{result.stdout}{result.stderr}"
-    return None
-
-
 def swapped(document, first, second):
     pattern = document["pregain"]["pattern"]
     a, b = pattern.index(first), pattern.index(second)
@@ -85,7 +58,8 @@ def layouts(tmp_path_factory):
         sizings[name] = folder / f"{name}.json"
         sizings[name].write_text(json.dumps(document, indent=2))
 
-    return {name: Layout(sizing, folder / f"{name}.gds", build_layout(sizing, folder / f"{name}.gds"))
+    return {name: Layout(sizing, folder / f"{name}.gds",
+                         build_layout(BUILDER, sizing, folder / f"{name}.gds", folder / f"tmp_{name}"))
             for name, sizing in sizings.items()}
 
 

@@ -201,7 +201,7 @@ def bench_deck(corner, line_load):
     bench = render_lodrv_bench(SECTION).replace(f"cline={logen.LINE_LOAD_F * 1e15:g}f", f"cline={line_load:g}")
     title, _, body = bench.partition("\n")
     header = logen.corner_header(title, corner)
-    cell = "\n".join(l for l in render_lodrv(SECTION).splitlines() if not l.startswith("* generated"))
+    cell = logen.bare(render_lodrv(SECTION))
     return "\n".join(header) + "\n" + cell + "\n" + body
 
 

@@ -1,9 +1,6 @@
 import importlib.util
 import json
-import os
 import re
-import shutil
-import subprocess
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,12 +9,10 @@ import klayout.db as db
 import pytest
 
 from gomsizer.netlist import lodrv_sizes, render_lodrv
-from conftest import REPO
+from conftest import REPO, build_layout
 
 BUILDER = REPO / "layout" / "lodrv.py"
 SIZING = REPO / "sizing" / "hrm6p.json"
-KIT_KLAYOUT = Path("ihp-sg13g2") / "libs.tech" / "klayout"
-BUILD_TIMEOUT = 300  # s
 LINES = 8
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0)}
@@ -130,30 +125,6 @@ def test_each_node_joins_the_drains_before_it_and_the_gates_after_it():
 
 # BUILT LAYOUTS
 
-def build_layout(sizing, gds, scratch):
-    """Runs the layout script in batch KLayout; returns why it failed, or None."""
-    klayout = shutil.which("klayout")
-    if klayout is None:
-        return "klayout not found on PATH"
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        return "PDK_ROOT is not set"
-    kit = Path(pdk_root) / KIT_KLAYOUT
-    if not kit.is_dir():
-        return f"kit klayout folder missing: {kit}"
-
-    # a temporary folder of its own, because the kit's PCell library writes fixed file names there
-    scratch.mkdir(parents=True, exist_ok=True)
-    command = [klayout, "-zz", "-rd", f"sizing={sizing}", "-rd", f"out={gds}", "-r", str(BUILDER)]
-    try:
-        result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=BUILD_TIMEOUT,
-                                env={**os.environ, "KLAYOUT_PATH": str(kit), "TMPDIR": str(scratch)})
-    except subprocess.TimeoutExpired:
-        return f"klayout timed out after {BUILD_TIMEOUT} s"
-    if result.returncode != 0 or not gds.is_file():
-        return f"klayout exited with status {result.returncode}, no {gds.name}:\n{result.stdout}{result.stderr}"
-    return None
-
 
 @dataclass
 class Built:
@@ -177,7 +148,7 @@ def layouts(tmp_path_factory):
         if inverters is not None:
             sizing = sizing_with(folder, lambda section: section.update(inverters=inverters), f"{name}.json")
         gds = folder / f"{name}.gds"
-        built[name] = Built(sizing, gds, build_layout(sizing, gds, folder / f"tmp_{name}"))
+        built[name] = Built(sizing, gds, build_layout(BUILDER, sizing, gds, folder / f"tmp_{name}"))
     return built
 
 
@@ -282,7 +253,7 @@ def test_ports_are_labelled_once(layouts, name):
 def test_broken_sizing_builds_nothing(tmp_path):
     sizing = sizing_with(tmp_path, lambda section: section["inverters"][0].update(fingers=33))
     gds = tmp_path / "lodrv.gds"
-    problem = build_layout(sizing, gds, tmp_path / "tmp")
+    problem = build_layout(BUILDER, sizing, gds, tmp_path / "tmp")
     assert problem is not None and "status 1" in problem
     assert "fingers must be a whole number from 1 to 32" in problem
     assert not gds.exists()

@@ -36,7 +36,7 @@ def study_cells(section):
     shaping = render_pc8(section["pc8"], "pc8fixed")
     text = (fixed(shaping) + render_pc8(section["pc8"], "pc8") + render_pc8(section["pc8last"], "pc8last")
             + render_lodrv(section))
-    return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
+    return logen.bare(text)
 
 
 def first_stage_error(document, corner, freq, duty=STUDY_DUTY):

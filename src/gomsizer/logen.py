@@ -167,12 +167,17 @@ def read_measure(log, name):
     return float(match.group(1))
 
 
+def bare(text):
+    """Rendered cells without their generated-file headers, for a deck that holds several."""
+    return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
+
+
 def stage_cells(core, dut_name=None, dut=None):
     from .netlist import render_pc8
     text = render_pc8(core, "pc8")
     if dut_name and dut_name != "pc8":
         text += render_pc8(dut, dut_name)
-    return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
+    return bare(text)
 
 
 def run_stage(job):
@@ -584,7 +589,7 @@ STARTUP_DRIFT_DEG = 1.0
 def log8_cells(section, sizing):
     from .netlist import render_log8
     text = cascade_cells(section, sizing) + "\n" + render_log8(section)
-    return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
+    return bare(text)
 
 
 def log8_body(freq, duty, stop, step, start=0.0, ramp=None, ic_lines=(), save_all=False):
@@ -743,7 +748,7 @@ def cascade_cells(section, sizing):
     from .netlist import load_div2, render_div2, render_lodrv, render_pc8
     text = (render_div2(*load_div2(sizing)) + render_pc8(section["pc8"], "pc8")
             + render_pc8(section["pc8last"], "pc8last") + render_lodrv(section))
-    return "\n".join(line for line in text.splitlines() if not line.startswith("* generated"))
+    return bare(text)
 
 
 def cascade_deck(section, sizing, corner, freq, duty, data="cascade.txt"):

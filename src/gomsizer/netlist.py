@@ -499,10 +499,7 @@ def lodrv_sizes(section, label="sizing/hrm6p.json"):
     drivers = section.get("lodrv")
     if not isinstance(drivers, dict):
         raise NetlistError(f"{label}: logen.lodrv is missing or not an object")
-    length = drivers.get("length_um")
-    if isinstance(length, bool) or not isinstance(length, (int, float)) or not length > 0:
-        raise NetlistError(f"{label}: logen.lodrv.length_um must be a positive number of microns, got {length!r}")
-    length_nm = to_grid_nm(length, "lodrv.length_um", label, "logen")
+    length_nm = to_grid_nm(drivers.get("length_um"), "lodrv.length_um", label, "logen")
     p_to_n = drivers.get("p_to_n", logen.P_TO_N)
     if isinstance(p_to_n, bool) or not isinstance(p_to_n, (int, float)) or not p_to_n > 0:
         raise NetlistError(f"{label}: logen.lodrv.p_to_n must be a positive number, got {p_to_n!r}")
@@ -514,13 +511,11 @@ def lodrv_sizes(section, label="sizing/hrm6p.json"):
         where = f"logen.lodrv.inverters[{index}]"
         if not isinstance(inverter, dict):
             raise NetlistError(f"{label}: {where} is not an object")
-        width, fingers = inverter.get("w_um"), inverter.get("fingers")
-        if isinstance(width, bool) or not isinstance(width, (int, float)) or not width > 0:
-            raise NetlistError(f"{label}: {where}.w_um must be a positive number of microns, got {width!r}")
+        fingers = inverter.get("fingers")
         if isinstance(fingers, bool) or not isinstance(fingers, int) or not 1 <= fingers <= LODRV_MAX_FINGERS:
             raise NetlistError(f"{label}: {where}.fingers must be a whole number from 1 to {LODRV_MAX_FINGERS}, "
                                f"got {fingers!r}")
-        n_width = to_grid_nm(width, f"lodrv.inverters[{index}].w_um", label, "logen")
+        n_width = to_grid_nm(inverter.get("w_um"), f"lodrv.inverters[{index}].w_um", label, "logen")
         p_width = round(n_width * p_to_n)
         if p_width % GRID_NM:
             raise NetlistError(f"{label}: {where} gives a PMOS finger of {p_width} nm, off the {GRID_NM} nm grid")
