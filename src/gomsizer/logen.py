@@ -86,9 +86,13 @@ def nets(stem):
     return " ".join(f"{stem}{k}" for k in range(PHASES))
 
 
+CAP_CORNERS = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs"}
+
+
 def corner_header(title, corner, seed=None):
-    library = f"mos_{corner.process}" + ("_mismatch" if seed else "")
-    lines = [title, f".lib cornerMOSlv.lib {library}"]
+    suffix = "_mismatch" if seed else ""
+    lines = [title, f".lib cornerMOSlv.lib mos_{corner.process}{suffix}",
+             f".lib cornerCAP.lib {CAP_CORNERS[corner.process]}{suffix}"]
     if seed:
         lines.append(f".option seed={seed}")
     lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
@@ -404,20 +408,106 @@ def inverting(section):
     return len(section["lodrv"]["inverters"]) % 2 == 1
 
 
-def cascade(stages, prefix="S", outputs="LO", invert=True):
-    """Instances of the core stages, the last stage and the line drivers, input nets to output nets."""
+BAND_NETS = ("BAND0", "BAND1")
+
+
+def cascade(stages, prefix="S", outputs="LO", invert=True, large=1):
+    """Instances of the core stages, the large stages at the end and the line drivers, input nets to output
+    nets; every stage takes the band select."""
     instances = []
     previous = first_inputs()
     for n in range(1, stages + 1):
         nets_out = [f"{prefix}{n}_{k}" for k in range(PHASES)]
-        cell = "pc8last" if n == stages else "pc8"
-        instances.append({"instance": f"XS{n}", "cell": cell, "inputs": previous, "outputs": nets_out})
+        cell = "pc8last" if n > stages - large else "pc8"
+        instances.append({"instance": f"XS{n}", "cell": cell, "inputs": previous, "outputs": nets_out,
+                          "band": list(BAND_NETS)})
         previous = nets_out
     shift = PHASES // 2 if invert else 0
     instances.append({"instance": "XDRV", "cell": "lodrv",
                       "inputs": [previous[(k + shift) % PHASES] for k in range(PHASES)],
-                      "outputs": [f"{outputs}{k}" for k in range(PHASES)]})
+                      "outputs": [f"{outputs}{k}" for k in range(PHASES)], "band": []})
     return instances
+
+
+# BAND TABLE
+
+LO_LOW_HZ, LO_HIGH_HZ = 432e6, 864e6
+MAX_BANDS = 4  # two select bits
+TABLE_SLACK_HZ = 1.0
+
+
+def check_band_table(table, source="band table"):
+    """The band table as (band, low Hz, high Hz), lowest frequency first.
+
+    Each band's range is where the table uses it; the ranges must join without a gap or an overlap
+    and cover 432 to 864 MHz, so that every f_LO gets exactly one band."""
+    if not isinstance(table, list) or not table:
+        raise LogenError(f"{source}: the band table must be a list of bands")
+    if len(table) > MAX_BANDS:
+        raise LogenError(f"{source}: {len(table)} bands, but BAND0 and BAND1 select at most {MAX_BANDS}")
+    rows = []
+    for index, entry in enumerate(table):
+        if not isinstance(entry, dict):
+            raise LogenError(f"{source}: band entry {index} is not an object")
+        band = entry.get("band")
+        if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < MAX_BANDS:
+            raise LogenError(f"{source}: band entry {index} has band = {band!r}, not 0 to {MAX_BANDS - 1}")
+        edges = []
+        for key in ("low_mhz", "high_mhz"):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise LogenError(f"{source}: band {band} has {key} = {value!r}")
+            edges.append(value * 1e6)
+        if not edges[0] < edges[1]:
+            raise LogenError(f"{source}: band {band} runs from {edges[0] / 1e6:g} to {edges[1] / 1e6:g} MHz")
+        rows.append((band, edges[0], edges[1]))
+    if len({band for band, _, _ in rows}) != len(rows):
+        raise LogenError(f"{source}: a band appears twice")
+    rows.sort(key=lambda row: row[1])
+    if abs(rows[0][1] - LO_LOW_HZ) > TABLE_SLACK_HZ or abs(rows[-1][2] - LO_HIGH_HZ) > TABLE_SLACK_HZ:
+        raise LogenError(f"{source}: the bands run from {rows[0][1] / 1e6:g} to {rows[-1][2] / 1e6:g} MHz, "
+                         f"not {LO_LOW_HZ / 1e6:g} to {LO_HIGH_HZ / 1e6:g} MHz")
+    for below, above in zip(rows, rows[1:]):
+        if above[1] - below[2] > TABLE_SLACK_HZ:
+            raise LogenError(f"{source}: a gap from {below[2] / 1e6:g} to {above[1] / 1e6:g} MHz between "
+                             f"bands {below[0]} and {above[0]}")
+        if below[2] - above[1] > TABLE_SLACK_HZ:
+            raise LogenError(f"{source}: bands {below[0]} and {above[0]} are both given from "
+                             f"{above[1] / 1e6:g} to {below[2] / 1e6:g} MHz")
+    return rows
+
+
+def band_for(freq, table, source="band table"):
+    """The band that the table gives at f_LO; the top band keeps its upper edge."""
+    rows = check_band_table(table, source)
+    if isinstance(freq, bool) or not isinstance(freq, (int, float)) or not math.isfinite(freq) \
+            or not LO_LOW_HZ - TABLE_SLACK_HZ <= freq <= LO_HIGH_HZ + TABLE_SLACK_HZ:
+        raise LogenError(f"f_LO = {freq!r} Hz is outside {LO_LOW_HZ / 1e6:g} to {LO_HIGH_HZ / 1e6:g} MHz")
+    for index, (band, low, high) in enumerate(rows):
+        if freq < high - TABLE_SLACK_HZ or index == len(rows) - 1:
+            return band
+    raise LogenError(f"no band at {freq / 1e6:g} MHz")  # unreachable after the checks above
+
+
+def band_bits(band):
+    """BAND0 and BAND1 levels (0 or 1) of a band."""
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < MAX_BANDS:
+        raise LogenError(f"band {band!r} is not 0 to {MAX_BANDS - 1}")
+    return band & 1, band >> 1 & 1
+
+
+def boundaries(table, source="band table"):
+    """Each frequency where the table changes band, with the band below and the band above."""
+    rows = check_band_table(table, source)
+    return [(below[2], below[0], above[0]) for below, above in zip(rows, rows[1:])]
+
+
+def format_band_table(table, source="band table"):
+    lines = ["band  BAND1 BAND0  f_LO from    to", "----  ----------- ------------------"]
+    for band, low, high in check_band_table(table, source):
+        bit0, bit1 = band_bits(band)
+        lines.append(f"{band:4d}  {bit1:5d} {bit0:5d}  {low / 1e6:7.1f} {high / 1e6:7.1f} MHz")
+    return "\n".join(lines)
 
 
 # PREDICTION
@@ -592,14 +682,16 @@ def log8_cells(section, sizing):
     return bare(text)
 
 
-def log8_body(freq, duty, stop, step, start=0.0, ramp=None, ic_lines=(), save_all=False):
+def log8_body(freq, duty, stop, step, start=0.0, ramp=None, ic_lines=(), save_all=False, band=0):
     reference = 1 / freq / 2
     supply = f"VDD vdd 0 pwl(0 0 {ramp:g} {{vdd}})" if ramp else "VDD vdd 0 {vdd}"
-    lines = [supply,
+    bits = band_bits(band)
+    lines = [supply, f"* band {band}: BAND1 BAND0 = {bits[1]} {bits[0]}",
+             f"VBAND0 band0 0 {'{vdd}' if bits[0] else '0'}", f"VBAND1 band1 0 {'{vdd}' if bits[1] else '0'}",
              f".param tref={reference:.6e} duty={duty:g} edge=100p",
              "VLOP lop 0 pulse(0 {vdd} 0 {edge} {edge} {duty * tref - edge} {tref})",
              "VLON lon 0 pulse(0 {vdd} {duty * tref} {edge} {edge} {(1 - duty) * tref - edge} {tref})",
-             f"xlo lop lon {nets('lo')} vdd 0 log8"]
+             f"xlo lop lon band0 band1 {nets('lo')} vdd 0 log8"]
     lines += [f"CLINE{k} lo{k} 0 {LINE_LOAD_F:g}" for k in range(PHASES)]
     lines += list(ic_lines)
     if not save_all:
@@ -621,6 +713,7 @@ def startup_deck(section, sizing, corner, freq, duty, pattern=None):
     title = f"log8 start-up at {freq / 1e6:g} MHz, {corner.name}, " + ("latched ring" if pattern else "power-up")
     lines = corner_header(title, corner) + [log8_cells(section, sizing)]
     lines += log8_body(freq, duty, stop, STARTUP_STEP_S, ramp=None if pattern else 2e-9, ic_lines=ic_lines,
+                       band=band_for(freq, section.get("bands")),
                        save_all=True)
     return "\n".join(lines)
 
@@ -686,7 +779,8 @@ def sample_deck(section, sizing, corner, freq, duty, state_text, seed, step=STEP
     lines = corner_header(f"log8 mismatch sample {seed} at {freq / 1e6:g} MHz, {corner.name}", corner, seed)
     lines += [log8_cells(section, sizing)]
     ic_lines = [line for line in state_text.splitlines() if line.startswith(".ic")]
-    lines += log8_body(freq, duty, stop, step, start=settled / freq - 2 * step, ic_lines=ic_lines)
+    lines += log8_body(freq, duty, stop, step, start=settled / freq - 2 * step, ic_lines=ic_lines,
+                       band=band_for(freq, section.get("bands")))
     return "\n".join(lines)
 
 

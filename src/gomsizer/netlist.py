@@ -272,8 +272,40 @@ def render_pc8(stage, name, label="sizing/hrm6p.json"):
             {"name": inverter.name, "input": inverter.input, "output": inverter.output,
              "wn": um(widths[inverter.type][0]), "wp": um(widths[inverter.type][1])}
             for inverter in members]})
+    bank = band_bank(stage, name, label)
     return template(PC8_TEMPLATE).render(sizing=label, name=name, ratio=f"{stage['ratio']:g}",
-                                         length=um(round(stage["length_um"] * 1000)), sets=sets)
+                                         length=um(round(stage["length_um"] * 1000)), sets=sets,
+                                         bank=bank, bank_cap=f"{stage.get('band_cap_ff', 0):g} fF")
+
+
+BAND_BITS = 2
+BAND_SWITCH_L_NM = 130
+
+
+def band_bank(stage, name, source, kit=None):
+    """The switched capacitors of a stage: bit b gives every node 2**b times band_cap_ff through a
+    switch 2**b times band_switch_w_um wide. A stage without band_cap_ff has no bank."""
+    if "band_cap_ff" not in stage and "band_switch_w_um" not in stage:
+        return []
+    values = {}
+    for key in ("band_cap_ff", "band_switch_w_um"):
+        value = stage.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise NetlistError(f"{source}: logen.{name}.{key} must be a positive number, got {value!r}")
+        values[key] = value
+    from .kit import open_kit
+    cmim = (kit or open_kit()).cmim()
+    bank = []
+    for bit in range(BAND_BITS):
+        weight = 2 ** bit
+        side_nm = round(cmim.square_side(weight * values["band_cap_ff"] * 1e-15) * 1e9 / GRID_NM) * GRID_NM
+        switch_nm = to_grid_nm(weight * values["band_switch_w_um"], f"{name}.band_switch_w_um", source,
+                               section="logen")
+        for k in range(logen.PHASES):
+            bank.append({"name": f"K{k}B{bit}", "switch": f"W{k}B{bit}N", "node": f"Y{k}", "plate": f"K{k}B{bit}",
+                         "gate": f"BAND{bit}", "side": um(side_nm), "sw": um(switch_nm),
+                         "sl": um(BAND_SWITCH_L_NM)})
+    return bank
 
 
 def write_stages(sizing_path, out_dir):
@@ -314,7 +346,9 @@ def render_log8(section, label="sizing/hrm6p.json"):
         check_stage(section.get(name), name, label)
     lodrv_sizes(section, label)
     dummies = [{"instance": "XDUM1", "cell": "pc8"}, {"instance": "XDUM2", "cell": "pc8"}]
-    return template(LOG8_TEMPLATE).render(sizing=label, stages=logen.cascade(stages, invert=logen.inverting(section)),
+    large = large_stages(section, label)
+    return template(LOG8_TEMPLATE).render(sizing=label, stages=logen.cascade(stages, invert=logen.inverting(section),
+                                                                             large=large),
                                           dummies=dummies)
 
 
@@ -332,14 +366,39 @@ def corrector_probes(stages):
     return names
 
 
-def render_corrector_bench(section, freq, data, label="sizing/hrm6p.json", duty=BENCH_DUTY):
+def large_stages(section, source):
+    stages = check_stage_count(section, source)
+    large = section.get("large_stages", 1)
+    if isinstance(large, bool) or not isinstance(large, int) or not 1 <= large <= stages:
+        raise NetlistError(f"{source}: logen.large_stages must be a whole number from 1 to {stages}, got {large!r}")
+    return large
+
+
+def band_sources(section, freq, source, supply="pwl(0 0 1n {vdd})"):
+    """The band that the table gives at freq, its bits, and the levels of BAND0 and BAND1."""
+    try:
+        band = logen.band_for(freq, section.get("bands"), f"{source}: logen.bands")
+    except logen.LogenError as error:
+        raise NetlistError(str(error)) from None
+    bits = logen.band_bits(band)
+    return {"band": band, "band_bits": f"{bits[1]} {bits[0]}",
+            "band0": supply if bits[0] else "0", "band1": supply if bits[1] else "0"}
+
+
+def render_corrector_bench(section, freq, data, label="sizing/hrm6p.json", duty=BENCH_DUTY, band=None):
     stages = check_stage_count(section, label)
+    large = large_stages(section, label)
     period = 1 / freq
     settled, measured = BENCH_PERIODS
+    levels = band_sources(section, freq, label)
+    if band is not None:
+        bits = logen.band_bits(band)
+        levels = {"band": band, "band_bits": f"{bits[1]} {bits[0]}",
+                  "band0": "pwl(0 0 1n {vdd})" if bits[0] else "0", "band1": "pwl(0 0 1n {vdd})" if bits[1] else "0"}
     return template(CORRECTOR_BENCH_TEMPLATE).render(
         sizing=label, freq_mhz=f"{freq / 1e6:g}", duty_pct=f"{duty * 100:g}", duty=f"{duty:g}",
-        tref=f"{period / 2:.6e}",
-        stages=logen.cascade(stages, prefix="s", outputs="lo", invert=logen.inverting(section)),
+        tref=f"{period / 2:.6e}", **levels,
+        stages=logen.cascade(stages, prefix="s", outputs="lo", invert=logen.inverting(section), large=large),
         line_load=f"{logen.LINE_LOAD_F * 1e15:g}f", stop=f"{(settled + measured) * period:.6e}",
         start=f"{(settled - 0.5) * period:.6e}", measure_from=f"{settled * period:.6e}", data=data,
         probes=" ".join(f"v({name})" for name in corrector_probes(stages)))
