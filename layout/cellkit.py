@@ -99,17 +99,8 @@ class Drawer:
         metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
         vias = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
         pitch = rules["Vn_a"] + rules["Vn_b"]
-        array = rules["Vn_a"] + (cuts - 1) * pitch
-        pad = snap(max(array + 2 * rules["Mn_c1"], rules["Mn_d"] ** 0.5) + 0.1)
         for level in range(low, high + 1):
-            metal = metals[level - 1]
-            if metal == "TopMetal1":
-                size = max(rules["TM1_a"], rules["TV1_a"] + 2 * rules["TV1_d"])
-            elif metal == "Metal5" and high == 6:
-                size = max(pad, snap(rules["TV1_a"] + 2 * rules["TV1_c"] + 0.2))
-            else:
-                size = pad
-            self.square(metal, x, y, size)
+            self.square(metals[level - 1], x, y, stack_pad(rules, level, high, cuts))
         offsets = [(k - (cuts - 1) / 2) * pitch for k in range(cuts)]
         for level in range(low, high):
             via = vias[level - 1]
@@ -119,6 +110,18 @@ class Drawer:
             for dx in offsets:
                 for dy in offsets:
                     self.square(via, x + dx, y + dy, rules["Vn_a"])
+
+
+def stack_pad(rules, level, high, cuts=1):
+    """Side of the square pad that Drawer.stack draws on metal index level of a stack up to high."""
+    pitch = rules["Vn_a"] + rules["Vn_b"]
+    array = rules["Vn_a"] + (cuts - 1) * pitch
+    pad = snap(max(array + 2 * rules["Mn_c1"], rules["Mn_d"] ** 0.5) + 0.1)
+    if level == 6:
+        return max(rules["TM1_a"], rules["TV1_a"] + 2 * rules["TV1_d"])
+    if level == 5 and high == 6:
+        return max(pad, snap(rules["TV1_a"] + 2 * rules["TV1_c"] + 0.2))
+    return pad
 
 
 class Device:

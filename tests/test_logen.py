@@ -8,15 +8,17 @@ from gomsizer import logen
 from gomsizer.logen import LogenError
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
-CORE = {"unit_w_um": 0.5, "ratio": 3.0, "length_um": 0.16, "p_to_n": 2.0}
+CORE = {"unit_w_um": 1.0, "ratio": 3.0, "length_um": 0.16, "p_to_n": 2.0}
+TABLE = [{"band": 1, "low_mhz": 432.0, "high_mhz": 600.0}, {"band": 0, "low_mhz": 600.0, "high_mhz": 864.0}]
 
 
-def record(dut, stage, corner, freq, inputs, column, seed=0, drift=0.0, power=1000.0, noise=None, pattern="mix1"):
+def record(dut, stage, corner, freq, inputs, column, seed=0, drift=0.0, power=1000.0, noise=None, pattern="mix1",
+           band=0):
     outputs = logen.centre(logen.circulant(column) @ logen.centre(inputs))
     if noise is not None:
         outputs = outputs + noise
-    return {"dut": dut, "corner": corner, "freq_hz": freq, "ratio": stage["ratio"], "unit_w_um": stage["unit_w_um"],
-            "seed": seed, "pattern": pattern, "input_deg": list(map(float, inputs)),
+    return {"dut": dut, "corner": corner, "freq_hz": freq, "band": band, "ratio": stage["ratio"],
+            "unit_w_um": stage["unit_w_um"], "seed": seed, "pattern": pattern, "input_deg": list(map(float, inputs)),
             "output_deg": list(map(float, outputs)), "drift_deg": drift, "power_uw": power}
 
 
@@ -28,25 +30,91 @@ def shrink(gain):
     return column
 
 
-def synthetic(core_gain=0.2, core_power=1000.0, freqs=(324e6, 432e6, 864e6, 1080e6), unlocked=(1080e6,),
-              stage=CORE):
+def synthetic(core_gain=0.2, core_power=1000.0, points=((432e6, 1), (600e6, 1), (600e6, 0), (864e6, 0)),
+              unlocked=(), stage=CORE, sigma=0.0, samples=0):
     records = []
+    generator = np.random.default_rng(5)
     for corner in logen.MODEL_CORNERS:
-        for freq in freqs:
-            drift = 5.0 if freq in unlocked else 0.0
+        for freq, band in points:
+            drift = 5.0 if (freq, band) in unlocked else 0.0
             for pattern in logen.FIT_PATTERNS.values():
                 records.append(record("pc8", stage, corner, freq, pattern, shrink(core_gain), drift=drift,
-                                      power=core_power))
+                                      power=core_power, band=band))
             records.append(record("pc8", stage, corner, freq, logen.TIE_PATTERN, shrink(core_gain), drift=drift,
-                                  power=core_power, pattern="tie"))
+                                  power=core_power, pattern="tie", band=band))
+            for seed in range(1, samples + 1):
+                noise = logen.centre(generator.normal(0, sigma, 8))
+                records.append(record("pc8", stage, corner, freq, logen.FIT_PATTERNS["mix1"], shrink(core_gain),
+                                      seed=seed, noise=noise, power=core_power, band=band))
     return records
+
+
+# BAND TABLE
+
+def test_the_band_table_gives_one_band_a_frequency():
+    assert logen.band_for(432e6, TABLE) == 1
+    assert logen.band_for(599.9e6, TABLE) == 1
+    assert logen.band_for(600e6, TABLE) == 0
+    assert logen.band_for(864e6, TABLE) == 0
+
+
+@pytest.mark.parametrize("freq", [431.9e6, 864.1e6, 0.0, float("nan")])
+def test_the_band_table_refuses_a_frequency_outside_the_range(freq):
+    with pytest.raises(LogenError, match="outside 432 to 864 MHz"):
+        logen.band_for(freq, TABLE)
+
+
+def test_the_band_table_refuses_a_gap_between_bands():
+    table = [{"band": 1, "low_mhz": 432.0, "high_mhz": 599.0}, {"band": 0, "low_mhz": 600.0, "high_mhz": 864.0}]
+    with pytest.raises(LogenError, match="a gap from 599 to 600 MHz"):
+        logen.check_band_table(table)
+    with pytest.raises(LogenError, match="a gap"):
+        logen.check_band_table(list(reversed(table)))
+
+
+def test_the_band_table_refuses_two_bands_at_one_frequency():
+    table = [{"band": 1, "low_mhz": 432.0, "high_mhz": 601.0}, {"band": 0, "low_mhz": 600.0, "high_mhz": 864.0}]
+    with pytest.raises(LogenError, match="both given from 600 to 601 MHz"):
+        logen.check_band_table(table)
+
+
+@pytest.mark.parametrize("table, words", [
+    ([{"band": 0, "low_mhz": 440.0, "high_mhz": 864.0}], "not 432 to 864 MHz"),
+    ([{"band": 0, "low_mhz": 432.0, "high_mhz": 860.0}], "not 432 to 864 MHz"),
+    ([{"band": 4, "low_mhz": 432.0, "high_mhz": 864.0}], "not 0 to 3"),
+    ([{"band": 0, "low_mhz": 432.0, "high_mhz": "864"}], "high_mhz"),
+    ([{"band": 0, "low_mhz": 432.0, "high_mhz": 500.0}, {"band": 0, "low_mhz": 500.0, "high_mhz": 864.0}], "twice"),
+    ([{"band": n, "low_mhz": 432.0 + 86.4 * n, "high_mhz": 432.0 + 86.4 * (n + 1)} for n in range(5)], "at most 4"),
+    ([], "list of bands"),
+    (None, "list of bands"),
+])
+def test_a_garbled_band_table_is_refused(table, words):
+    with pytest.raises(LogenError, match=words):
+        logen.check_band_table(table)
+
+
+def test_the_band_bits_are_the_band_in_binary():
+    assert [logen.band_bits(n) for n in range(4)] == [(0, 0), (1, 0), (0, 1), (1, 1)]
+    with pytest.raises(LogenError):
+        logen.band_bits(4)
+
+
+def test_each_boundary_names_the_band_below_and_above():
+    assert logen.boundaries(TABLE) == [(600e6, 1, 0)]
+
+
+def test_the_committed_band_table_covers_the_range():
+    section = json.loads((CASES.parent.parent / "sizing" / "hrm6p.json").read_text())["logen"]
+    rows = logen.check_band_table(section["bands"])
+    assert len(rows) <= 4
+    assert logen.format_band_table(section["bands"]).count("MHz") == len(rows)
 
 
 # MODEL FIT
 
 def test_fit_recovers_the_transfer_it_was_fitted_on():
     model = logen.fit(synthetic())
-    point = model[("pc8", "tt", 3.0, 0.5, 864e6)]
+    point = model[("pc8", "tt", 3.0, 1.0, 0, 864e6)]
     inputs = logen.centre(logen.FIT_PATTERNS["mix1"])
     expected = logen.centre(logen.circulant(shrink(0.2)) @ inputs)
     assert np.allclose(logen.centre(point.transfer() @ inputs), expected, atol=1e-9)
@@ -55,15 +123,16 @@ def test_fit_recovers_the_transfer_it_was_fitted_on():
 
 
 def test_mismatch_samples_give_the_added_sigma():
-    records = synthetic()
-    generator = np.random.default_rng(3)
-    for seed in range(1, 41):
-        noise = logen.centre(generator.normal(0, 0.3, 8))
-        records.append(record("pc8", CORE, "tt", 864e6, logen.FIT_PATTERNS["mix2"], shrink(0.2), seed=seed,
-                              noise=noise))
-    point = logen.fit(records)[("pc8", "tt", 3.0, 0.5, 864e6)]
+    point = logen.fit(synthetic(sigma=0.3, samples=40))[("pc8", "tt", 3.0, 1.0, 0, 864e6)]
     # centring eight draws leaves 7/8 of the variance
     assert point.sigma_deg == pytest.approx(0.3 * math.sqrt(7 / 8), rel=0.15)
+    assert point.samples == 40
+
+
+def test_a_point_with_too_few_samples_is_refused():
+    with pytest.raises(LogenError, match="19 mismatch samples"):
+        logen.fit(synthetic(sigma=0.3, samples=19))
+    logen.fit(synthetic(sigma=0.3, samples=20))
 
 
 def test_samples_without_a_plain_run_are_refused():
@@ -72,20 +141,34 @@ def test_samples_without_a_plain_run_are_refused():
         logen.fit([sample])
 
 
+def test_the_bands_are_fitted_apart():
+    records = synthetic(core_gain=0.2, points=((600e6, 0),)) + synthetic(core_gain=0.4, points=((600e6, 1),))
+    model = logen.fit(records)
+    inputs = logen.centre(logen.FIT_PATTERNS["mix2"])
+    for band, gain in ((0, 0.2), (1, 0.4)):
+        transfer = model[("pc8", "tt", 3.0, 1.0, band, 600e6)].transfer()
+        expected = logen.centre(logen.circulant(shrink(gain)) @ inputs)
+        assert np.allclose(logen.centre(transfer @ inputs), expected, atol=1e-9)
+
+
 # LOCKING RANGE
 
-def test_a_frequency_just_outside_the_locking_range_is_refused():
-    model = logen.fit(synthetic(freqs=(432e6, 864e6, 900e6), unlocked=(900e6,)))
-    logen.stage_point(model, "pc8", "tt", CORE, 864e6)
-    with pytest.raises(LogenError, match="outside the locking range"):
-        logen.stage_point(model, "pc8", "tt", CORE, 870e6)
+def test_a_point_that_loses_lock_is_refused():
+    model = logen.fit(synthetic(unlocked=((864e6, 0),)))
+    logen.stage_point(model, "pc8", "tt", CORE, 600e6, 0)
+    with pytest.raises(LogenError, match="loses lock"):
+        logen.stage_point(model, "pc8", "tt", CORE, 864e6, 0)
+    with pytest.raises(LogenError, match="no fitted frequency on both sides"):
+        logen.stage_point(model, "pc8", "tt", CORE, 870e6, 0)
 
 
-def test_a_frequency_between_fitted_points_is_interpolated():
+def test_a_frequency_between_fitted_points_of_a_band_is_interpolated():
     model = logen.fit(synthetic())
-    low = model[("pc8", "tt", 3.0, 0.5, 432e6)]
-    point = logen.stage_point(model, "pc8", "tt", CORE, 648e6)
+    low = model[("pc8", "tt", 3.0, 1.0, 1, 432e6)]
+    point = logen.stage_point(model, "pc8", "tt", CORE, 500e6, 1)
     assert point.column == pytest.approx(low.column)
+    with pytest.raises(LogenError, match="no runs"):
+        logen.stage_point(model, "pc8", "tt", CORE, 500e6, 2)
 
 
 # DIVIDER INPUT
@@ -108,17 +191,36 @@ def test_a_duty_cycle_out_of_range_is_refused():
 
 # PREDICTION AND CHOICE
 
+def design(units=(1.0, 1.0), bands=TABLE):
+    return {"stages": len(units), "units": list(units), "ratio": 3.0, "bands": bands}
+
+
 def test_each_stage_multiplies_the_error_by_its_gain():
     model = logen.fit(synthetic(core_gain=0.2))
-    design = {"pc8": CORE, "stages": 2}
-    prediction = logen.predict(model, design, "tt", 864e6, 0.5)
+    prediction = logen.predict(model, design(), "tt", 864e6, 0.5)
     # the alternating error of the odd inputs is an eigenvector: gain g - (1 - g) = 2 g - 1
     assert prediction.errors[1] == pytest.approx(prediction.errors[0] * abs(2 * 0.2 - 1))
     assert prediction.power_uw == pytest.approx(2 * 1000)
 
 
-def choice(power, residual=0.1, random=1.0, stages=3):
-    return logen.Choice({"pc8": CORE, "stages": stages}, residual, random, power)
+def test_the_stage_shares_of_the_variance_follow_the_downstream_correction():
+    model = logen.fit(synthetic(core_gain=0.2, sigma=0.3, samples=20))
+    prediction = logen.predict(model, design(), "tt", 864e6, 0.5)
+    assert sum(prediction.shares) == pytest.approx(1.0)
+    # the first stage's error passes through the second stage, which passes less than it takes
+    assert prediction.shares[0] < prediction.shares[1]
+
+
+def test_the_prediction_uses_the_band_of_the_table():
+    records = synthetic(core_gain=0.2, points=((432e6, 1), (864e6, 0)))
+    model = logen.fit(records)
+    logen.predict(model, design(), "tt", 432e6, 0.5)
+    with pytest.raises(LogenError, match="band 0, 432 MHz"):
+        logen.predict(model, design(), "tt", 432e6, 0.5, band=0)
+
+
+def choice(power, hrr=40.0, residual=0.1, stages=3):
+    return logen.Choice(design([1.0] * stages), residual, hrr, power)
 
 
 def test_the_chooser_takes_the_least_power_in_either_order():
@@ -127,32 +229,77 @@ def test_the_chooser_takes_the_least_power_in_either_order():
     assert logen.choose([dear, cheap]) is cheap
 
 
-def test_the_chooser_passes_over_a_design_just_past_a_limit():
-    cheap = choice(6000.0, residual=0.151)
-    dear = choice(7000.0)
+def test_the_chooser_takes_the_least_power_of_two_over_the_budget_in_either_order():
+    cheap, dear = choice(16000.0, hrr=39.5), choice(20000.0, hrr=45.0)
+    assert not cheap.meets and cheap.meets_hrr
+    assert logen.choose([cheap, dear]) is cheap
+    assert logen.choose([dear, cheap]) is cheap
+
+
+def test_the_chooser_refuses_a_design_just_under_39_db():
+    cheap = choice(6000.0, hrr=38.99)
+    dear = choice(7000.0, hrr=39.0)
+    assert not cheap.meets_hrr and dear.meets
     assert logen.choose([cheap, dear]) is dear
-    assert logen.choose([choice(6000.0, random=1.201), dear]) is dear
-    assert logen.choose([choice(8000.1), dear]) is dear
+    assert logen.choose([dear, cheap]) is dear
 
 
-def test_without_a_design_that_meets_the_limits_the_nearest_is_taken():
-    a = choice(20000.0, residual=0.30, random=2.0)  # worst: power 2.5 times the budget
-    b = choice(10000.0, residual=0.60, random=1.5)  # worst: residual 4 times the limit
-    assert not a.meets and not b.meets
+def test_the_chooser_passes_over_a_design_just_past_the_residual_or_the_power():
+    dear = choice(7000.0)
+    assert logen.choose([choice(6000.0, residual=0.151), dear]) is dear
+    assert logen.choose([dear, choice(6000.0, residual=0.151)]) is dear
+    assert logen.choose([choice(9270.1), choice(9300.0, hrr=41.0), dear]) is dear
+
+
+def test_without_the_hrr_measure_the_highest_is_taken():
+    a = choice(20000.0, hrr=37.0)
+    b = choice(10000.0, hrr=36.7)
     assert logen.choose([a, b]) is a
     assert logen.choose([b, a]) is a
 
 
-def test_a_design_that_meets_more_limits_comes_first():
-    a = choice(40000.0, residual=0.14, random=2.6)  # misses random and power
-    b = choice(30000.0, residual=0.50, random=3.0)  # misses all three, worst ratio lower
+def test_without_the_hrr_measure_a_quarter_db_less_for_less_power_is_taken():
+    a = choice(20000.0, hrr=37.0)
+    b = choice(10000.0, hrr=36.76)
+    assert logen.choose([a, b]) is b
+    assert logen.choose([b, a]) is b
+
+
+def test_without_the_hrr_measure_the_residual_still_counts():
+    a = choice(20000.0, hrr=36.0, residual=0.15)
+    b = choice(10000.0, hrr=37.0, residual=0.151)
     assert logen.choose([a, b]) is a
     assert logen.choose([b, a]) is a
+
+
+def test_a_refused_design_is_never_chosen():
+    refused = logen.Choice(design(), math.inf, -math.inf, math.inf, refused="no runs")
+    usable = choice(50000.0, hrr=30.0)
+    assert logen.choose([refused, usable]) is usable
+    with pytest.raises(LogenError, match="every design was refused"):
+        logen.choose([refused])
 
 
 def test_an_empty_choice_is_refused():
     with pytest.raises(LogenError, match="no design"):
         logen.choose([])
+
+
+def test_the_trade_off_keeps_the_designs_that_no_other_beats():
+    a, b, c = choice(10000.0, hrr=36.0), choice(20000.0, hrr=38.0), choice(25000.0, hrr=37.0)
+    assert logen.tradeoff([c, b, a]) == [a, b]
+    assert logen.tradeoff([a, b, c]) == [a, b]
+
+
+def test_the_unit_lists_never_shrink_and_take_two_sizes_at_most():
+    lists = logen.unit_lists([1.0, 2.0], stage_counts=[3])
+    assert lists == [[1.0, 1.0, 1.0], [1.0, 1.0, 2.0], [1.0, 2.0, 2.0], [2.0, 2.0, 2.0]]
+
+
+def test_a_design_is_read_from_the_sizing_section():
+    section = {"stages": 3, "large_stages": 2, "pc8": dict(CORE), "pc8last": dict(CORE, unit_w_um=2.0),
+               "bands": TABLE}
+    assert logen.design_of(section) == design([1.0, 2.0, 2.0])
 
 
 # RUN FILE
@@ -165,6 +312,23 @@ def test_a_missing_run_file_is_refused(tmp_path):
 def test_a_garbled_run_file_is_refused():
     with pytest.raises(LogenError, match="run 1 needs 8 finite numbers in output_deg"):
         logen.load_runs(CASES / "logen_runs_garbled.json")
+
+
+def test_a_run_without_its_band_is_refused(tmp_path):
+    run = record("pc8", CORE, "tt", 864e6, logen.FIT_PATTERNS["mix1"], shrink(0.2))
+    del run["band"]
+    path = tmp_path / "runs.json"
+    path.write_text(json.dumps({"stage_runs": [run]}))
+    with pytest.raises(LogenError, match="run 0 lacks band"):
+        logen.load_runs(path)
+
+
+def test_a_comparison_run_among_the_stage_runs_is_refused(tmp_path):
+    run = dict(record("pc8", CORE, "tt", 864e6, logen.FIT_PATTERNS["mix1"], shrink(0.2)), mechanism="strength")
+    path = tmp_path / "runs.json"
+    path.write_text(json.dumps({"stage_runs": [run]}))
+    with pytest.raises(LogenError, match="band comparison"):
+        logen.load_runs(path)
 
 
 def test_a_truncated_run_file_is_refused(tmp_path):
@@ -180,11 +344,13 @@ def test_stage_one_takes_each_divider_phase_twice():
     assert logen.first_inputs() == ["D0", "D0", "D90", "D90", "D180", "D180", "D270", "D270"]
 
 
-def test_the_cascade_ends_in_the_last_stage_and_the_line_drivers():
+def test_the_cascade_ends_in_the_large_stages_and_the_line_drivers():
     instances = logen.cascade(3)
     assert [i["cell"] for i in instances] == ["pc8", "pc8", "pc8last", "lodrv"]
     assert instances[1]["inputs"] == instances[0]["outputs"]
     assert instances[-1]["outputs"] == [f"LO{k}" for k in range(8)]
+    assert [i["cell"] for i in logen.cascade(3, large=2)] == ["pc8", "pc8last", "pc8last", "lodrv"]
+    assert all(i["band"] == ["BAND0", "BAND1"] for i in instances[:-1]) and instances[-1]["band"] == []
 
 
 @pytest.mark.parametrize("invert, first", [(True, "S3_4"), (False, "S3_0")])

@@ -108,7 +108,8 @@ def test_one_folder_per_run(kit, tmp_path):
     second = run(deck, kit, tmp_path, name="unit")
     assert first.folder != second.folder
     for result in (first, second):
-        assert (result.folder / ".spiceinit").read_text() == kit.spiceinit.read_text()
+        text = (result.folder / ".spiceinit").read_text()
+        assert text.startswith(kit.spiceinit.read_text()) and text.endswith("set num_threads=1\n")
         assert -1 / result.operating_point("i(vtest)") == pytest.approx(6496.25, abs=0.05)
 
 

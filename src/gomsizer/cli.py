@@ -8,7 +8,8 @@ from fractions import Fraction
 from . import equations
 from .equations import EquationError
 from .kit import KitError, open_kit, snap_nm
-from . import lodrv, logen, lohrr, postgain
+from . import bands, lodrv, logen, lohrr, postgain
+from .bands import BandsError
 from .logen import LogenError
 from .lohrr import LohrrError
 from .netlist import (NetlistError, load_div2, load_logen, load_postgain, load_pregain, write_div2, write_gmunit,
@@ -122,15 +123,28 @@ def parser():
     lo.add_argument("--runs", default=logen.DEFAULT_RUNS, help=f"run file (default {logen.DEFAULT_RUNS})")
     lo.add_argument("--characterise", action="store_true",
                     help="rerun every stage characterisation run (hours of ngspice) into the run file")
+    lo.add_argument("--compare-bands", action="store_true",
+                    help="rerun the switched-strength alternative at the comparison point into the run file")
     lo.add_argument("--cascade", action="store_true",
-                    help="rerun the cascade of the sizing file at every corner, band edge and duty-cycle end")
+                    help="rerun the cascade of the sizing file at every corner, band edge and duty-cycle end, and at "
+                         "every band boundary in both bands at ss_hot and ff_cold")
     lo.add_argument("--startup", action="store_true",
-                    help="rerun start-up at the weakest point and write the stored locked states of tt")
-    lo.add_argument("--sample", action="store_true",
-                    help="rerun and time one mismatch sample of log8 at both band edges and three steps")
+                    help="rerun start-up of log8 at the weakest point from power-up and from a latched ring")
     lo.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
     lo.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
     lo.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
+    bands_parser = commands.add_parser("bands", help="stored states and the timed sample of the extracted cascade")
+    bands_parser.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file (default {DEFAULT_SIZING})")
+    bands_parser.add_argument("--runs", default=bands.RUNS, help=f"run file (default {bands.RUNS})")
+    bands_parser.add_argument("--netlists", default=str(bands.EXTRACTED_DIR),
+                              help=f"extracted netlists (default {bands.EXTRACTED_DIR}, from signoff's pex)")
+    bands_parser.add_argument("--states", action="store_true",
+                              help="rerun the start-ups that write the stored states of the bands bench and the sample")
+    bands_parser.add_argument("--sample", action="store_true",
+                              help="rerun and time one mismatch sample at both band edges, one run at a time")
+    bands_parser.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
+    bands_parser.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
+    bands_parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
     drivers = commands.add_parser("lodrv", help="the last two stages and the line drivers with mismatch")
     drivers.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file (default {DEFAULT_SIZING})")
     drivers.add_argument("--runs", default=lodrv.DEFAULT_RUNS, help=f"run file (default {lodrv.DEFAULT_RUNS})")
@@ -139,10 +153,30 @@ def parser():
     drivers.add_argument("--study", action="store_true",
                          help="rerun the study: 20 mismatch samples and one plain run at each corner and band edge")
     drivers.add_argument("--samples", type=int, default=lodrv.STUDY_SAMPLES, help="samples a point (default 20)")
+    drivers.add_argument("--points", help="study only these points, such as ff_cold:432,tt:864 (f_LO in MHz)")
     drivers.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
     drivers.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
     drivers.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
     return top
+
+
+def run_bands(options):
+    from pathlib import Path
+    section = load_logen(options.sizing)
+    corners = postgain.read_corners(options.limits)
+    workdir = Path(options.workdir).resolve()
+    if options.states:
+        jobs = bands.state_jobs(corners, section, workdir, bands.extracted_cells(options.netlists))
+        bands.save_runs(options.runs, state_runs=bands.run_all(bands.run_state, jobs, options.workers))
+    if options.sample:
+        cells = bands.extracted_cells(options.netlists)
+        text = bands.spiceinit()
+        records = [bands.run_sample({"corner": corners[name], "freq_hz": freq,
+                                     "band": logen.band_for(freq, section.get("bands")), "seed": 1,
+                                     "section": section, "cells": cells, "spiceinit": text, "workdir": str(workdir)})
+                   for name, freq in bands.SAMPLE_POINTS]
+        bands.save_runs(options.runs, sample_runs=records)
+    print(bands.report(bands.load_runs(options.runs)))
 
 
 def run_lodrv(options):
@@ -154,6 +188,7 @@ def run_lodrv(options):
         document = logen.load_runs(options.logen_runs)
         records = lodrv.study_all(postgain.read_corners(options.limits), section, document,
                                   Path(options.workdir).resolve(), options.workers, options.samples,
+                                  points=lodrv.parse_points(options.points),
                                   progress=lambda done, total, r: print(f"  {done}/{total} {r['corner']} "
                                                                         f"{r['freq_hz'] / 1e6:g} MHz seed {r['seed']}",
                                                                         flush=True))
@@ -168,8 +203,16 @@ def run_logen(options):
     corners = postgain.read_corners(options.limits)
     model_corners = [corners[name] for name in logen.MODEL_CORNERS]
     if options.characterise:
-        records = logen.characterise(model_corners, section, Path(options.workdir).resolve(), options.workers)
+        records = logen.characterise(model_corners, section, Path(options.workdir).resolve(), options.workers,
+                                     progress=lambda done, total, r: print(f"  {done}/{total} {json.dumps(r)}",
+                                                                           flush=True))
         logen.save_runs(options.runs, stage_runs=records)
+    if options.compare_bands:
+        from concurrent.futures import ProcessPoolExecutor
+        jobs = logen.compare_jobs(model_corners, section, Path(options.workdir).resolve())
+        with ProcessPoolExecutor(max_workers=options.workers) as pool:
+            records = list(pool.map(logen.run_stage, jobs))
+        logen.save_runs(options.runs, compare_runs=records)
     if options.cascade:
         records = logen.cascade_all(model_corners, section, options.sizing, Path(options.workdir).resolve(),
                                     options.workers)
@@ -178,9 +221,6 @@ def run_logen(options):
         records = logen.startup_all(corners, section, options.sizing, Path(options.workdir).resolve(),
                                     options.workers)
         logen.save_runs(options.runs, startup_runs=records)
-    if options.sample:
-        records = logen.sample_all(corners, section, options.sizing, Path(options.workdir).resolve())
-        logen.save_runs(options.runs, sample_runs=records)
     document = logen.load_runs(options.runs)
     model = logen.fit(document["stage_runs"])
     text, _ = logen.report(model, section, document, options.runs)
@@ -331,7 +371,7 @@ COMMANDS = {
     "eq1": lambda options: print(equations.equation_report("eq1")),
     "eq2": lambda options: print(equations.equation_report("eq2")),
     "fig7": run_fig7, "montecarlo": run_montecarlo, "faults": run_faults, "logen": run_logen,
-    "lohrr": run_lohrr, "lodrv": run_lodrv,
+    "lohrr": run_lohrr, "lodrv": run_lodrv, "bands": run_bands,
 }
 
 
@@ -343,7 +383,8 @@ def main(argv=None):
 
     try:
         COMMANDS[options.command](options)
-    except (KitError, PregainError, PostgainError, NetlistError, EquationError, LogenError, LohrrError) as error:
+    except (KitError, PregainError, PostgainError, NetlistError, EquationError, LogenError, LohrrError,
+            BandsError) as error:
         print(f"gomsizer {options.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -25,7 +25,7 @@ def fixed(cell_text):
     """A copy of a cell whose devices draw no mismatch, for the stage that only shapes the input."""
     lines = []
     for line in cell_text.splitlines():
-        if line.startswith("X") and " sg13_lv_" in line:
+        if line.startswith("X") and (" sg13_lv_" in line or " cap_cmim " in line):
             line += " mm_ok=0"
         lines.append(line)
     return "\n".join(lines)
@@ -54,12 +54,15 @@ def study_deck(section, corner, freq, seed, errors, line_load=logen.LINE_LOAD_F,
     stop = sum(periods) * period
     lines = logen.corner_header(f"last two stages and lodrv, {freq / 1e6:g} MHz, {corner.name}, seed {seed}",
                                 corner, seed)
-    lines += ["VDD vdd 0 {vdd}", "VLAST vlast 0 {vdd}", "VDRV vdrv 0 {vdd}", study_cells(section)]
+    lines += ["VDD vdd 0 {vdd}", "VLAST vlast 0 {vdd}", "VDRV vdrv 0 {vdd}"]
+    lines += logen.band_lines(logen.band_for(freq, section.get("bands")))
+    lines += [study_cells(section)]
     lines += logen.pulse_sources(freq, errors)
     shift = PHASES // 2 if logen.inverting(section) else 0
-    lines += [f"XSH {nets('in')} {nets('a')} vdd 0 pc8fixed",
-              f"XPRE {nets('a')} {nets('b')} vdd 0 pc8",
-              f"XLAST {nets('b')} {nets('y')} vlast 0 pc8last",
+    before = "pc8last" if section.get("large_stages", 1) > 1 else "pc8"
+    lines += [f"XSH {nets('in')} {nets('a')} band0 band1 vdd 0 pc8fixed",
+              f"XPRE {nets('a')} {nets('b')} band0 band1 vdd 0 {before}",
+              f"XLAST {nets('b')} {nets('y')} band0 band1 vlast 0 pc8last",
               "XDRV " + " ".join(f"y{(k + shift) % PHASES}" for k in range(PHASES)) + f" {nets('lo')} vdrv 0 lodrv"]
     lines += [f"CLINE{k} lo{k} 0 {line_load:g}" for k in range(PHASES)]
     lines += [".save " + " ".join(f"v(b{k}) v(y{k}) v(lo{k})" for k in range(PHASES)) + " i(vlast) i(vdrv)",
@@ -127,21 +130,37 @@ def run_study(job):
     }
 
 
-def study_jobs(corners, section, document, workdir, samples=STUDY_SAMPLES, timeout=3000):
+def study_jobs(corners, section, document, workdir, samples=STUDY_SAMPLES, timeout=3000, points=None):
     jobs = []
-    for name in STUDY_CORNERS:
-        for freq in STUDY_FREQS_HZ:
-            magnitude = first_stage_error(document, name, freq)
-            errors = [magnitude * sign for sign in FIRST_STAGE_PATTERN]
-            for seed in range(samples + 1):
-                jobs.append({"section": section, "corner": corners[name], "freq_hz": freq, "duty": STUDY_DUTY,
-                             "seed": seed, "errors": errors, "workdir": str(workdir), "timeout": timeout})
+    for name, freq in points or [(name, freq) for name in STUDY_CORNERS for freq in STUDY_FREQS_HZ]:
+        magnitude = first_stage_error(document, name, freq)
+        errors = [magnitude * sign for sign in FIRST_STAGE_PATTERN]
+        for seed in range(samples + 1):
+            jobs.append({"section": section, "corner": corners[name], "freq_hz": freq, "duty": STUDY_DUTY,
+                         "seed": seed, "errors": errors, "workdir": str(workdir), "timeout": timeout})
     return jobs
 
 
-def study_all(corners, section, document, workdir, workers=2, samples=STUDY_SAMPLES, progress=None):
+def parse_points(text):
+    """Study points from 'corner:MHz,corner:MHz'; None for every corner and band edge."""
+    if text is None:
+        return None
+    points = []
+    for field in text.split(","):
+        name, _, mhz = field.strip().partition(":")
+        try:
+            freq = float(mhz) * 1e6
+        except ValueError:
+            raise LogenError(f"study point '{field}' is not corner:MHz") from None
+        if name not in STUDY_CORNERS or freq not in STUDY_FREQS_HZ:
+            raise LogenError(f"study point '{field}' is not one of {', '.join(STUDY_CORNERS)} at 432 or 864 MHz")
+        points.append((name, freq))
+    return points
+
+
+def study_all(corners, section, document, workdir, workers=2, samples=STUDY_SAMPLES, progress=None, points=None):
     from concurrent.futures import ProcessPoolExecutor
-    jobs = study_jobs(corners, section, document, workdir, samples)
+    jobs = study_jobs(corners, section, document, workdir, samples, points=points)
     records = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for record in pool.map(run_study, jobs):

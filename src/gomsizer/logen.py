@@ -55,6 +55,7 @@ def type_widths(stage):
 
 EDGE_S = 100e-12  # 0-100 %, so 60 ps between 20 and 80 %
 STEP_S = 5e-12
+FIT_STEP_S = 10e-12  # stage runs; 5 ps moved no fitted output by more than a few thousandths of a degree
 SETTLE_PERIODS = 4
 MEASURE_PERIODS = 2
 LINE_GATES_F = 243.8e-15  # 24 active units and the dummies at 4 um switches, gomsizer postgain --budget at tt
@@ -99,28 +100,78 @@ def corner_header(title, corner, seed=None):
     return lines
 
 
-def stage_deck(cells, dut, corner, freq, errors, seed=None, tie=False):
-    """One corrector stage between a shaping pc8 and its real load, on a supply of its own."""
+def band_lines(band, vdd="{vdd}"):
+    bits = band_bits(band)
+    return [f"* band {band}: BAND1 BAND0 = {bits[1]} {bits[0]}",
+            f"VBAND0 band0 0 {vdd if bits[0] else 0}", f"VBAND1 band1 0 {vdd if bits[1] else 0}"]
+
+
+def stage_deck(cells, dut, corner, freq, errors, seed=None, tie=False, band=0):
+    """One corrector stage between a shaping pc8 and its real load, on a supply of its own, all in one band."""
     period = 1 / freq
     stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
-    start = SETTLE_PERIODS * period - 2 * STEP_S
-    lines = corner_header(f"{dut} stage at {freq / 1e6:g} MHz, {corner.name}", corner, seed)
-    lines += ["VDD vdd 0 {vdd}", "VDUT vdut 0 {vdd}", cells]
+    start = SETTLE_PERIODS * period - 2 * FIT_STEP_S
+    lines = corner_header(f"{dut} stage at {freq / 1e6:g} MHz, {corner.name}, band {band}", corner, seed)
+    lines += ["VDD vdd 0 {vdd}", "VDUT vdut 0 {vdd}"] + band_lines(band) + [cells]
     lines += pulse_sources(freq, errors)
     if tie:
         # stage 1 takes the divider's sharp edges straight, two inputs on each phase
         lines += [f"RTIE{k} in{k} x{k} 1" for k in range(PHASES)]
     else:
-        lines.append(f"XSHAPE {nets('in')} {nets('x')} vdd 0 pc8")
-    lines.append(f"XDUT {nets('x')} {nets('y')} vdut 0 {dut}")
-    lines.append(f"XLOAD {nets('y')} {nets('z')} vdd 0 pc8")
+        lines.append(f"XSHAPE {nets('in')} {nets('x')} band0 band1 vdd 0 pc8")
+    lines.append(f"XDUT {nets('x')} {nets('y')} band0 band1 vdut 0 {dut}")
+    lines.append(f"XLOAD {nets('y')} {nets('z')} band0 band1 vdd 0 pc8")
     lines += [".save " + " ".join(f"v(x{k}) v(y{k})" for k in range(PHASES)) + " i(vdut)",
               ".options method=gear",
-              f".tran {STEP_S:g} {stop:.6e} {start:.6e} {STEP_S:g}",
+              f".tran {FIT_STEP_S:g} {stop:.6e} {start:.6e} {FIT_STEP_S:g}",
               ".control", "set filetype=binary", "run",
               f"meas tran idut avg i(vdut) from={stop - MEASURE_PERIODS * period:.6e} to={stop:.6e}",
               "write tran.raw", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# SWITCHED-STRENGTH ALTERNATIVE
+# The band comparison's second mechanism: the ring sets A and B take their supply through a header and a
+# footer, and each band bit turns on more of them. It is drawn only as a netlist for the comparison.
+
+RING_SETS = ("A", "BL", "BS")
+
+
+def strength_variant(cell_text, header_w_um, footer_w_um, length_um=0.13):
+    """A rendered stage with the bank removed and the ring on switched supplies.
+
+    The base header and footer are always on; bit b adds 2**b more of each, on while its BAND bit is low,
+    so band 3 leaves only the base and runs slowest."""
+    lines, body = [], []
+    for line in cell_text.splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith(("XK", "XW")):
+            continue
+        if words and words[0].startswith("X") and any(words[0][1:].startswith(name) and words[0][1 + len(name):-1].isdigit()
+                                                      for name in RING_SETS):
+            rail = {"VSS": "VSSR", "VDD": "VDDR"}
+            words[3] = rail.get(words[3], words[3])
+            line = " ".join(words)
+        if words and words[0].lower() == ".ends":
+            body = bank_strength(header_w_um, footer_w_um, length_um)
+            lines += body
+        lines.append(line)
+    if not body:
+        raise LogenError("no .ends in the stage text")
+    return "\n".join(lines)
+
+
+def bank_strength(header_w_um, footer_w_um, length_um):
+    lines = ["* SWITCHED SUPPLY OF THE RING",
+             f"XHB VDDR VSS VDD VDD sg13_lv_pmos w={header_w_um:g}u l={length_um:g}u ng=1",
+             f"XFB VSSR VDD VSS VSS sg13_lv_nmos w={footer_w_um:g}u l={length_um:g}u ng=1"]
+    for bit in range(2):
+        weight = 2 ** bit
+        lines += [f"XBI{bit}N BANDN{bit} BAND{bit} VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1",
+                  f"XBI{bit}P BANDN{bit} BAND{bit} VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1",
+                  f"XH{bit} VDDR BAND{bit} VDD VDD sg13_lv_pmos w={weight * header_w_um:g}u l={length_um:g}u ng=1",
+                  f"XF{bit} VSSR BANDN{bit} VSS VSS sg13_lv_nmos w={weight * footer_w_um:g}u l={length_um:g}u ng=1"]
+    return lines
 
 
 # RUNS
@@ -192,8 +243,10 @@ def run_stage(job):
 
     corner = job["corner"]
     cells = stage_cells(job["core"], job["dut"], job["stage"])
+    if job.get("mechanism") == "strength":
+        cells = strength_variant(cells, job["header_w_um"], job["footer_w_um"])
     deck = stage_deck(cells, job["dut"], corner, job["freq_hz"], job["errors"], job.get("seed"),
-                      tie=job.get("pattern") == "tie")
+                      tie=job.get("pattern") == "tie", band=job.get("band", 0))
     try:
         result = run(deck, open_kit(), job["workdir"], name=f"{job['dut']}-{corner.name}", timeout=job["timeout"])
     except SpiceError as error:
@@ -201,7 +254,8 @@ def run_stage(job):
     time, waves = read_waves(result.folder / "tran.raw", [f"x{k}" for k in range(PHASES)]
                              + [f"y{k}" for k in range(PHASES)])
     freq = job["freq_hz"]
-    record = {key: job[key] for key in ("dut", "freq_hz", "pattern") if key in job}
+    record = {key: job[key] for key in ("dut", "freq_hz", "pattern", "band", "mechanism", "header_w_um",
+                                        "footer_w_um") if key in job}
     record.update({
         "corner": corner.name, "seed": job.get("seed") or 0,
         "ratio": job["stage"]["ratio"], "unit_w_um": job["stage"]["unit_w_um"],
@@ -215,54 +269,88 @@ def run_stage(job):
 
 # CHARACTERISATION PLAN
 
-FIT_FREQS_HZ = (432e6, 864e6)
-LOCK_FREQS_HZ = (324e6, 1080e6)
-MC_FREQS_HZ = (432e6, 864e6)
 BAND_HZ = (432e6, 864e6)
 DUTY_ENDS = (0.48, 0.52)
-CORE_CANDIDATES = ((2.0, 0.5), (3.0, 0.5), (3.0, 1.0))  # L/S, S-type NMOS width in um
+RATIO = 3.0
+UNIT_CANDIDATES_UM = (1.0, 2.0)  # S-type NMOS width of a stage at L/S 3
 CORE_LENGTH_UM = 0.16
+FIT_SAMPLES = 20
+BOUNDARY_CORNERS = ("ss_hot", "ff_cold")
 
 
-def core_candidates():
-    return [{"unit_w_um": unit, "ratio": ratio, "length_um": CORE_LENGTH_UM, "p_to_n": P_TO_N}
-            for ratio, unit in CORE_CANDIDATES]
+def scaled_stage(stage, unit):
+    """A stage section at another unit width, its band bank scaled with it so that every band keeps its
+    frequency."""
+    scale = unit / stage["unit_w_um"]
+    scaled = dict(stage, unit_w_um=unit)
+    for key in ("band_cap_ff", "band_switch_w_um"):
+        if key in stage:
+            scaled[key] = round(stage[key] * scale, 4)
+    return scaled
 
 
-def plan_jobs(corners, section, workdir, seeds=3, timeout=900, duts=("pc8",)):
-    """Every stage run of the characterisation: fits, lock edges and mismatch samples."""
+def unit_candidates(section, units=UNIT_CANDIDATES_UM):
+    return [scaled_stage(section["pc8"], unit) for unit in units]
+
+
+def fit_points(corners, table):
+    """(corner, f_LO, band) of the six points, which get mismatch samples, and of every band boundary in
+    both bands at ss_hot and ff_cold, which get plain runs for lock and the residual."""
+    main = [(corner, freq, band_for(freq, table)) for corner in corners for freq in BAND_HZ]
+    edges = [(corner, freq, band) for freq, lower, upper in boundaries(table) for band in (lower, upper)
+             for corner in corners if corner.name in BOUNDARY_CORNERS]
+    return main, edges
+
+
+def plan_jobs(corners, section, workdir, samples=FIT_SAMPLES, units=UNIT_CANDIDATES_UM, timeout=900):
+    """Every stage run of the characterisation: plain runs first, so that a shortened run still fits the
+    model, then the mismatch samples."""
+    table = section.get("bands")
+    main, edges = fit_points(corners, table)
     jobs = []
 
-    def add(dut, stage, core, corner, freq, pattern, seed=None):
-        jobs.append({"dut": dut, "stage": stage, "core": core,
-                     "corner": corner, "freq_hz": freq, "pattern": pattern,
-                     "errors": TIE_PATTERN if pattern == "tie" else FIT_PATTERNS[pattern], "seed": seed,
-                     "workdir": str(workdir), "timeout": timeout})
+    def add(stage, corner, freq, band, pattern, seed=None):
+        jobs.append({"dut": "pc8", "stage": stage, "core": stage, "corner": corner, "freq_hz": freq, "band": band,
+                     "pattern": pattern, "errors": TIE_PATTERN if pattern == "tie" else FIT_PATTERNS[pattern],
+                     "seed": seed, "workdir": str(workdir), "timeout": timeout})
 
-    units = [("pc8", stage, stage) for stage in core_candidates()] if "pc8" in duts else []
-
-    # plain runs of every unit first, so that a shortened run still fits the model
-    for dut, stage, core in units:
-        for corner in corners:
-            for freq in FIT_FREQS_HZ:
-                for pattern in FIT_PATTERNS:
-                    add(dut, stage, core, corner, freq, pattern)
-            for freq in LOCK_FREQS_HZ:
-                add(dut, stage, core, corner, freq, "mix1")
-            if dut == "pc8":
-                for freq in BAND_HZ:
-                    add(dut, stage, core, corner, freq, "tie")
-    for dut, stage, core in units:
-        for corner in corners:
-            for freq in MC_FREQS_HZ:
-                for seed in range(1, seeds + 1):
-                    add(dut, stage, core, corner, freq, "mix1", seed)
+    stages = unit_candidates(section, units)
+    for stage in stages:
+        for corner, freq, band in main + edges:
+            for pattern in FIT_PATTERNS:
+                add(stage, corner, freq, band, pattern)
+        for corner, freq, band in main:
+            add(stage, corner, freq, band, "tie")
+    for seed in range(1, samples + 1):
+        for stage in stages:
+            for corner, freq, band in main:
+                add(stage, corner, freq, band, "mix1", seed)
     return jobs
 
 
-def characterise(corners, section, workdir, workers=4, seeds=3, progress=None, duts=("pc8",)):
+COMPARE_POINT = ("ff_cold", 432e6)  # the ring runs furthest from the injected frequency there
+STRENGTH_HEADER_UM = (9.0, 4.5)  # base header and footer: band 3 free-runs at 480 MHz at tt like the bank's
+
+
+def compare_jobs(corners, section, workdir, samples=FIT_SAMPLES, timeout=900):
+    """The switched-strength alternative at the comparison point, plain runs and mismatch samples; the
+    bank's own runs at that point come from the characterisation."""
+    corner = next(c for c in corners if c.name == COMPARE_POINT[0])
+    freq = COMPARE_POINT[1]
+    stage = section["pc8"]
+    band = band_for(freq, section.get("bands"))
+    base = {"dut": "pc8", "stage": stage, "core": stage, "corner": corner, "freq_hz": freq, "band": band,
+            "mechanism": "strength", "header_w_um": STRENGTH_HEADER_UM[0], "footer_w_um": STRENGTH_HEADER_UM[1],
+            "workdir": str(workdir), "timeout": timeout}
+    jobs = [dict(base, pattern=pattern, errors=FIT_PATTERNS[pattern], seed=None) for pattern in FIT_PATTERNS]
+    jobs += [dict(base, pattern="mix1", errors=FIT_PATTERNS["mix1"], seed=seed) for seed in range(1, samples + 1)]
+    return jobs
+
+
+def characterise(corners, section, workdir, workers=4, samples=FIT_SAMPLES, units=UNIT_CANDIDATES_UM,
+                 progress=None):
     from concurrent.futures import ProcessPoolExecutor
-    jobs = plan_jobs(corners, section, workdir, seeds, duts=duts)
+    jobs = plan_jobs(corners, section, workdir, samples, units)
     records = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for record in pool.map(run_stage, jobs):
@@ -302,23 +390,28 @@ class StagePoint:
     power_uw: float
     locked: bool
     fit_residual_deg: float
+    samples: int = 0
 
     def transfer(self):
         return circulant(self.column)
 
 
 def check_record(record, index, source):
-    required = {"dut": str, "corner": str, "freq_hz": (int, float), "ratio": (int, float),
+    required = {"dut": str, "corner": str, "freq_hz": (int, float), "band": int, "ratio": (int, float),
                 "unit_w_um": (int, float), "seed": int, "input_deg": list, "output_deg": list,
                 "drift_deg": (int, float), "power_uw": (int, float)}
     if not isinstance(record, dict):
         raise LogenError(f"{source}: run {index} is not an object")
+    if "mechanism" in record:
+        raise LogenError(f"{source}: run {index} is a run of the band comparison, which has a list of its own")
     for key, kind in required.items():
         if key not in record:
             raise LogenError(f"{source}: run {index} lacks {key}")
         value = record[key]
         if isinstance(value, bool) or not isinstance(value, kind):
             raise LogenError(f"{source}: run {index} has {key} = {value!r}")
+    if not 0 <= record["band"] < MAX_BANDS:
+        raise LogenError(f"{source}: run {index} has band {record['band']}")
     for key in ("input_deg", "output_deg"):
         values = record[key]
         if len(values) != PHASES or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
@@ -338,11 +431,15 @@ def load_runs(path):
         raise LogenError(f"run file {path} has no stage_runs list")
     for index, record in enumerate(document["stage_runs"]):
         check_record(record, index, path)
+    for key in ("compare_runs", "cascade_runs", "startup_runs"):
+        if not isinstance(document.get(key, []), list):
+            raise LogenError(f"run file {path}: {key} is not a list")
+    cascade_runs(document, path)
     return document
 
 
 def point_key(record):
-    return (record["dut"], record["corner"], float(record["ratio"]), float(record["unit_w_um"]),
+    return (record["dut"], record["corner"], float(record["ratio"]), float(record["unit_w_um"]), record["band"],
             float(record["freq_hz"]))
 
 
@@ -365,7 +462,7 @@ def fit_point(plain, samples):
         sigma = float(np.sqrt(np.mean(np.var(added, axis=0, ddof=1))))
     is_locked = all(locked(r) for r in plain + samples)
     power = float(np.mean([r["power_uw"] for r in plain]))
-    return StagePoint(list(map(float, column)), sigma, power, is_locked, residual)
+    return StagePoint(list(map(float, column)), sigma, power, is_locked, residual, len(samples))
 
 
 def fit(records):
@@ -380,17 +477,20 @@ def fit(records):
     for key, (plain, samples) in groups.items():
         if not plain:
             raise LogenError(f"no plain run at {describe(key)}; mismatch samples alone cannot be fitted")
+        if 0 < len(samples) < FIT_SAMPLES:
+            raise LogenError(f"{describe(key)} has {len(samples)} mismatch samples; a fitted sigma needs "
+                             f"{FIT_SAMPLES} or more")
         if len(plain) < 2:
             model[key] = StagePoint([0.0] * PHASES, 0.0, plain[0]["power_uw"], all(locked(r) for r in plain),
-                                    float("nan"))
+                                    float("nan"), len(samples))
             continue
         model[key] = fit_point(plain, samples)
     return model
 
 
 def describe(key):
-    dut, corner, ratio, unit, freq = key[-5:]
-    return f"{dut} L/S {ratio:g}, unit {unit:g} um, {corner}, {freq / 1e6:g} MHz"
+    dut, corner, ratio, unit, band, freq = key[-6:]
+    return f"{dut} L/S {ratio:g}, unit {unit:g} um, {corner}, band {band}, {freq / 1e6:g} MHz"
 
 
 # CASCADE
@@ -513,10 +613,11 @@ def format_band_table(table, source="band table"):
 # PREDICTION
 
 RESIDUAL_LIMIT_DEG = 0.15
-RANDOM_3SIGMA_LIMIT_DEG = 1.2
-POWER_BUDGET_UW = 9270.0  # the LO's share of the block's 20 mW at ff_cold, row lo_power; the model counts the correctors
+POWER_BUDGET_UW = 9270.0  # the LO's share of the block's 20 mW at ff_cold, row lo_power
 BUDGET_CORNER = "ff_cold"
 MODEL_CORNERS = ("tt", "ss_hot", "ff_cold")
+GAIN_SIGMA = 0.01  # path gain sigma of the cells' rows
+HRR_DRAWS = 10000
 
 
 def divider_error(duty):
@@ -533,18 +634,13 @@ def first_stage_input(duty, quadrature=None):
     return list(centre([even[k // 2] - (45.0 if k % 2 else 0.0) for k in range(PHASES)]))
 
 
-def stage_point(model, dut, corner, stage, freq):
-    """The fitted point at freq, interpolated between measured frequencies inside the locked range."""
-    key_base = (dut, corner, float(stage["ratio"]), float(stage["unit_w_um"]))
-    measured = sorted(key[4] for key in model if len(key) == 5 and key[:4] == key_base)
+def stage_point(model, dut, corner, stage, freq, band):
+    """The fitted point at freq in one band, interpolated between measured frequencies of that band."""
+    key_base = (dut, corner, float(stage["ratio"]), float(stage["unit_w_um"]), band)
+    measured = sorted(key[5] for key in model if len(key) == 6 and key[:5] == key_base)
     if not measured:
         raise LogenError(f"no runs of {describe(key_base + (freq,))}")
-    locked_freqs = [f for f in measured if model[key_base + (f,)].locked]
     name = describe(key_base + (freq,))
-    if not locked_freqs or not min(locked_freqs) <= freq <= max(locked_freqs):
-        span = (f"{min(locked_freqs) / 1e6:g} to {max(locked_freqs) / 1e6:g} MHz" if locked_freqs
-                else "no measured frequency")
-        raise LogenError(f"{name} is outside the locking range ({span})")
     fitted = [f for f in measured if not math.isnan(model[key_base + (f,)].fit_residual_deg)]
     below = [f for f in fitted if f <= freq]
     above = [f for f in fitted if f >= freq]
@@ -559,7 +655,12 @@ def stage_point(model, dut, corner, stage, freq):
     a, b = model[key_base + (low,)], model[key_base + (high,)]
     mix = lambda x, y: (1 - weight) * x + weight * y
     return StagePoint([mix(x, y) for x, y in zip(a.column, b.column)], mix(a.sigma_deg, b.sigma_deg),
-                      mix(a.power_uw, b.power_uw), True, max(a.fit_residual_deg, b.fit_residual_deg))
+                      mix(a.power_uw, b.power_uw), True, max(a.fit_residual_deg, b.fit_residual_deg),
+                      min(a.samples, b.samples))
+
+
+def stage_key(design, unit):
+    return {"ratio": design["ratio"], "unit_w_um": unit}
 
 
 @dataclass
@@ -567,18 +668,24 @@ class Prediction:
     errors: list  # largest systematic error after each stage, stage 1 input first
     sigma: list  # random sigma per line after each stage
     power_uw: float
+    vector: list  # systematic error of each line after the last stage
+    covariance: object  # of the last stage's outputs, deg^2
+    shares: list  # each stage's part of the output variance
+    samples: int  # fewest mismatch samples behind a stage's sigma
 
 
-def predict(model, design, corner, freq, duty, quadrature=None):
+def predict(model, design, corner, freq, duty, band=None, quadrature=None):
     import numpy as np
-    stages = design["stages"]
-    # the last stage has the core stage's sizes, and the model reads it from the core stage's runs
-    points = [stage_point(model, "pc8", corner, design["pc8"], freq)] * stages
+    if band is None:
+        band = band_for(freq, design["bands"])
+    units = design["units"]
+    points = [stage_point(model, "pc8", corner, stage_key(design, unit), freq, band) for unit in units]
     projector = np.eye(PHASES) - np.ones((PHASES, PHASES)) / PHASES
     vector = np.array(first_stage_input(duty, quadrature))
     covariance = np.zeros((PHASES, PHASES))
+    own = []
     errors, sigma = [float(np.max(np.abs(vector)))], [0.0]
-    tie_key = ("tie", "pc8", corner, float(design["pc8"]["ratio"]), float(design["pc8"]["unit_w_um"]), float(freq))
+    tie_key = ("tie", "pc8", corner, float(design["ratio"]), float(units[0]), band, float(freq))
     if tie_key not in model:
         raise LogenError(f"no stage-1 run of {describe(tie_key)}")
     for index, point in enumerate(points):
@@ -590,81 +697,196 @@ def predict(model, design, corner, freq, duty, quadrature=None):
             vector = centre(model[tie_key] + transfer @ step)
         else:
             vector = centre(transfer @ vector)
-        covariance = projector @ (transfer @ covariance @ transfer.T + point.sigma_deg ** 2 * np.eye(PHASES)) @ projector
+        added = point.sigma_deg ** 2 * np.eye(PHASES)
+        own = [projector @ transfer @ c @ transfer.T @ projector for c in own] + [projector @ added @ projector]
+        covariance = projector @ (transfer @ covariance @ transfer.T + added) @ projector
         errors.append(float(np.max(np.abs(vector))))
         sigma.append(float(np.sqrt(np.max(np.diag(covariance)))))
-    return Prediction(errors, sigma, sum(point.power_uw for point in points))
+    total = float(np.trace(covariance)) or 1.0
+    shares = [float(np.trace(c)) / total for c in own]
+    return Prediction(errors, sigma, sum(point.power_uw for point in points), list(map(float, vector)),
+                      covariance, shares, min(point.samples for point in points))
 
 
-# CHOICE OF N, L/S AND UNIT
+# LINE DRIVERS IN THE MODEL
+# The drivers' own error and power come from the line-driver study (gomsizer lodrv --study), which ran the
+# drivers behind the corrector stages of the first design; line k reads ring node k + 4.
+
+DRIVER_RUNS = "sizing/lodrv_runs.json"
+
+
+@dataclass
+class DriverPoint:
+    covariance: object  # deg^2 that the drivers add to the lines
+    power_uw: float
+    samples: int
+
+
+def driver_points(document, source=DRIVER_RUNS):
+    import numpy as np
+    from . import lohrr
+    records = document.get("study_runs") if isinstance(document, dict) else None
+    if not isinstance(records, list) or not records:
+        raise LogenError(f"{source}: no study_runs")
+    points = {}
+    keys = sorted({(r["corner"], float(r["freq_hz"])) for r in records})
+    for corner, freq in keys:
+        group = [r for r in records if r["corner"] == corner and float(r["freq_hz"]) == freq]
+        samples = [r for r in group if r["seed"]]
+        plain = [r for r in group if not r["seed"]]
+        if len(plain) != 1 or len(samples) < lohrr.MIN_SAMPLES:
+            raise LogenError(f"{source}: {corner}, {freq / 1e6:g} MHz has {len(plain)} plain runs and "
+                             f"{len(samples)} samples, not one and at least {lohrr.MIN_SAMPLES}")
+        added = np.array([np.array(r["errors_deg"]) - np.roll(np.array(r["last_deg"]), -PHASES // 2)
+                          for r in samples])
+        statistics = lohrr.line_statistics(added, f"{source}: drivers at {corner}, {freq / 1e6:g} MHz")
+        points[(corner, freq)] = DriverPoint(statistics.circulant, float(plain[0]["lodrv_uw"]), len(samples))
+    return points
+
+
+def load_drivers(path=DRIVER_RUNS):
+    path = Path(path)
+    try:
+        document = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise LogenError(f"driver run file {path} not found; make it with 'gomsizer lodrv --study'") from None
+    except json.JSONDecodeError as error:
+        raise LogenError(f"driver run file {path} is not valid JSON: {error}") from None
+    return driver_points(document, path)
+
+
+# CHOICE OF N, L/S, STAGE UNITS AND BANDS
+
+@dataclass
+class PointFigures:
+    corner: str
+    freq_hz: float
+    band: int
+    line_sigma_deg: float
+    quad_sigma_deg: float
+    hrr3_db: float
+    hrr5_db: float
+    residual_deg: float
+    shares: list
+
 
 @dataclass
 class Choice:
     design: dict
-    residual_deg: float  # worst over corners, band edges and duty-cycle ends
-    random_3sigma_deg: float
-    power_uw: float  # at ff_cold and 864 MHz, the corrector stages
+    residual_deg: float  # worst over corners, band edges, boundaries and duty-cycle ends
+    hrr_db: float  # worst HRR3 or HRR5 mean - 3 sigma over the six points
+    power_uw: float  # at ff_cold and 864 MHz: corrector stages and line drivers
+    points: list = None
     refused: str = ""
 
     @property
-    def ratios(self):
-        return (self.residual_deg / RESIDUAL_LIMIT_DEG, self.random_3sigma_deg / RANDOM_3SIGMA_LIMIT_DEG,
-                self.power_uw / POWER_BUDGET_UW)
-
-    @property
-    def shortfall(self):
-        """Limits missed, then the worst figure against its limit."""
-        missed = [ratio for ratio in self.ratios if ratio > 1]
-        return len(missed), max(self.ratios)
+    def meets_hrr(self):
+        from .lohrr import TARGET_DB
+        return not self.refused and self.hrr_db >= TARGET_DB and self.residual_deg <= RESIDUAL_LIMIT_DEG
 
     @property
     def meets(self):
-        return (not self.refused and self.residual_deg <= RESIDUAL_LIMIT_DEG
-                and self.random_3sigma_deg <= RANDOM_3SIGMA_LIMIT_DEG and self.power_uw <= POWER_BUDGET_UW)
+        return self.meets_hrr and self.power_uw <= POWER_BUDGET_UW
 
 
-def assess(model, design, corners=MODEL_CORNERS, band=BAND_HZ, duties=DUTY_ENDS):
-    residual, random = 0.0, 0.0
+def point_figures(model, design, drivers, corner, freq, draws=HRR_DRAWS):
+    """HRR at one corner and band edge at the worse duty-cycle end, from the line-error covariance."""
+    import numpy as np
+    from . import lohrr
+    band = band_for(freq, design["bands"])
+    if (corner, float(freq)) not in drivers:
+        raise LogenError(f"no driver study at {corner}, {freq / 1e6:g} MHz")
+    driver = drivers[(corner, float(freq))]
+    worst = None
+    for duty in DUTY_ENDS:
+        prediction = predict(model, design, corner, freq, duty, band)
+        if prediction.samples < FIT_SAMPLES:
+            raise LogenError(f"{corner}, {freq / 1e6:g} MHz: a stage sigma rests on {prediction.samples} mismatch "
+                             f"samples, not {FIT_SAMPLES} or more")
+        covariance = prediction.covariance + driver.covariance
+        result = lohrr.hrr_from_covariance(covariance, residual_deg=prediction.vector, sigma_a=GAIN_SIGMA,
+                                           draws=draws)
+        quad = [(covariance[k, k] + covariance[k + 4, k + 4] + 2 * covariance[k, k + 4]) / 4 for k in range(4)]
+        stage_part = float(np.trace(prediction.covariance)) / float(np.trace(covariance))
+        shares = [share * stage_part for share in prediction.shares] + [1 - stage_part]
+        figures = PointFigures(corner, freq, band, float(np.sqrt(np.mean(np.diag(covariance)))),
+                               float(np.sqrt(np.mean(quad))), result.harmonics[3].floor, result.harmonics[5].floor,
+                               prediction.errors[-1], shares)
+        if worst is None or min(figures.hrr3_db, figures.hrr5_db) < min(worst.hrr3_db, worst.hrr5_db):
+            worst = figures
+    return worst
+
+
+def assess(model, design, drivers, corners=MODEL_CORNERS, draws=HRR_DRAWS):
     try:
-        for corner in corners:
-            for freq in band:
-                for duty in duties:
-                    prediction = predict(model, design, corner, freq, duty)
-                    residual = max(residual, prediction.errors[-1])
-                    random = max(random, 3 * prediction.sigma[-1])
-        power = predict(model, design, BUDGET_CORNER, max(band), 0.5).power_uw
+        points = [point_figures(model, design, drivers, corner, freq, draws) for corner in corners
+                  for freq in BAND_HZ]
+        residual = max(point.residual_deg for point in points)
+        # every stage must lock at each boundary in both bands; the residual there comes from the cascade runs
+        # and the bands bench, since stage 1 has its own runs only at the six points
+        for freq, lower, upper in boundaries(design["bands"]):
+            for band in (lower, upper):
+                for corner in BOUNDARY_CORNERS:
+                    for unit in set(design["units"]):
+                        stage_point(model, "pc8", corner, stage_key(design, unit), freq, band)
+        top = max(BAND_HZ)
+        if (BUDGET_CORNER, top) not in drivers:
+            raise LogenError(f"no driver study at {BUDGET_CORNER}, {top / 1e6:g} MHz")
+        power = predict(model, design, BUDGET_CORNER, top, 0.5).power_uw + drivers[(BUDGET_CORNER, top)].power_uw
     except LogenError as error:
-        return Choice(design, math.inf, math.inf, math.inf, refused=str(error))
-    return Choice(design, residual, random, power)
+        return Choice(design, math.inf, -math.inf, math.inf, refused=str(error))
+    hrr = min(min(point.hrr3_db, point.hrr5_db) for point in points)
+    return Choice(design, residual, hrr, power, points)
 
 
-MAX_STAGES = 4  # log8 with four core stages already holds 376 devices against the mc budget of about 160 inverters
+MAX_STAGES = 4
 
 
-def candidates(model, stage_counts=range(1, MAX_STAGES + 1)):
+def unit_lists(units, stage_counts=range(2, MAX_STAGES + 1)):
+    """Stage units that never shrink along the cascade and take at most two sizes, since the cells are
+    pc8 and the larger pc8last."""
+    lists = []
+    for stages in stage_counts:
+        for small in units:
+            for large in units:
+                if large < small:
+                    continue
+                for count in ([stages] if large == small else range(1, stages)):
+                    lists.append([small] * (stages - count) + [large] * count)
+    return lists
+
+
+def candidates(model, bands, stage_counts=range(2, MAX_STAGES + 1)):
     seen = sorted({(key[2], key[3]) for key in model if key[0] == "pc8"})
+    ratios = sorted({ratio for ratio, _ in seen})
     designs = []
-    for ratio, unit in seen:
-        core = {"unit_w_um": unit, "ratio": ratio, "length_um": CORE_LENGTH_UM, "p_to_n": P_TO_N}
-        for stages in stage_counts:
-            designs.append({"pc8": core, "stages": stages})
+    for ratio in ratios:
+        units = sorted(unit for r, unit in seen if r == ratio)
+        for stage_units in unit_lists(units, stage_counts):
+            designs.append({"stages": len(stage_units), "units": stage_units, "ratio": ratio, "bands": bands})
     return designs
+
+
+HRR_TIE_DB = 0.25  # well inside the model's own spread: 20 samples leave each stage sigma about 16 % uncertain
 
 
 def choose(choices):
     """Least power among the designs that meet every limit.
 
-    Where none does, the design that misses the fewest limits, then the one whose worst figure against
-    its limit is least; the report says that the limits are missed."""
+    Where none does, the least power among those that meet the HRR measure and the residual. Where none of
+    those either, the nearest: among the designs that meet the residual (or all, if none does), the least
+    power of those within HRR_TIE_DB of the highest HRR measure. The report says what is missed."""
     if not choices:
         raise LogenError("no design to choose from")
-    meeting = [choice for choice in choices if choice.meets]
-    if meeting:
-        return min(meeting, key=lambda c: (c.power_uw, c.design["stages"]))
+    for group in ([c for c in choices if c.meets], [c for c in choices if c.meets_hrr]):
+        if group:
+            return min(group, key=lambda c: (c.power_uw, c.design["stages"]))
     usable = [choice for choice in choices if not choice.refused]
     if not usable:
         raise LogenError("every design was refused: " + choices[0].refused)
-    return min(usable, key=lambda c: (c.shortfall, c.power_uw))
+    usable = [c for c in usable if c.residual_deg <= RESIDUAL_LIMIT_DEG] or usable
+    best = max(c.hrr_db for c in usable)
+    return min([c for c in usable if c.hrr_db >= best - HRR_TIE_DB], key=lambda c: (c.power_uw, -c.hrr_db))
 
 
 # START-UP AND ONE TIMED MISMATCH SAMPLE
@@ -762,30 +984,12 @@ def run_startup(job):
               "start": "latched ring" if job.get("pattern") else "power-up",
               "locked": is_locked, "periods_to_lock": periods_to_lock,
               "errors_deg": [round(e, 3) for e in errors], "drift_deg": round(drift, 4)}
-    if job.get("state_out"):
-        at, state = node_state(result.folder / "tran.raw", round(time[-1] * freq * 2) / freq / 2)
-        Path(job["state_out"]).write_text(
-            f"* locked state of log8 at {freq / 1e6:g} MHz, {corner.name}, duty {duty:g}, taken at "
-            f"{at * 1e9:.4f} ns\n* generated by gomsizer logen --startup; do not edit\n"
-            + "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(state.items())))
     return record
 
 
-def sample_deck(section, sizing, corner, freq, duty, state_text, seed, step=STEP_S, periods=(1, 2)):
-    """The LO part of one mc sample: log8 with its line load from the stored state, one period
-    settled and two measured."""
-    settled, measured = periods
-    stop = (settled + measured) / freq
-    lines = corner_header(f"log8 mismatch sample {seed} at {freq / 1e6:g} MHz, {corner.name}", corner, seed)
-    lines += [log8_cells(section, sizing)]
-    ic_lines = [line for line in state_text.splitlines() if line.startswith(".ic")]
-    lines += log8_body(freq, duty, stop, step, start=settled / freq - 2 * step, ic_lines=ic_lines,
-                       band=band_for(freq, section.get("bands")))
-    return "\n".join(lines)
-
-
-def instance_count(text):
-    """Devices of a deck after flattening its subcircuits."""
+def instance_count(text, elements="mrcd"):
+    """Devices of a deck after flattening its subcircuits; elements names the primitive lines inside
+    subcircuits that count ("md" leaves out extracted resistors and capacitors)."""
     bodies, current = {}, None
     top = []
     for line in text.splitlines():
@@ -800,7 +1004,7 @@ def instance_count(text):
             current = None
         elif head[0] == "x":
             (bodies[current] if current else top).append(("x", words[-1].lower()))
-        elif head[0] in "mrcd" and current:
+        elif head[0] in elements and current:
             bodies[current].append(("d", None))
 
     def count(entries):
@@ -814,28 +1018,6 @@ def instance_count(text):
     return count(top)
 
 
-def run_sample(job):
-    import resource
-    from . import measure
-    from .kit import open_kit
-    from .spice import SpiceError, run
-    section, corner, freq = job["section"], job["corner"], job["freq_hz"]
-    deck = sample_deck(section, job["sizing"], corner, freq, job["duty"], job["state"], job["seed"],
-                       job.get("step", STEP_S))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        result = run(deck, open_kit(), job["workdir"], name=f"sample-{corner.name}", timeout=job["timeout"])
-    except SpiceError as error:
-        raise LogenError(str(error)) from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    time, waves = read_waves(result.folder / "tran.raw", [f"lo{k}" for k in range(PHASES)])
-    return {"corner": corner.name, "freq_hz": freq, "seed": job["seed"], "step_s": job.get("step", STEP_S),
-            "cpu_s": round((after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), 2),
-            "errors_deg": [round(e, 4) for e in measure.line_errors(time, waves, freq)],
-            "drift_deg": round(measure.drift(time, waves, freq), 4),
-            "instances": instance_count(deck)}
-
-
 # CASCADE RUNS AND THE PHASE-CORRECTION TABLE
 
 def cascade_cells(section, sizing):
@@ -845,9 +1027,9 @@ def cascade_cells(section, sizing):
     return bare(text)
 
 
-def cascade_deck(section, sizing, corner, freq, duty, data="cascade.txt"):
+def cascade_deck(section, sizing, corner, freq, duty, data="cascade.txt", band=None):
     from .netlist import render_corrector_bench
-    bench = render_corrector_bench(section, freq, data, duty=duty)
+    bench = render_corrector_bench(section, freq, data, duty=duty, band=band)
     title, _, body = bench.partition("\n")
     header = corner_header(f"{title}, {corner.name}", corner)
     return "\n".join(header) + "\n" + cascade_cells(section, sizing) + "\n" + body
@@ -860,7 +1042,10 @@ def run_cascade(job):
     from .spice import SpiceError, run
 
     section, corner, freq, duty = job["section"], job["corner"], job["freq_hz"], job["duty"]
-    deck = cascade_deck(section, job["sizing"], corner, freq, duty)
+    band = job.get("band")
+    if band is None:
+        band = band_for(freq, section.get("bands"))
+    deck = cascade_deck(section, job["sizing"], corner, freq, duty, band=band)
     try:
         result = run(deck, open_kit(), job["workdir"], name=f"cascade-{corner.name}", timeout=job["timeout"])
     except SpiceError as error:
@@ -872,15 +1057,21 @@ def run_cascade(job):
     except ValueError as error:
         raise LogenError(f"{result.folder}: {error}") from None
     stages = [figures[f"stage{n}_err_deg"] for n in range(1, section["stages"] + 2)]
-    return {"corner": corner.name, "freq_hz": freq, "duty": duty, "quad_err_deg": round(figures["quad_err_deg"], 4),
+    return {"corner": corner.name, "freq_hz": freq, "band": band, "duty": duty,
+            "quad_err_deg": round(figures["quad_err_deg"], 4),
             "stage_err_deg": [round(e, 4) for e in stages], "drift_deg": round(figures["drift_deg"], 4),
             "stages": section["stages"], "power_uw": round(read_measure(result.log, "power_uw"), 1)}
 
 
 def cascade_all(corners, section, sizing, workdir, workers=2, timeout=1800):
     from concurrent.futures import ProcessPoolExecutor
-    jobs = [{"section": section, "sizing": str(sizing), "corner": corner, "freq_hz": freq, "duty": duty, "workdir": str(workdir),
-             "timeout": timeout} for corner in corners for freq in BAND_HZ for duty in DUTY_ENDS]
+    base = {"section": section, "sizing": str(sizing), "workdir": str(workdir), "timeout": timeout}
+    jobs = [dict(base, corner=corner, freq_hz=freq, duty=duty, band=band_for(freq, section.get("bands")))
+            for corner in corners for freq in BAND_HZ for duty in DUTY_ENDS]
+    # the boundaries run at the worse end only, like the bands bench
+    jobs += [dict(base, corner=corner, freq_hz=freq, duty=WORST_DUTY, band=band)
+             for freq, lower, upper in boundaries(section.get("bands")) for band in (lower, upper)
+             for corner in corners if corner.name in BOUNDARY_CORNERS]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(run_cascade, jobs))
 
@@ -891,7 +1082,7 @@ def table_rows(model, design, cascade_runs):
     for record in cascade_runs:
         if record["stages"] != design["stages"]:
             raise LogenError(f"a cascade run has {record['stages']} stages, the design {design['stages']}")
-        prediction = predict(model, design, record["corner"], record["freq_hz"], record["duty"],
+        prediction = predict(model, design, record["corner"], record["freq_hz"], record["duty"], record["band"],
                              quadrature=record["quad_err_deg"])
         # the line drivers correct nothing, so the model carries the last stage's error to the lines
         rows.append((record, [divider_error(record["duty"])] + prediction.errors[1:] + prediction.errors[-1:]))
@@ -903,8 +1094,8 @@ def format_table(rows):
     for record, model_errors in rows:
         stages = len(record["stage_err_deg"])
         heads = ["input"] + [f"stage {n}" for n in range(1, stages)] + ["lines"]
-        lines.append(f"{record['freq_hz'] / 1e6:g} MHz, LO reference duty {record['duty'] * 100:g} %, "
-                     f"{record['corner']}")
+        lines.append(f"{record['freq_hz'] / 1e6:g} MHz in band {record['band']}, LO reference duty "
+                     f"{record['duty'] * 100:g} %, {record['corner']}")
         lines.append(f"  {'':8}" + "".join(f"{head:>9}" for head in heads))
         lines.append(f"  {'run':8}" + "".join(f"{value:9.2f}" for value in [record["quad_err_deg"]]
                                                  + record["stage_err_deg"]))
@@ -916,13 +1107,13 @@ def format_table(rows):
 # RUN FILE AND REPORT
 
 DEFAULT_RUNS = "sizing/logen_runs.json"
-RUNS_GENERATOR = "gomsizer logen --characterise, --cascade, --startup and --sample; do not edit"
+RUNS_GENERATOR = "gomsizer logen --characterise, --compare-bands, --cascade and --startup; do not edit"
 
 
-def save_runs(path, stage_runs=None, cascade_runs=None, startup_runs=None, sample_runs=None):
+def save_runs(path, stage_runs=None, cascade_runs=None, startup_runs=None, compare_runs=None):
     path = Path(path)
-    document = {"generator": RUNS_GENERATOR, "stage_runs": [], "cascade_runs": [], "startup_runs": [],
-                "sample_runs": []}
+    document = {"generator": RUNS_GENERATOR, "stage_runs": [], "compare_runs": [], "cascade_runs": [],
+                "startup_runs": []}
     if path.exists():
         # keys that no command writes any more are dropped
         stored = load_runs(path)
@@ -933,15 +1124,15 @@ def save_runs(path, stage_runs=None, cascade_runs=None, startup_runs=None, sampl
         document["cascade_runs"] = cascade_runs
     if startup_runs is not None:
         document["startup_runs"] = startup_runs
-    if sample_runs is not None:
-        document["sample_runs"] = sample_runs
+    if compare_runs is not None:
+        document["compare_runs"] = compare_runs
     document["generator"] = RUNS_GENERATOR
     path.write_text(json.dumps(document, indent=1) + "\n")
 
 
 def check_cascade_record(record, index, source):
-    required = {"corner": str, "freq_hz": (int, float), "duty": (int, float), "quad_err_deg": (int, float),
-                "stage_err_deg": list, "drift_deg": (int, float), "stages": int}
+    required = {"corner": str, "freq_hz": (int, float), "band": int, "duty": (int, float),
+                "quad_err_deg": (int, float), "stage_err_deg": list, "drift_deg": (int, float), "stages": int}
     if not isinstance(record, dict):
         raise LogenError(f"{source}: cascade run {index} is not an object")
     for key, kind in required.items():
@@ -962,99 +1153,141 @@ def cascade_runs(document, source):
 
 
 def design_of(section):
-    return {"pc8": section["pc8"], "stages": section["stages"]}
+    stages, large = section["stages"], section.get("large_stages", 1)
+    units = [section["pc8"]["unit_w_um"]] * (stages - large) + [section["pc8last"]["unit_w_um"]] * large
+    return {"stages": stages, "units": units, "ratio": section["pc8"]["ratio"], "bands": section.get("bands")}
+
+
+def design_name(design):
+    return f"N {design['stages']}, L/S {design['ratio']:g}, units " + "/".join(f"{u:g}" for u in design["units"]) + " um"
 
 
 def choice_line(choice):
-    design = choice.design
-    core = design["pc8"]
-    head = f"N {design['stages']}, L/S {core['ratio']:g}, unit {core['unit_w_um']:g} um"
+    head = design_name(choice.design)
     if choice.refused:
         return f"  {head:34} refused: {choice.refused}"
-    flag = "meets" if choice.meets else "misses"
-    return (f"  {head:34} residual {choice.residual_deg:6.3f} deg  random 3 sigma {choice.random_3sigma_deg:6.3f} deg"
+    flag = "meets" if choice.meets else ("meets HRR, misses power" if choice.meets_hrr else "misses")
+    return (f"  {head:34} HRR {choice.hrr_db:6.2f} dB  residual {choice.residual_deg:6.3f} deg"
             f"  power {choice.power_uw / 1000:6.2f} mW  {flag}")
 
 
-def report(model, section, document, source):
-    choices = [assess(model, design) for design in candidates(model)]
+def point_lines(choice):
+    lines = [f"  {'corner':8} {'f_LO':>8} band {'line':>6} {'quad':>6} {'HRR3':>6} {'HRR5':>6} {'resid':>6}  "
+             "shares of the line variance: each stage, then the drivers"]
+    for point in choice.points:
+        lines.append(f"  {point.corner:8} {point.freq_hz / 1e6:5g} MHz {point.band:4d} {point.line_sigma_deg:6.3f} "
+                     f"{point.quad_sigma_deg:6.3f} {point.hrr3_db:6.2f} {point.hrr5_db:6.2f} "
+                     f"{point.residual_deg:6.3f}  " + " ".join(f"{share:.2f}" for share in point.shares))
+    return lines
+
+
+def tradeoff(choices):
+    """The candidates that no other beats on both the HRR measure and power, least power first."""
+    usable = [c for c in choices if not c.refused]
+    front = [c for c in usable if not any(o.hrr_db >= c.hrr_db and o.power_uw <= c.power_uw and
+                                           (o.hrr_db > c.hrr_db or o.power_uw < c.power_uw) for o in usable)]
+    return sorted(front, key=lambda c: c.power_uw)
+
+
+def compare_report(model, section, document):
+    """The two band mechanisms at the comparison point, in the band that the table gives there."""
+    import numpy as np
+    records = document.get("compare_runs") or []
+    corner, freq = COMPARE_POINT
+    band = band_for(freq, section.get("bands"))
+    stage = section["pc8"]
+    lines = [f"Band mechanisms at {corner}, {freq / 1e6:g} MHz, band {band}, unit {stage['unit_w_um']:g} um "
+             "(stage runs, mismatch samples)"]
+    if not records:
+        return "\n".join(lines + ["  no comparison runs: run 'gomsizer logen --compare-bands'"])
+    for record in records:
+        check_record({k: v for k, v in record.items() if k not in ("mechanism", "header_w_um", "footer_w_um")},
+                     0, "compare_runs")
+    plain = [r for r in records if not r["seed"]]
+    samples = [r for r in records if r["seed"]]
+    strength = fit_point(plain, samples)
+    key = ("pc8", corner, float(stage["ratio"]), float(stage["unit_w_um"]), band, float(freq))
+    if key not in model:
+        raise LogenError(f"no runs of {describe(key)} for the comparison")
+    bank = model[key]
+    devices = {"switched capacitors": 2 * PHASES * 2, "switched strength": 2 + 2 * 4}
+    for name, point in (("switched capacitors", bank), ("switched strength", strength)):
+        gain = float(np.max(np.abs(np.linalg.eigvals(point.transfer() - np.ones((PHASES, PHASES)) * point.column[0]
+                                                     * 0))))
+        lines.append(f"  {name:20} sigma {point.sigma_deg:.3f} deg ({point.samples} samples)  passes "
+                     f"{correction_gain(point):.3f} of an input error  power {point.power_uw:7.1f} uW  "
+                     f"{devices[name]} devices a stage  {'locked' if point.locked else 'NOT LOCKED'}")
+    return "\n".join(lines)
+
+
+def correction_gain(point):
+    """Largest gain of the stage's transfer on a centred input error."""
+    import numpy as np
+    projector = np.eye(PHASES) - np.ones((PHASES, PHASES)) / PHASES
+    return float(np.linalg.norm(projector @ point.transfer() @ projector, 2))
+
+
+def report(model, section, document, source, drivers=None):
+    from .lohrr import TARGET_DB
+    drivers = load_drivers() if drivers is None else drivers
+    bands = section.get("bands")
+    lines = ["Band table (BAND1 BAND0 from f_LO; every boundary is run in both bands)", format_band_table(bands), ""]
+    choices = [assess(model, design, drivers) for design in candidates(model, bands)]
     chosen = choose(choices)
-    lines = ["Corrector model: every candidate over tt, ss_hot and ff_cold, 432 and 864 MHz, duty 48 and 52 %",
-             f"(limits: residual {RESIDUAL_LIMIT_DEG} deg, random {RANDOM_3SIGMA_LIMIT_DEG} deg at 3 sigma, "
-             f"{POWER_BUDGET_UW / 1000:g} mW at {BUDGET_CORNER} and 864 MHz for the correctors)"]
+    lines += ["Corrector model: every candidate at tt, ss_hot and ff_cold, 432 and 864 MHz, both duty-cycle ends,",
+              f"and every band boundary in both bands at ss_hot and ff_cold (limits: HRR3 and HRR5 mean - 3 sigma "
+              f"{TARGET_DB:g} dB,", f"residual {RESIDUAL_LIMIT_DEG} deg, {POWER_BUDGET_UW / 1000:g} mW for the "
+              f"correctors and drivers at {BUDGET_CORNER} and 864 MHz)"]
     lines += [choice_line(choice) for choice in choices]
     lines.append("")
-    verdict = "meets every limit" if chosen.meets else "no design meets every limit; the nearest"
-    lines.append(f"Choice ({verdict}):")
-    lines.append(choice_line(chosen))
-    drivers = section["lodrv"]["inverters"]
-    lines.append("  line drivers lodrv: " + ", then ".join(f"{d['fingers']} x {d['w_um']:g} um" for d in drivers)
-                 + f" NMOS a line, driving {LINE_LOAD_F * 1e15:.1f} fF a line")
+    if chosen.meets:
+        verdict = "meets every limit"
+    elif chosen.meets_hrr:
+        verdict = "no design meets the power; the least power that meets the HRR measure and the residual"
+    else:
+        verdict = (f"no design meets the HRR measure; the nearest, the least power within {HRR_TIE_DB:g} dB of the "
+                   "highest HRR measure among the designs that meet the residual")
+    lines += [f"Choice ({verdict}):", choice_line(chosen)]
+    if not chosen.refused:
+        lines += point_lines(chosen)
+    if not chosen.meets:
+        lines += ["", "Trade-off between the HRR measure and power (no candidate beats these on both):"]
+        lines += [choice_line(choice) for choice in tradeoff(choices)]
     committed = design_of(section)
-    if (committed["stages"], committed["pc8"]["ratio"], committed["pc8"]["unit_w_um"]) != \
-            (chosen.design["stages"], chosen.design["pc8"]["ratio"], chosen.design["pc8"]["unit_w_um"]):
-        lines.append("  the sizing file holds another design: " + choice_line(assess(model, committed)).strip())
+    if committed != chosen.design:
+        lines += ["", "The sizing file holds another design:", choice_line(assess(model, committed, drivers))]
+    lines += ["", compare_report(model, section, document)]
     runs = cascade_runs(document, source)
+    lines.append("")
     if runs:
-        lines.append("")
         lines.append("Phase-correction table of the committed design, transistor-level runs of the schematic "
                      "(largest error of the eight lines in degrees; input is the divider's quadrature error)")
         lines.append("")
         lines.append(format_table(table_rows(model, committed, runs)))
     else:
-        lines.append("")
         lines.append("No cascade runs in the run file: run 'gomsizer logen --cascade' for the table.")
-    for key, write in (("startup_runs", startup_report),
-                       ("sample_runs", sample_report)):
-        if document.get(key):
-            lines += ["", write(document[key])]
+    if document.get("startup_runs"):
+        lines += ["", startup_report(document["startup_runs"])]
     return "\n".join(lines), chosen
 
 
 # START-UP AND SAMPLE CAMPAIGNS
 
-STATE_DIR = "sizing/lo_states"
 WEAKEST = ("ss_hot", 864e6)  # the last stage carries the drivers nearest the top of its locking range
-SAMPLE_STEPS_S = (STEP_S, STEP_S / 2, STEP_S * 2)
 SAMPLE_BUDGET_S = 12.0
 WORST_DUTY = 0.48
 
 
-def state_path(corner_name, freq, duty=WORST_DUTY):
-    return Path(STATE_DIR) / f"log8_{corner_name}_{freq / 1e6:g}mhz_duty{duty * 100:g}.ic"
-
-
 def startup_all(corners, section, sizing, workdir, workers=2, timeout=3000):
-    """Lock from power-up and from a latched ring at the weakest point, and the stored states of tt."""
+    """Lock from power-up and from a latched ring at the weakest point."""
     from concurrent.futures import ProcessPoolExecutor
     corner, freq = corners[WEAKEST[0]], WEAKEST[1]
     base = {"section": section, "sizing": str(sizing), "duty": WORST_DUTY, "workdir": str(workdir),
             "timeout": timeout}
     jobs = [dict(base, corner=corner, freq_hz=freq),
             dict(base, corner=corner, freq_hz=freq, pattern=LATCHED_PATTERN)]
-    Path(STATE_DIR).mkdir(parents=True, exist_ok=True)
-    for band_edge in BAND_HZ:
-        jobs.append(dict(base, corner=corners["tt"], freq_hz=band_edge,
-                         state_out=str(state_path("tt", band_edge))))
     with ProcessPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(run_startup, jobs))
-
-
-def sample_all(corners, section, sizing, workdir, seed=1, timeout=3000):
-    """One mismatch sample at both band edges at 5 ps, and again at half and twice the step, one at a time
-    so that the CPU seconds are those of a lone run."""
-    records = []
-    for band_edge in BAND_HZ:
-        path = state_path("tt", band_edge)
-        try:
-            state = path.read_text()
-        except FileNotFoundError:
-            raise LogenError(f"no stored state {path}; run 'gomsizer logen --startup' first") from None
-        for step in SAMPLE_STEPS_S:
-            records.append(run_sample({"section": section, "sizing": str(sizing), "corner": corners["tt"],
-                                       "freq_hz": band_edge, "duty": WORST_DUTY, "state": state, "seed": seed,
-                                       "step": step, "workdir": str(workdir), "timeout": timeout}))
-    return records
 
 
 def startup_report(records):
@@ -1064,21 +1297,4 @@ def startup_report(records):
         lines.append(f"  {record['corner']:8} {record['freq_hz'] / 1e6:5g} MHz  from {record['start']:13} "
                      f"{state}, within 10 deg after {record['periods_to_lock']} periods, worst line "
                      f"{max(abs(e) for e in record['errors_deg']):.3f} deg, drift {record['drift_deg']:.3f} deg")
-    return "\n".join(lines)
-
-
-def sample_report(records):
-    import numpy as np
-    lines = [f"One mismatch sample of log8 (tt, seed {records[0]['seed']}, schematic, "
-             f"{records[0]['instances']} device instances, budget {SAMPLE_BUDGET_S:g} CPU s on average)"]
-    for band_edge in BAND_HZ:
-        runs = {record["step_s"]: record for record in records if record["freq_hz"] == band_edge}
-        base = runs[STEP_S]
-        lines.append(f"  {band_edge / 1e6:g} MHz: {base['cpu_s']:.1f} CPU s at 5 ps, drift {base['drift_deg']:.3f} deg")
-        for step in SAMPLE_STEPS_S[1:]:
-            change = float(np.max(np.abs(np.array(runs[step]["errors_deg"]) - np.array(base["errors_deg"]))))
-            lines.append(f"    step {step * 1e12:g} ps: {runs[step]['cpu_s']:.1f} CPU s, largest phase change "
-                         f"{change:.3f} deg")
-    average = sum(r["cpu_s"] for r in records if r["step_s"] == STEP_S) / len(BAND_HZ)
-    lines.append(f"  average of both band edges at 5 ps: {average:.1f} CPU s against {SAMPLE_BUDGET_S:g} s")
     return "\n".join(lines)

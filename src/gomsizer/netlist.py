@@ -353,7 +353,6 @@ def render_log8(section, label="sizing/hrm6p.json"):
 
 
 CORRECTOR_BENCH_TEMPLATE = "corrector_bench.sp.j2"
-CORRECTOR_BENCHES = {"corrector_hi": 864e6, "corrector_lo": 432e6}
 BENCH_DUTY = 0.48
 BENCH_PERIODS = (12, 2)  # settled, measured
 
@@ -408,8 +407,6 @@ def write_logen(sizing_path, out_dir, bench_dir):
     section = load_logen(sizing_path)
     label = sizing_label(sizing_path)
     outputs = [(out_dir, "log8.spice", render_log8(section, label))]
-    for name, freq in CORRECTOR_BENCHES.items():
-        outputs.append((bench_dir, f"{name}.sp", render_corrector_bench(section, freq, f"{name}.txt", label)))
     outputs.append((bench_dir, "lodrv.sp", render_lodrv_bench(section, label)))
     targets = []
     for folder, name, text in outputs:

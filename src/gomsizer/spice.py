@@ -51,6 +51,11 @@ class Run:
         return float(wave[0])
 
 
+def spiceinit_text(kit):
+    """The kit's start-up file with one thread a run; ngspice otherwise evaluates the OSDI devices on two."""
+    return kit.spiceinit.read_text() + "\nset num_threads=1\n"
+
+
 def run(deck_text, kit, workdir, name="deck", timeout=TIMEOUT):
     """Run a deck in batch ngspice in a folder of its own under workdir."""
     if shutil.which("ngspice") is None or shutil.which("env") is None:
@@ -61,7 +66,7 @@ def run(deck_text, kit, workdir, name="deck", timeout=TIMEOUT):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=workdir))
-    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(spiceinit_text(kit))
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
 

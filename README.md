@@ -2,7 +2,7 @@
 
 gomsizer sizes a two-stage six-path harmonic-rejection upconverter (6P-HRM) and its 8-phase LO generator on IHP SG13G2 1.2 V CMOS, after the white-space transmitter paper listed below. It proves itself on one block, `hrm6p`, which is laid out, checked in DRC and LVS, extracted and simulated again.
 
-The cells built so far are `pregain`, the baseband RC pre-gain array (doc/pregain.md), and `gmunit`, the transconductor unit with its switch quad, biased from IREF through a replica that also gives the baseband common mode VCM (doc/gmunit.md). `gomsizer postgain` turns the 4 : 5.6 : 4 post-gain into whole units, lists every path of the block with its LO pair, and sets IREF and the full-scale swing V_FS from ngspice runs of the unit's bench. The equation layer (doc/study/equations.md) reproduces Table I, eq. (1) and (2) and Fig. 7 of the paper, and runs a Monte Carlo of the block's own paths that sets the LO phase target. The LO generator's cells are `div2` (doc/div2.md), the corrector stage `pc8`, the last corrector stage `pc8last` (doc/logen.md) and the line drivers `lodrv` (doc/lodrv.md). `gomsizer logen` fits a corrector model to stage runs, chooses the stage count, L/S and unit, and prints the phase-correction table from transistor-level runs of the chosen cascade. `gomsizer lohrr` turns sampled LO line errors into HRR3 and HRR5 (doc/lohrr.md), which is the measure every LO design is judged by, and `gomsizer lodrv` runs and reports the mismatch study of the last two stages and the line drivers. The LO generator misses its power, residual and random-error budgets, as doc/logen.md and doc/lodrv.md record. Every other cell, bench, view and study of the statement of work is still open, and each has a row in signoff/pending.
+The cells built so far are `pregain`, the baseband RC pre-gain array (doc/pregain.md), and `gmunit`, the transconductor unit with its switch quad, biased from IREF through a replica that also gives the baseband common mode VCM (doc/gmunit.md). `gomsizer postgain` turns the 4 : 5.6 : 4 post-gain into whole units, lists every path of the block with its LO pair, and sets IREF and the full-scale swing V_FS from ngspice runs of the unit's bench. The equation layer (doc/study/equations.md) reproduces Table I, eq. (1) and (2) and Fig. 7 of the paper, and runs a Monte Carlo of the block's own paths that sets the LO phase target. The LO generator's cells are `div2` (doc/div2.md), the corrector stage `pc8` and its larger form `pc8last` for the end of the cascade, each with a band bank of switched capacitors on its ring nodes (doc/logen.md), and the line drivers `lodrv` (doc/lodrv.md). `gomsizer logen` prints the band table that sets BAND0 and BAND1 from f_LO, fits a corrector model to stage runs in every band, chooses the stage count, L/S and the unit of each stage against the HRR measure and the LO power, and prints the phase-correction tables from transistor-level runs of the chosen cascade. `gomsizer lohrr` turns sampled LO line errors into HRR3 and HRR5 (doc/lohrr.md), which is the measure every LO design is judged by, and `gomsizer lodrv` runs and reports the mismatch study of the last two stages and the line drivers. The LO generator misses its power, residual and random-error budgets, as doc/logen.md and doc/lodrv.md record. Every other cell, bench, view and study of the statement of work is still open, and each has a row in signoff/pending.
 
 ## Commands
 
@@ -15,7 +15,7 @@ Other targets: `make netlists` (cells/*.spice and the generated benches from siz
 
 `gomsizer postgain` prints the segment units, the resultant and the path table; `--write` sizes IREF and V_FS and updates sizing/hrm6p.json, `--switch-widths` sizes and judges each switch width against the `gmunit` rows and chooses the least that holds, and `--budget` prints the path current, the path power at ff_cold, the transconductor noise term and the LO line load.
 
-`gomsizer logen` reads sizing/logen_runs.json and prints every candidate, the choice and the tables. Its run options rerun the transistor-level runs behind that file: `--characterise` (every stage run, about five core-hours), `--cascade`, `--startup` (which also writes the stored locked states in sizing/lo_states) and `--sample`. `gomsizer lodrv` reads sizing/lodrv_runs.json, and `--study` reruns it (126 transients, about four core-hours). The equation commands are `gomsizer table1`, `composite`, `eq1`, `eq2`, `fig7`, `montecarlo`, `lohrr` and `faults`; each takes `--help`.
+`gomsizer logen` reads sizing/logen_runs.json and prints the band table, every candidate, the choice and the tables. Its run options rerun the transistor-level runs behind that file: `--characterise` (every stage run, about five core-hours), `--compare-bands`, `--cascade` and `--startup`. `gomsizer bands` reads sizing/bands_runs.json: `--states` runs the extracted cascade from power-up at every point of the corrector and bands benches and writes the stored states in sizing/lo_states, and `--sample` times one mismatch sample on the extracted cells (both need signoff's extracted netlists in build/signoff/hrm6p/netlists). `gomsizer lodrv` reads sizing/lodrv_runs.json, and `--study` reruns it (126 transients, about four core-hours). The equation commands are `gomsizer table1`, `composite`, `eq1`, `eq2`, `fig7`, `montecarlo`, `lohrr` and `faults`; each takes `--help`.
 
 ## Tools
 
@@ -34,9 +34,10 @@ signoff is a tool that the project needs, installed on the machine and not part 
 
 | path | contents |
 |---|---|
-| src/gomsizer | the tool (`gomsizer pregain`, `gomsizer postgain`, `gomsizer logen`, `gomsizer lodrv`, `gomsizer netlist` and the equation commands) |
+| src/gomsizer | the tool (`gomsizer pregain`, `gomsizer postgain`, `gomsizer logen`, `gomsizer bands`, `gomsizer lodrv`, `gomsizer netlist` and the equation commands); `python -m gomsizer.bands` is the command of the corrector and bands benches |
 | sizing/hrm6p.json | sizes written by the tool; every netlist and layout is built from it |
-| sizing/logen_runs.json, sizing/lo_states | the LO generator's runs and stored locked states, written by `gomsizer logen` |
+| sizing/logen_runs.json | the LO generator's stage, comparison, cascade and start-up runs, written by `gomsizer logen` |
+| sizing/bands_runs.json, sizing/lo_states | the start-ups and the timed sample of the extracted cascade, and the stored states that the corrector and bands benches start from, written by `gomsizer bands` |
 | sizing/lodrv_runs.json | the mismatch study of the last two stages and the line drivers, written by `gomsizer lodrv --study` |
 | templates, cells | Jinja2 netlist templates and the netlists rendered from them |
 | layout | KLayout scripts and the layout checks |
