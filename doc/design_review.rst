@@ -173,7 +173,7 @@ These cases were found in the plan after it took in the second review, R and C e
 Review of the LO generator change after its first design
 --------------------------------------------------------
 
-These cases were found in the plan after its first LO design missed its budgets. The change replaces the line buffers and the contention drive stage with the line drivers ``lodrv``, chooses the switch width with the LO load, judges the LO by HRR from the sampled covariance of its line errors, and moves the correctors to band tracking. The band-tracking correctors are not built yet, so findings 18 and part of 19 name the rows that wait for them.
+These cases were found in the plan after its first LO design missed its budgets. The change replaces the line buffers and the contention drive stage with the line drivers ``lodrv``, chooses the switch width with the LO load, judges the LO by HRR from the sampled covariance of its line errors, and moves the correctors to band tracking. Findings 20 and 21 were found while the band-tracking correctors were built.
 
 .. list-table::
    :header-rows: 1
@@ -203,9 +203,19 @@ These cases were found in the plan after its first LO design missed its budgets.
      - Every locked row runs at 432 and 864 MHz only, so with four bands the inner bands never reach CI, and switched bands break the argument that lock at both edges implies lock between them.
      - high
      - A ``bands`` bench runs the LO part from stored states at each boundary in both bands, and ``startup`` runs in every band at its least-margin points.
-     - Not built: the correctors do not track the band yet. Pending ``gomsizer:band_correctors``, ``gomsizer:bands``, ``gomsizer:logen_startup``.
+     - The ``bands`` bench runs the extracted divider, cascade and drivers at every boundary of the band table (516, 593 and 695 MHz) in both bands, at ss_hot and ff_cold and 48 %, from states stored by a power-up of the same extracted cells, with rows for lock, drift, the largest phase error and the residual (doc/logen.md). The start-up bench from every latched pattern in every band waits: pending ``gomsizer:logen_startup``.
    * - 19
      - A taper charges all random error to the last stage, while a half-size stage before the last leaves 0.25 to 0.33° of its 0.72 to 0.96° at the output at ff_cold and 432 MHz.
      - medium
      - The random budget is split over every stage with its measured downstream correction.
-     - The study measures the σ that the stage before the last leaves at its output and the part of it that reaches the lines through the last stage (doc/lodrv.md). The split of the budget over band-tracking stages waits for them: pending ``gomsizer:band_correctors``.
+     - The corrector model carries each stage's random error, fitted from 20 samples a point, through the fitted transfers of the stages behind it, and ``gomsizer logen`` prints each stage's share of the line variance at the six points (doc/logen.md). The choice takes the unit of every stage.
+   * - 20
+     - The drift figure of the corrector benches removes the mean of the eight lines, so a cascade that runs at its own frequency with its phases in order passes it: a run whose lines all slip 1.2° a period against the reference shows a drift of 0.00°.
+     - medium
+     - The corrector and bands benches also print the slip of the lines' mean phase against the divider's 0° output between the two measured periods, and lock needs it under 1°.
+     - tests/test_bands.py. The ``mc`` bench must use the same slip for its drift row: pending ``hrm6p:spec:mc_drift``.
+   * - 21
+     - An open band switch leaves its drain capacitance in series with the capacitor on the node, so with 2 µm and 4 µm switches band 0 of a 1 µm stage runs 6 % slower than a stage without a bank (738 against 782 MHz at tt, 502 MHz at ss_hot), which takes the ring further below 864 MHz at ss_hot.
+     - medium
+     - The switches are 1 µm and 2 µm, which costs band 0 3 % (758 MHz at tt, 517 MHz at ss_hot).
+     - Stage runs at ss_hot and 864 MHz in band 0 lock (sizing/logen_runs.json), and the corrector bench holds lock there on the extracted cells (row ``corrector_lock_hi``).

@@ -70,7 +70,10 @@ def test_the_table_starts_from_the_divider_quadrature_error(document, model, sec
             # hand calculation: (d - 0.5) x 180 deg, so -3.6 and +3.6
             assert -4.2 < low < -3.0 and 3.0 < high < 4.2
     for record, model_errors in rows:
-        assert model_errors[0] == pytest.approx(logen.divider_error(record["duty"]))
+        if record["freq_hz"] in logen.BAND_HZ:
+            assert model_errors[0] == pytest.approx(logen.divider_error(record["duty"]))
+        else:
+            assert model_errors is None  # no stage-1 run at a boundary
 
 
 def test_every_boundary_has_its_cascade_runs_in_both_bands(document, section):
@@ -86,7 +89,7 @@ def test_the_model_against_a_cascade_run_it_was_not_fitted_on(document, model, s
                   if r["corner"] == "tt" and r["freq_hz"] == 864e6 and r["duty"] == 0.48)
     prediction = logen.predict(model, logen.design_of(section), "tt", 864e6, 0.48, quadrature=record["quad_err_deg"])
     for predicted, measured in zip(prediction.errors[1:], record["stage_err_deg"]):
-        assert predicted == pytest.approx(measured, rel=0.35, abs=0.05)
+        assert predicted == pytest.approx(measured, rel=0.25, abs=0.02)
 
 
 # ONE POINT OF THE WHOLE CHAIN WITH MISMATCH

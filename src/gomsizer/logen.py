@@ -1082,6 +1082,12 @@ def table_rows(model, design, cascade_runs):
     for record in cascade_runs:
         if record["stages"] != design["stages"]:
             raise LogenError(f"a cascade run has {record['stages']} stages, the design {design['stages']}")
+        tie_key = ("tie", "pc8", record["corner"], float(design["ratio"]), float(design["units"][0]), record["band"],
+                   float(record["freq_hz"]))
+        if tie_key not in model:
+            # stage 1 has its own runs only at the six points, so the boundaries have no model row
+            rows.append((record, None))
+            continue
         prediction = predict(model, design, record["corner"], record["freq_hz"], record["duty"], record["band"],
                              quadrature=record["quad_err_deg"])
         # the line drivers correct nothing, so the model carries the last stage's error to the lines
@@ -1099,7 +1105,8 @@ def format_table(rows):
         lines.append(f"  {'':8}" + "".join(f"{head:>9}" for head in heads))
         lines.append(f"  {'run':8}" + "".join(f"{value:9.2f}" for value in [record["quad_err_deg"]]
                                                  + record["stage_err_deg"]))
-        lines.append(f"  {'model':8}" + "".join(f"{value:9.2f}" for value in model_errors))
+        if model_errors is not None:
+            lines.append(f"  {'model':8}" + "".join(f"{value:9.2f}" for value in model_errors))
         lines.append("")
     return "\n".join(lines)
 
