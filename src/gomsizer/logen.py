@@ -1242,9 +1242,9 @@ def report(model, section, document, source, drivers=None):
     choices = [assess(model, design, drivers) for design in candidates(model, bands)]
     chosen = choose(choices)
     lines += ["Corrector model: every candidate at tt, ss_hot and ff_cold, 432 and 864 MHz, both duty-cycle ends,",
-              f"and every band boundary in both bands at ss_hot and ff_cold (limits: HRR3 and HRR5 mean - 3 sigma "
-              f"{TARGET_DB:g} dB,", f"residual {RESIDUAL_LIMIT_DEG} deg, {POWER_BUDGET_UW / 1000:g} mW for the "
-              f"correctors and drivers at {BUDGET_CORNER} and 864 MHz)"]
+              f"with lock at every band boundary in both bands at ss_hot and ff_cold (limits: HRR3 and HRR5 mean - "
+              f"3 sigma {TARGET_DB:g} dB,", f"residual {RESIDUAL_LIMIT_DEG} deg, {POWER_BUDGET_UW / 1000:g} mW for "
+              f"the correctors and drivers at {BUDGET_CORNER} and 864 MHz)"]
     lines += [choice_line(choice) for choice in choices]
     lines.append("")
     if chosen.meets:
@@ -1260,6 +1260,12 @@ def report(model, section, document, source, drivers=None):
     if not chosen.meets:
         lines += ["", "Trade-off between the HRR measure and power (no candidate beats these on both):"]
         lines += [choice_line(choice) for choice in tradeoff(choices)]
+        import numpy as np
+        quiet = {key: DriverPoint(np.zeros((PHASES, PHASES)), point.power_uw, point.samples)
+                 for key, point in drivers.items()}
+        lines += ["", "The same candidates with the drivers' own random error left out (the correctors alone):"]
+        lines += [choice_line(assess(model, choice.design, quiet)) for choice in choices
+                  if not choice.refused and choice.residual_deg <= RESIDUAL_LIMIT_DEG]
     committed = design_of(section)
     if committed != chosen.design:
         lines += ["", "The sizing file holds another design:", choice_line(assess(model, committed, drivers))]
