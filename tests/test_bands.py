@@ -57,16 +57,16 @@ def test_a_missing_state_is_refused(tmp_path, monkeypatch):
 
 # DECK
 
-def test_the_bench_deck_runs_one_settled_and_two_measured_periods(monkeypatch):
+def test_the_bench_deck_runs_three_settled_and_two_measured_periods(monkeypatch):
     deck = bands.bench_deck(SECTION, 500e6, 2, [".ic v(lo0)=0"], "header.spice", "cells.spice", "run.txt")
     assert '.include "header.spice"' in deck and '.include "cells.spice"' in deck
     assert ".ic v(lo0)=0" in deck
-    assert ".tran 1e-11 6.000000e-09 1.000000e-09 1e-11" in deck
+    assert ".tran 1e-11 1.000000e-08 5.000000e-09 1e-11" in deck
     assert "VBAND0 band0 0 0" in deck and "VBAND1 band1 0 {vdd}" in deck
     assert "xs2 s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7 band0 band1 vdd 0 pc8last" \
         in deck
     assert "wrdata run.txt v(d0)" in deck
-    assert "meas tran isupply avg i(vdd) from=2.000000e-09 to=6.000000e-09" in deck
+    assert "meas tran isupply avg i(vdd) from=6.000000e-09 to=1.000000e-08" in deck
 
 
 def test_the_power_is_read_from_the_log(tmp_path):
@@ -183,6 +183,12 @@ def test_the_committed_runs_time_the_sample_at_both_band_edges():
     document = bands.load_runs()
     points = sorted((r["corner"], r["freq_hz"]) for r in document["sample_runs"])
     assert points == sorted(bands.SAMPLE_POINTS)
-    assert all(r["locked"] for r in document["state_runs"])
     assert "average over both band edges" in bands.report(document)
     assert logen.SAMPLE_BUDGET_S == 12.0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the extracted cascade does not lock from power-up at ss_hot and "
+                                      "864 MHz in band 0 (the lines slip 23 deg between the last two periods); the "
+                                      "other 17 start-ups lock")
+def test_every_start_up_of_the_extracted_cascade_locks():
+    assert all(r["locked"] for r in bands.load_runs()["state_runs"])

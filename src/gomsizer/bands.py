@@ -18,7 +18,8 @@ BENCH_CORNERS = {"boundaries": ("ss_hot", "ff_cold"), "edges": ("tt", "ss_hot", 
 SAMPLE_POINTS = (("tt", 432e6), ("tt", 864e6))
 DUTY = 0.48  # the worse end: the divider's quadrature error is largest in magnitude there too
 STEP_S = 10e-12
-PERIODS = (1, 2)  # settled, measured
+PERIODS = (3, 2)  # settled, measured; the state holds the top-level nets only, and one period left 0.2 to 0.35 deg of drift
+SAMPLE_PERIODS = (1, 2)  # the mc sample of the plan
 STARTUP_PERIODS = 20
 STARTUP_STEP_S = 20e-12
 STARTUP_RAMP_S = 2e-9
@@ -289,7 +290,7 @@ def run_sample(job):
     folder = Path(job["workdir"]) / f"sample-{corner.name}-{tag(freq, band)}"
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / freq
-    settled, measured = PERIODS
+    settled, measured = SAMPLE_PERIODS
     lines = logen.corner_header(f"mismatch sample {job['seed']} of the extracted cascade at {freq / 1e6:g} MHz, "
                                 f"band {band}, {corner.name}", corner, job["seed"])
     lines += [job["cells"]]
@@ -365,7 +366,7 @@ def report(document, budget_s=logen.SAMPLE_BUDGET_S):
     if samples:
         average = sum(r["cpu_s"] for r in samples) / len(samples)
         lines += ["", f"One mismatch sample of the extracted cascade from its stored state "
-                      f"({PERIODS[0]} period settled, {PERIODS[1]} measured, {STEP_S * 1e12:g} ps)"]
+                      f"({SAMPLE_PERIODS[0]} period settled, {SAMPLE_PERIODS[1]} measured, {STEP_S * 1e12:g} ps)"]
         for record in samples:
             lines.append(f"  {record['corner']:8} {record['freq_hz'] / 1e6:6g} MHz band {record['band']}  seed "
                          f"{record['seed']}: {record['cpu_s']:.1f} CPU s, {record['instances']} device instances, "

@@ -87,6 +87,16 @@ No point comes near 39 dB. The worst is ff_cold at 432 MHz, where the ring runs 
 
 Without mismatch, at ff_cold and 864 MHz, the last stage draws 4.53 mW and `lodrv` 10.53 mW (at tt 2.41 and 8.40 mW, at ss_hot 1.40 and 6.62 mW). The whole LO chain draws 29.01 mW there on the schematic and 27.81 mW on the extracted cells (doc/logen.md), against the 9.27 mW that the block's 20 mW leaves.
 
+## With the band-tracking correctors
+
+The corrector model of doc/logen.md takes the drivers' own error from these runs: at each point, the covariance of each line's error less the error of the ring node it reads, and the drivers' supply without mismatch. With the band-tracking correctors in front, `gomsizer lodrv --study --points ff_cold:432 --runs sizing/chain_runs.json` reran the worst point (20 samples and one run without mismatch, the same deck with the band bank in band 3):
+
+| point | σ a line | σ a quad | k, k + 4 | residual | stage before the last | reaches the lines | correction | HRR3 | HRR5 |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold, 432 MHz, band 3 | 0.547° | 0.517° | +0.78 | 0.069° | 0.442° | 0.264° | 1.68 | 33.01 dB | 32.87 dB |
+
+Band tracking takes the worst point from 25.55 to 32.87 dB. The ring nodes still rise in 209.3 ps there, and the drivers keep most of the line error. The model gives 0.611° a line and 32.98 dB for this chain, against 0.547° and 32.81 dB from its own samples at the model's 10000 draws (tests/test_logen_runs.py).
+
 ## What limits the drivers, and the next step
 
 The drivers cannot come within their share at the power the block leaves. Their share of the quad guide is 0.868 ps a line, and the extracted chain gives 1.9 to 2.4 ps at ss_hot while drawing 10.5 mW at ff_cold, more than the whole LO budget. The edge row sets the last inverter's size, the ring sets the first inverter's, and between them the first inverter, two 1 µm fingers, drives a second inverter six times its width. Its slow output and its own current mismatch then dominate the delay σ, and a larger first inverter stopped the extracted last stage from locking at ss_hot and 864 MHz.
