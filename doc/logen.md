@@ -1,17 +1,19 @@
 # LO generator: divider and correctors
 
-The LO generator makes the eight 45° phases at f_LO (432 to 864 MHz) from the complementary reference LOP/LON at twice that frequency. `div2` (doc/div2.md) gives 0°, 90°, 180° and 270°. The first corrector stage takes each divider phase on two neighbouring inputs, so its odd inputs start 45° early, and interpolates the odd phases. Each later stage takes all eight phases of the stage before. The last stage is the cell `pc8last`, which has the sizes of `pc8` and a name of its own, so that a planted fault can change it alone. The line drivers `lodrv` (doc/lodrv.md) take its eight nodes to the LO lines. Each line carries 303.8 fF: 243.8 fF of switch gate at the 4 µm switch width (`gomsizer postgain --budget` at tt, doc/gmunit.md) and an estimate of 60 fF for the LO tracks of `hrm6p_core`, which is not drawn yet (about 300 µm of Metal3 a line at 0.2 fF/µm).
+The LO generator makes the eight 45° phases at f_LO (432 to 864 MHz) from the complementary reference LOP/LON at twice that frequency. `div2` (doc/div2.md) gives 0°, 90°, 180° and 270°. The first corrector stage takes each divider phase on two neighbouring inputs, so its odd inputs start 45° early, and interpolates the odd phases. Each later stage takes all eight phases of the stage before. The last stages of the cascade use the cell `pc8last`, which may be larger than `pc8` and has a name of its own, so that a planted fault can change it alone. The line drivers `lodrv` (doc/lodrv.md) take the eight nodes of the last stage to the LO lines. Each line carries 303.8 fF: 243.8 fF of switch gate at the 4 µm switch width (`gomsizer postgain --budget` at tt, doc/gmunit.md) and an estimate of 60 fF for the LO tracks of `hrm6p_core`, which is not drawn yet (about 300 µm of Metal3 a line at 0.2 fF/µm).
+
+Every corrector stage carries a band bank, switched capacitors on its eight ring nodes, selected by BAND0 and BAND1 from the band table. The chosen cascade has four stages of L/S 3 with a 1 µm unit, the last one `pc8last` at the same size.
 
 | instance | cell | inputs | outputs |
 |---|---|---|---|
 | XDIV | div2 | LOP, LON | D0, D90, D180, D270 |
-| XS1 | pc8 | D0, D0, D90, D90, D180, D180, D270, D270 | S1_0..S1_7 |
-| XS2..XS(N-1) | pc8 | the stage before | Sn_0..Sn_7 |
-| XSN | pc8last | the stage before | SN_0..SN_7 |
+| XS1 | pc8 | D0, D0, D90, D90, D180, D180, D270, D270; BAND0, BAND1 | S1_0..S1_7 |
+| XS2..XS(N-m) | pc8 | the stage before; BAND0, BAND1 | Sn_0..Sn_7 |
+| XS(N-m+1)..XSN | pc8last | the stage before; BAND0, BAND1 | Sn_0..Sn_7 |
 | XDRV | lodrv | SN_4..SN_7, SN_0..SN_3 | LO0..LO7 |
 | XDUM1, XDUM2 | pc8 | every pin on VSS | |
 
-Each driver chain has three inverters, so line k reads node k + 4 of the last stage. `log8` (cells/log8.spice) is this netlist with two unpowered dummy correctors. It has no layout yet.
+m is `large_stages` in the sizing file (1 now). Each driver chain has three inverters, so line k reads node k + 4 of the last stage. `log8` (cells/log8.spice) is this netlist with two unpowered dummy correctors and the ports LOP, LON, BAND0, BAND1, LO0..LO7, VDD and VSS. It has no layout yet.
 
 ## Corrector stage
 
@@ -24,9 +26,40 @@ A stage holds 32 inverters, four on each output node Y(k). The inputs X(k) are t
 | B | BS(k), backward ring | Y(k) | Y(k+3) | S |
 | C, injection and cascade | C(k) | X(k+4) | Y(k) | S |
 
-Each inverter drives its output 180° plus one stage delay after its input, so A(k) carries phase k forward by 45° and the ring of A inverters closes after eight steps. The latches hold Y(k) and Y(k+4) in opposition, and the weaker backward ring pulls against the rotation. The structure and the channel length below come from exploratory transients of a cascade netlist of the same structure, written outside the tool and not kept in the repository. In them a ring without the backward set, or with it as strong as the forward ring, either ran at its own frequency at the ends of the band or settled into a wrong mode. L/S is the width ratio of the two types, and the S-type NMOS width is the unit. PMOS are twice the NMOS width.
+Each inverter drives its output 180° plus one stage delay after its input, so A(k) carries phase k forward by 45° and the ring of A inverters closes after eight steps. The latches hold Y(k) and Y(k+4) in opposition, and the weaker backward ring pulls against the rotation. The structure and the channel length below come from exploratory transients of a cascade netlist of the same structure, written outside the tool and not kept in the repository. In them a ring without the backward set, or with it as strong as the forward ring, either ran at its own frequency at the ends of the band or settled into a wrong mode. L/S is the width ratio of the two types, and the S-type NMOS width is the unit. PMOS are twice the NMOS width. Every channel is 0.16 µm long: in the exploratory runs at L/S 3 a 0.13 µm channel lost lock at ff_cold and 432 MHz and a 0.20 µm channel at ss_hot and 864 MHz.
 
-The tool chooses N, L/S and the unit of the core stages `pc8` from three candidates (L/S 2 with a 0.5 µm unit, L/S 3 with 0.5 µm, L/S 3 with 1 µm), all at a 0.16 µm channel. In the exploratory runs at L/S 3 a 0.13 µm channel lost lock at ff_cold and 432 MHz and a 0.20 µm channel at ss_hot and 864 MHz, so 0.16 µm sits between the two.
+## Band bank and band table
+
+Bit b of the bank puts a cmim capacitor of 2^b x 17 fF on every ring node through an NMOS switch of 2^b x 1 µm (L 0.13 µm) to VSS. The switch sits on the plate away from the node, so an open switch leaves only its small drain capacitance in series with the capacitor. Band n sets BAND1 BAND0 to n in binary and adds n x 17 fF to each node. Both sizes scale with the stage's unit, so every band keeps its frequency at any unit. The band switches and capacitors carry the kit's mismatch like every other device.
+
+A free-running pair of 1 µm stages, each injecting the other through its C set, runs at these frequencies on the schematic (probe runs of 30 ns at a 5 ps step, not kept):
+
+| band | added a node | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 0 | 0 | 758.2 MHz | 517.1 MHz | 1048.7 MHz |
+| 1 | 17 fF | 638.4 MHz | 426.4 MHz | 910.6 MHz |
+| 2 | 34 fF | 550.6 MHz | 361.9 MHz | 804.6 MHz |
+| 3 | 51 fF | 484.1 MHz | 312.9 MHz | 720.6 MHz |
+
+Without a bank the same pair runs at 782.0 MHz at tt, so the open switches cost band 0 about 3 %. A node holds about 81 fF of its own, which the frequencies with ideal capacitors in the same probe gave (782.0, 523.7 and 394.0 MHz with 0, 40 and 80 fF). The band table puts each boundary at the geometric mean of the tt frequencies of its two bands, so each band's ring runs near the injected frequency at tt:
+
+| band | BAND1 | BAND0 | f_LO from | to |
+|---|---|---|---|---|
+| 3 | 1 | 1 | 432 MHz | 516 MHz |
+| 2 | 1 | 0 | 516 MHz | 593 MHz |
+| 1 | 0 | 1 | 593 MHz | 695 MHz |
+| 0 | 0 | 0 | 695 MHz | 864 MHz |
+
+The table is a function of f_LO alone and is never trimmed per chip. `gomsizer logen` prints it, and `logen.band_for` refuses an f_LO outside 432 to 864 MHz and a table with a gap or an overlap between bands. The bands overlap in their locking ranges: at every boundary both bands lock at ss_hot and ff_cold in the stage runs, the cascade runs and the bands bench below.
+
+We compared two mechanisms at ff_cold and 432 MHz in band 3, the point where the ring runs furthest from the injected frequency, with stage runs of a 1 µm stage (two error patterns and 20 mismatch samples each, `gomsizer logen`, runs in sizing/logen_runs.json):
+
+| mechanism | σ added by the stage | share of an input error passed on | stage supply | devices a stage |
+|---|---|---|---|---|
+| switched capacitors (the bank above) | 0.402° | 0.407 | 4.87 mW | 32 |
+| switched strength (the A and B sets on a header and a footer, bit b adds 2^b more, base 9 µm and 4.5 µm) | 0.413° | 0.772 | 2.23 mW | 10 |
+
+The switched strength was sized for the same band-3 frequency at tt (480 MHz). It draws half the supply at this point, because the header and footer limit the current of the ring's contending inverters. It passes on almost twice as much of an input error, though, and its random error is no smaller. In band 0, where the LO power is judged, both mechanisms run at full strength and draw the same. We chose the switched capacitors for their correction. Their 32 devices a stage weigh on the device budget below.
 
 ## Corrector layout
 
@@ -36,112 +69,180 @@ All 32 inverters of a stage stand in one row, grouped by output in the order C, 
 - The tracks are 0.6 µm apart. A wider space lengthens every drain strap by more than it saves in track coupling.
 - Each gate crosses the gap on a Metal3 riser between two Metal2 pads, and Metal1 stays at the gate contacts. A Metal1 gate strap beside the drain strap added about 3 fF of input-to-output coupling per phase pair.
 - Drain straps end 0.3 µm inside the devices, because over the channel they only narrow the space to the next source strip.
+- The bank has one column a ring node, in track order, every column alike (6.3 µm pitch). The switches stand in a row under the VSS rail, their gates on Metal2 band lines. The bit-1 capacitor sits over its switch and the bit-0 capacitor over the NMOS row. Each node rises from its track between two gate risers to a TopMetal1 strap of the same length over both top plates.
 
-The extracted wiring of `pc8` (signoff pex, rc) is:
+The bank is wider than the inverter row, so the tracks run about 12 µm further to reach the outer columns. The extracted wiring of `pc8` (signoff pex, rc) is:
 
 | net | wiring |
 |---|---|
-| Y0..Y7 | 22.2 to 22.4 fF, spread 0.9 % |
-| X0..X7 | 1.9 to 2.1 fF |
-| cell | 139.4 fF, 35.75 x 21.79 µm |
+| Y0..Y7 | 27.2 to 28.0 fF, spread 2.9 % |
+| X0..X7 | 2.1 to 2.3 fF |
+| BAND0, BAND1 | 8.6 and 8.4 fF |
+| cell | 50.88 x 26.485 µm (1347.6 µm²) |
 
-The rest of each Y net is mostly the drain strips and source strips inside the devices, about 9 fF to VDD and VSS, and the coupling to the two neighbouring tracks, about 8 fF. The end columns leave Y4 and Y7 about 0.2 fF below the others.
-
-## Drive stage of the first design
-
-The first design drove the lines from a contention stage `pc8d` (an 8 µm corrector with L/S 0.5) behind line buffers `lobuf`. Its model put 24.0 mW of the 42.1 mW at ff_cold and 864 MHz in that stage, because its injection and backward-ring inverters conducted against each other on every edge, and 12 samples of the whole chain gave 2.59° at three sigma per line. Both cells are gone. The line drivers that replace them are described in doc/lodrv.md, and the runs of the first design are kept in git history only.
+Without the bank the Y nets held 22.2 to 22.4 fF. Most of the increase is coupling between neighbouring tracks over the longer row, about 1.5 fF a net. Each node's coupling to its own bank plates is 0.3 to 0.6 fF.
 
 ## Corrector model
 
-`gomsizer logen --characterise` runs every stage alone, between a shaping `pc8` fed by ideal square waves with set errors and the next `pc8` as its load. Each stage has a supply of its own, so its power is read directly. At each corner the runs are:
+`gomsizer logen --characterise` runs every stage alone, between a shaping stage fed by ideal square waves with set errors and a following stage as its load, all three of the candidate's size and in the same band. The stage has a supply of its own, so its power is read directly. Each run settles four periods and measures two at a 10 ps step. The candidates are L/S 3 with a 1 µm and a 2 µm unit. For each unit the runs are:
 
-- two error patterns at 432 and 864 MHz, which give the stage's transfer from the eight input errors to the eight output errors (a circulant matrix, fitted by least squares),
-- one pattern at 324 and 1080 MHz, for the locking range,
-- three mismatch samples at 432 and 864 MHz, which give the random error that the stage adds, after the fitted transfer of its own input errors is taken off.
+- at the six points (tt, ss_hot and ff_cold at 432 MHz in band 3 and at 864 MHz in band 0): two error patterns, which give the stage's transfer from the eight input errors to the eight output errors (a circulant matrix, fitted by least squares), one run with the divider's 45° step on the odd inputs for stage 1, and 20 mismatch samples, which give the random error that the stage adds after the fitted transfer of its own input errors is taken off,
+- at every band boundary in both bands, at ss_hot and ff_cold: the two error patterns, for lock and the transfer.
 
-A run counts as locked when no line moves by more than 0.2° between the two measured periods and no line is more than 10° off. The model refuses a frequency outside the locked range and interpolates between the fitted frequencies inside it.
+A run counts as locked when no line moves by more than 0.2° between the two measured periods and no line is more than 10° off. The fit refuses a point with fewer than 20 mismatch samples, and the model refuses a sigma that rests on fewer. All 324 runs locked.
 
-The prediction starts from stage 1's inputs: the divider's quadrature error, (d - 0.5) x 180° on the 90° and 270° outputs, and the 45° step of the odd inputs. It applies the transfer of each stage in turn and carries the covariance of the random errors, with each stage's own random error added. The last stage has the core stage's sizes and is read from its runs, and the line drivers correct nothing, so the model's last stage gives the lines. The model's limits are a worst residual of 0.15° over the three corners, both band edges and both duty-cycle ends, 1.2° at three sigma per line, and the LO's 9.27 mW at ff_cold and 864 MHz (the row `lo_power`) for the correctors that it counts.
+The prediction starts from stage 1's inputs: the divider's quadrature error, (d - 0.5) x 180° on the 90° and 270° outputs, and the 45° step of the odd inputs. It applies the transfer of each stage in turn, each stage at its own unit, and carries the covariance of the random errors, with each stage's own random error added. That gives each stage's share of the output variance after the correction of every stage behind it, so the random budget is split over the stages by their measured downstream correction. The line drivers add their own covariance and power, taken from the line-driver study at each point (doc/lodrv.md, 20 samples a point): the line error less the error of the ring node it reads. The HRR measure at each of the six points is HRR3 and HRR5 mean - 3σ from `lohrr.hrr_from_covariance` with that covariance, the predicted systematic error of each line at the worse duty-cycle end and 1 % path gain σ (10000 draws).
 
-No candidate meets all three (`gomsizer logen`, from the runs in sizing/logen_runs.json). N is held at 4 or fewer, for the device budget of one mismatch sample.
+The choice covers N from 2 to 4 and the unit of every stage, with units that never shrink along the cascade and at most two sizes (`pc8` and `pc8last`). It takes the least LO power at ff_cold and 864 MHz (stages and drivers) among the designs with an HRR measure of at least 39 dB at all six points and a residual of at most 0.15° at both duty-cycle ends, within the 9.27 mW that the block leaves the LO (row `lo_power`). Where none qualifies it takes the nearest: among the designs that meet the residual, the least power within 0.25 dB of the highest HRR measure. A quarter dB is well inside the model's own spread, since 20 samples leave each stage σ about 16 % uncertain.
 
-| N | L/S | unit | residual | random, 3 sigma | correctors at ff_cold |
-|---|---|---|---|---|---|
-| 4 | 3 | 1 µm | 0.197° | 3.78° | 18.17 mW |
-| 3 | 3 | 1 µm | 0.387° | 3.77° | 13.63 mW |
-| 4 | 3 | 0.5 µm | 0.386° | 4.49° | 8.88 mW |
-| 3 | 3 | 0.5 µm | 0.822° | 4.47° | 6.66 mW |
-| 4 | 2 | 0.5 µm | 2.356° | 3.81° | 6.73 mW |
+## Choice
 
-Without the drive stage, which corrected once more, every residual and random figure is larger than the first design's model gave. The tool's rule takes the design that misses the fewest limits, and that is now N = 3, L/S = 3 with a 0.5 µm unit, which meets only the power limit. We keep the committed N = 4, L/S = 3 with a 1 µm unit, which has the least residual and the least random error of the 0.5 and 1 µm candidates at four stages. The rule weighs a missed power limit like a missed HRR limit, so it cannot choose between these designs, and the choice moves to the band-tracking correctors, which are judged by HRR from the sampled covariance (doc/lohrr.md). tests/test_logen_runs.py keeps the committed-design check as a listed miss.
+No candidate meets the HRR measure, and none comes near the power (`gomsizer logen`, from sizing/logen_runs.json and sizing/lodrv_runs.json). The power is that of the corrector stages and the drivers at ff_cold and 864 MHz in band 0:
 
-The model's random sigma of one stage and its power are checked against the mismatch study of doc/lodrv.md, a second simulation in which one `pc8` with mismatch follows a stage without it (tests/test_logen_runs.py).
-
-## Phase-correction table
-
-The table comes from transistor-level runs of the committed cascade on the schematic (`gomsizer logen --cascade`): `div2`, four corrector stages and `lodrv` into 303.8 fF a line, from a supply ramped from 0 V with twelve periods settled and two measured, the LO reference at each duty-cycle end. The input column is the divider's measured quadrature error, each stage column the largest error of its eight nodes, and the last column that of the lines. The model's prediction is printed beside each run, and the drivers take the last stage's error to the lines in it. The 52 % runs agree with the 48 % runs to 0.001°, apart from the sign of the input, so only 48 % is shown. The supply is that of the whole chain.
-
-| corner, f_LO | | input | stage 1 | stage 2 | stage 3 | stage 4 | lines | supply |
-|---|---|---|---|---|---|---|---|---|
-| tt, 432 MHz | run | -3.57 | 3.52 | 0.57 | 0.32 | 0.11 | 0.17 | 15.11 mW |
-| | model | -3.60 | 3.25 | 0.39 | 0.10 | 0.03 | 0.03 | |
-| tt, 864 MHz | run | -3.64 | 3.95 | 0.50 | 0.19 | 0.06 | 0.07 | 18.23 mW |
-| | model | -3.60 | 4.37 | 0.55 | 0.14 | 0.04 | 0.04 | |
-| ss_hot, 432 MHz | run | -3.57 | 1.24 | 0.67 | 0.24 | 0.08 | 0.09 | 8.36 mW |
-| | model | -3.60 | 1.12 | 0.54 | 0.24 | 0.11 | 0.11 | |
-| ss_hot, 864 MHz | run | -3.74 | 3.07 | 0.48 | 0.08 | 0.01 | 0.01 | 12.28 mW |
-| | model | -3.60 | 3.64 | 0.60 | 0.10 | 0.02 | 0.02 | |
-| ff_cold, 432 MHz | run | -3.55 | 1.41 | 0.92 | 0.40 | 0.18 | 0.38 | 27.71 mW |
-| | model | -3.60 | 1.66 | 0.86 | 0.38 | 0.19 | 0.19 | |
-| ff_cold, 864 MHz | run | -3.55 | 1.19 | 0.59 | 0.24 | 0.09 | 0.12 | 29.01 mW |
-| | model | -3.60 | 1.19 | 0.52 | 0.20 | 0.07 | 0.07 | |
-
-The residual meets 0.15° on the schematic everywhere but at tt and ff_cold at 432 MHz. There the drivers add to the last stage's error (0.11° to 0.17° and 0.18° to 0.38°), because the ring nodes are slow at 432 MHz (200 ps from 20 to 80 %, doc/lodrv.md) and unlike in shape, so identical first inverters switch them at different points. Stage 1 takes its own runs with the 45° step, because that step is far outside the range in which the fitted transfer holds.
-
-On the extracted cells (signoff's corrector benches, 48 %, from a supply ramped from 0 V with twelve periods settled, `signoff run signoff/hrm6p.toml` in the CI run of commit 50f9ad7) the cascade locks at every corner and band edge:
-
-| bench | | tt | ss_hot | ff_cold |
+| N | units | HRR measure, worst point | residual | power |
 |---|---|---|---|---|
-| `corrector_hi`, 864 MHz | worst line | 0.202° | 0.117° | 0.148° |
-| | supply | 17.84 mW | 12.46 mW | 27.81 mW |
-| `corrector_lo`, 432 MHz | worst line | 0.130° | 0.209° | 0.250° |
-| | supply | 14.49 mW | 8.15 mW | 26.01 mW |
+| 2 | 1/1 µm | 29.71 dB | 1.283° | 19.56 mW |
+| 3 | 1/1/1 µm | 31.89 dB | 0.327° | 24.07 mW |
+| 3 | 1/1/2 µm | 31.98 dB | 0.338° | 28.84 mW |
+| 4 | 1/1/1/1 µm | 31.94 dB | 0.108° | 28.59 mW |
+| 4 | 1/1/1/2 µm | 32.05 dB | 0.117° | 33.35 mW |
+| 4 | 1/1/2/2 µm | 32.05 dB | 0.126° | 38.11 mW |
+| 4 | 2/2/2/2 µm | 32.05 dB | 0.111° | 47.64 mW |
 
-The row `lo_power` fails at 27.81 mW against 9.27 mW (pending `hrm6p:spec:lo_power`). The first layout of `pc8` put 41.6 fF of wiring on each output, and with it the extracted cascade did not lock at ss_hot and 864 MHz. The present layout has 22.2 to 22.4 fF (see the corrector layout above). With a 4 x 1 µm first inverter in `lodrv` the extracted last stage did not lock at ss_hot and 864 MHz either (doc/lodrv.md).
+The rows above are the trade-off that the candidates span (each is beaten by no other on both the HRR measure and power), and the largest design. The nearest design is the committed one, N = 4, L/S 3 and a 1 µm unit in every stage: it meets the residual at 0.108°, and every larger design gains at most 0.11 dB for 4.8 mW or more. The figures at the six points, at the worse duty-cycle end, are:
 
-## Planted fault
+| corner | f_LO | band | σ a line | σ a quad | HRR3 | HRR5 | residual | drivers' share of the line variance |
+|---|---|---|---|---|---|---|---|---|
+| tt | 432 MHz | 3 | 0.469° | 0.355° | 35.66 dB | 35.34 dB | 0.108° | 0.63 |
+| tt | 864 MHz | 0 | 0.542° | 0.377° | 34.89 dB | 34.79 dB | 0.040° | 0.81 |
+| ss_hot | 432 MHz | 3 | 0.484° | 0.339° | 35.93 dB | 35.84 dB | 0.091° | 0.77 |
+| ss_hot | 864 MHz | 0 | 0.760° | 0.504° | 32.06 dB | 31.94 dB | 0.004° | 0.91 |
+| ff_cold | 432 MHz | 3 | 0.613° | 0.507° | 33.17 dB | 32.88 dB | 0.071° | 0.59 |
+| ff_cold | 864 MHz | 0 | 0.468° | 0.339° | 36.16 dB | 35.94 dB | 0.043° | 0.60 |
 
-`tests/faults/corrector_l_to_s.patch` draws and netlists the L-type inverter A3 of the last stage `pc8last` at the S-type size, a third of its width. It is a fault on the row `corrector_phase_hi`. In signoff's fault run on the extracted cells (CI run of commit 50f9ad7) the patched cascade puts its worst line at 15.8 to 18.6° over the three corners, against 3.6°, so the fault is caught at every corner.
+The drivers carry 59 to 91 % of the line variance, and the last stage nearly all of the rest (9 to 38 %); stages 1 and 2 carry under 1 %. With the drivers' own error left out, the same model gives the correctors alone 38.48 dB at their worst point (ff_cold, 432 MHz) for four 1 µm stages and 39.77 dB with a 2 µm last stage (33.35 mW), so band tracking brings the corrector chain to the HRR measure and the drivers keep the LO from it. The drivers' figures in the model come from the line-driver study, which ran them behind the corrector stages of the first design, without a band bank. The chain check below compares them with the present chain at one point.
 
-## Start-up
+The LO power misses by a factor of three. At ff_cold and 864 MHz each 1 µm stage draws 4.51 mW, most of it in the contention of its L-type and S-type inverters, which does not fall with frequency (the free-running pair above drew 8.80 mW in every band), and the drivers draw 10.53 mW. Four stages and the drivers alone take 28.59 mW of the 9.27 mW that the block's 20 mW leaves after the 9.73 mW of the paths. This is the second of the three recorded attempts that the plan asks for before a row may stand unmet. Its best figures are an HRR measure of 31.94 dB against 39 dB and 28.59 mW against 9.27 mW (model), with the residual met at the six points.
 
-`gomsizer logen --startup` runs log8 on the schematic with 30 periods at a 20 ps step, at ss_hot and 864 MHz, where the last stage carries the drivers nearest the top of its locking range, with the reference at 48 %. It starts once from a supply ramped from 0 V in 2 ns with no initial state, and once with every core stage set to the ring's own latched pattern (Y0..Y3 high, Y4..Y7 low, which every node's vote holds when the injection is absent).
+## Phase-correction tables
+
+The tables come from transistor-level runs of the committed cascade on the schematic (`gomsizer logen --cascade`): `div2`, four corrector stages and `lodrv` into 303.8 fF a line, in the band that the run names, from a supply ramped from 0 V with twelve periods settled and two measured at a 5 ps step. The input column is the divider's measured quadrature error, each stage column the largest error of its eight nodes, and the last column that of the lines. The model's prediction is printed beside each run at the six points, and the drivers take the last stage's error to the lines in it. The 52 % runs agree with the 48 % runs to 0.0001° apart from the sign of the input, so only 48 % is shown. The supply is that of the whole chain.
+
+| corner, f_LO, band | | input | stage 1 | stage 2 | stage 3 | stage 4 | lines | supply |
+|---|---|---|---|---|---|---|---|---|
+| tt, 432 MHz, 3 | run | -3.61 | 2.64 | 0.97 | 0.19 | 0.06 | 0.10 | 13.99 mW |
+| | model | -3.60 | 2.53 | 0.89 | 0.31 | 0.11 | 0.11 | |
+| tt, 864 MHz, 0 | run | -3.64 | 4.11 | 0.63 | 0.15 | 0.05 | 0.08 | 18.26 mW |
+| | model | -3.60 | 4.62 | 0.61 | 0.17 | 0.04 | 0.04 | |
+| ss_hot, 432 MHz, 3 | run | -3.61 | 4.89 | 1.20 | 0.32 | 0.09 | 0.12 | 8.57 mW |
+| | model | -3.60 | 5.37 | 1.28 | 0.33 | 0.09 | 0.09 | |
+| ss_hot, 864 MHz, 0 | run | -3.73 | 2.78 | 0.33 | 0.04 | 0.00 | 0.00 | 12.43 mW |
+| | model | -3.60 | 3.13 | 0.32 | 0.04 | 0.00 | 0.00 | |
+| ff_cold, 432 MHz, 3 | run | -3.58 | 2.98 | 0.89 | 0.25 | 0.09 | 0.14 | 24.98 mW |
+| | model | -3.60 | 2.80 | 0.68 | 0.24 | 0.07 | 0.07 | |
+| ff_cold, 864 MHz, 0 | run | -3.56 | 1.43 | 0.66 | 0.23 | 0.08 | 0.10 | 28.87 mW |
+| | model | -3.60 | 1.32 | 0.47 | 0.15 | 0.04 | 0.04 | |
+
+At every band boundary, in the band below and the band above, at ss_hot and ff_cold and 48 %:
+
+| boundary | band | corner | input | stage 1 | stage 2 | stage 3 | stage 4 | lines | supply |
+|---|---|---|---|---|---|---|---|---|---|
+| 516 MHz | 3 | ss_hot | -3.67 | 3.48 | 0.51 | 0.08 | 0.01 | 0.01 | 9.61 mW |
+| | 3 | ff_cold | -3.57 | 1.57 | 0.72 | 0.25 | 0.07 | 0.13 | 25.21 mW |
+| | 2 | ss_hot | -3.61 | 4.48 | 1.08 | 0.28 | 0.07 | 0.09 | 9.27 mW |
+| | 2 | ff_cold | -3.57 | 2.56 | 1.01 | 0.28 | 0.11 | 0.18 | 25.70 mW |
+| 593 MHz | 2 | ss_hot | -3.69 | 3.39 | 0.50 | 0.08 | 0.01 | 0.01 | 10.21 mW |
+| | 2 | ff_cold | -3.56 | 1.32 | 0.60 | 0.21 | 0.07 | 0.14 | 26.04 mW |
+| | 1 | ss_hot | -3.62 | 4.32 | 1.07 | 0.28 | 0.08 | 0.11 | 9.83 mW |
+| | 1 | ff_cold | -3.57 | 2.48 | 0.99 | 0.27 | 0.11 | 0.17 | 26.60 mW |
+| 695 MHz | 1 | ss_hot | -3.72 | 3.29 | 0.51 | 0.08 | 0.01 | 0.01 | 10.99 mW |
+| | 1 | ff_cold | -3.56 | 1.01 | 0.54 | 0.23 | 0.08 | 0.14 | 27.14 mW |
+| | 0 | ss_hot | -3.63 | 3.96 | 0.96 | 0.25 | 0.09 | 0.12 | 10.56 mW |
+| | 0 | ff_cold | -3.56 | 2.40 | 0.96 | 0.25 | 0.10 | 0.15 | 27.78 mW |
+
+Every run locks. The residual meets 0.15° at all six points (at most 0.14°, at ff_cold and 432 MHz), and at the boundaries everywhere but in the upper band at ff_cold (0.18° at 516 MHz in band 2, 0.17° at 593 MHz in band 1). Stage 1 has its own runs with the 45° step only at the six points, so the boundaries have no model row. The model follows the runs to within 0.51° at stage 1 and 0.21° at the later stages. At ff_cold the drivers add 0.02 to 0.07° to the last stage's error, which the model leaves out.
+
+## Device budget
+
+`gomsizer bands --sample` runs one mismatch sample (seed 1, tt, 48 %) of the chosen chain on the extracted cells: `div2`, three `pc8`, `pc8last` and `lodrv` as signoff extracted them (R and C), a 303.8 fF capacitor on each line, started from the stored state of its corner and band, one period settled and two measured at a 10 ps step. The runs went one at a time, with other simulations on the machine, so the CPU seconds are upper bounds.
+
+| f_LO | band | device instances | CPU s | drift |
+|---|---|---|---|---|
+| 432 MHz | 3 | 680 | 90.7 | 0.256° |
+| 864 MHz | 0 | 680 | 75.4 | 0.422° |
+
+The 680 devices are `div2` 24, four stages of 96 (64 inverter devices and the bank's 16 switches and 16 capacitors) and `lodrv` 272. The dummy correctors are left to `hrm6p`, as the plan allows, so they are not in the count. The average of 83.1 CPU s is seven times the 12 s for about 200 devices. No lever was taken this time: the bank, which the comparison above chose for its correction, added 128 devices, and the chain needs all four stages for the residual. The levers left are fewer, larger fingers in `lodrv` (272 of the devices, kept separate for matching), a bank of one capacitor a node, and a shorter settling. The stored states have no mismatch, so one settled period leaves the sample drifting by 0.26 to 0.42°, above the 0.2° that `mc` allows.
+
+`gomsizer bands --states` also timed a start-up of the same extracted chain from a supply ramped in 2 ns, 20 periods at a 20 ps step, at every point of the corrector and bands benches (sizing/bands_runs.json). These ran four at a time, 473 to 921 CPU s each. Every one locked but one, at ss_hot and 864 MHz in band 0, where the extracted rings could not follow: stage 2 counted 15 edges in 16 reference edges of stage 1, and the lines slipped by 23° between the last two periods.
+
+## Corrector and bands benches
+
+Both benches run under signoff as one command, `python -m gomsizer.bands`, on the extracted `div2`, `pc8`, `pc8last` and `lodrv` (R and C) with 303.8 fF a line and the reference at 48 %. Each run starts from the state stored for its corner, frequency and band (sizing/lo_states, the top-level nets at the end of the start-ups above, written by `gomsizer bands --states`), settles one period and measures two at a 10 ps step.
+
+| bench | points | corners |
+|---|---|---|
+| `corrector` | 432 MHz in band 3 and 864 MHz in band 0, the bands that the table gives there | tt, ss_hot, ff_cold |
+| `bands` | 516, 593 and 695 MHz, each in the band below and the band above | ss_hot, ff_cold |
+
+Each point prints `locked`, `phase_worst_deg` (the largest line error), `drift_deg` (the largest change of a line's error between the two measured periods), `slip_deg` (the change of the lines' mean phase against the divider's 0° output between the two periods), `quad_err_deg` and `power_uw`. A point is locked when every line is within 10° of its place and both the drift and the slip are under 1°. The drift removes the mean of the eight lines, so a cascade that runs at its own frequency with its phases in order shows only in the slip (finding 20 of doc/design_review.rst).
+
+| row | figure | limit |
+|---|---|---|
+| `corrector_lock_hi`, `_lo`, `bands_lock_*` | locked | 1 |
+| `corrector_phase_hi`, `_lo`, `bands_phase_*` | largest line error | 3.6° |
+| `corrector_drift_hi`, `_lo`, `bands_drift_*` | drift | 0.2° |
+| `corrector_residual_hi`, `_lo`, `bands_residual_*` | largest line error, stretch | 0.15° |
+| `lo_power` | supply of the chain at ff_cold and 864 MHz | 9.27 mW |
+
+The figures below are from `signoff run signoff/hrm6p.toml -v -j 6` on a copy of the tree as committed in this change (before the fault row moved to `corrector_phase_lo`).
+
+| `corrector` | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 432 MHz, band 3: largest line error | 0.096° | 0.180° | 0.209° |
+| drift, slip | 0.010°, 0.002° | 0.013°, 0.022° | 0.024°, 0.008° |
+| supply | 13.68 mW | 8.56 mW | 23.86 mW |
+| 864 MHz, band 0: largest line error | 0.323° | not locked (8.88°) | 0.253° |
+| drift, slip | 0.031°, 0.011° | 18.12°, 91.0° | 0.045°, 0.008° |
+| supply | 18.07 mW | 10.41 mW | 27.73 mW |
+
+At ss_hot and 864 MHz in band 0 the extracted cascade does not lock: the rows `corrector_lock_hi`, `corrector_phase_hi` and `corrector_drift_hi` fail there (pending). The schematic locks at that point (stage runs, cascade runs and the start-up above), so the extracted wiring takes the rings past the edge of their locking range. The bank added about 5 fF of track wiring to every ring node and its open switches slow band 0 by about 3 %, and with the first layout of `pc8` (41.6 fF a node) the extracted cascade of the first design did not lock there either. The residual misses 0.15° at 864 MHz at tt and ff_cold and at 432 MHz at ss_hot and ff_cold (stretch rows), and `lo_power` misses at 27.73 mW against 9.27 mW.
+
+| `bands`, worst of ss_hot and ff_cold | 516 MHz, band 3 | 516, 2 | 593, 2 | 593, 1 | 695, 1 | 695, 0 |
+|---|---|---|---|---|---|---|
+| locked | both | both | both | both | both | both |
+| largest line error | 0.176° | 0.181° | 0.132° | 0.200° | 0.252° | 0.207° |
+| drift | 0.040° | 0.022° | 0.036° | 0.026° | 0.010° | 0.052° |
+
+Every boundary locks in both bands at both corners, with the largest line error at most 0.252° against 3.6°, so the bands overlap. The residual (stretch) is met only at 593 MHz in band 2.
+
+The corrector bench takes about 2 to 3 minutes a point and the bands bench about 2.5 minutes a point on one core, so the two add about 45 core-minutes to CI, against about 29 for the two ramped corrector benches that they replace.
+
+## Start-up on the schematic
+
+`gomsizer logen --startup` runs log8 on the schematic with 30 periods at a 20 ps step, at ss_hot and 864 MHz in band 0, where the rings run furthest below the injected frequency, with the reference at 48 %. It starts once from a supply ramped from 0 V in 2 ns with no initial state, and once with every core stage set to the ring's own latched pattern (Y0..Y3 high, Y4..Y7 low, which every node's vote holds when the injection is absent).
 
 | start | lock | periods until every line is within 10° | worst line | drift |
 |---|---|---|---|---|
-| power-up | locked, phases in order | 5 | 0.107° | 0.025° |
-| latched ring | locked, phases in order | 2 | 0.107° | 0.025° |
+| power-up | locked, phases in order | 8 | 0.092° | 0.027° |
+| latched ring | locked, phases in order | 2 | 0.095° | 0.024° |
 
-The same command writes the stored locked states of tt at both band edges (sizing/lo_states), taken at a whole number of reference periods. The start-up bench at every corner and band edge stays pending.
+On the extracted cells the same point does not lock (the device budget above). The start-up bench in every band from every latched pattern stays pending.
 
-## One timed mismatch sample
+## Planted fault
 
-`gomsizer logen --sample` runs the LO part of one mismatch sample (seed 1, tt, 48 %): log8 with a 303.8 fF capacitor on each line, started from the stored state, one period settled and two measured. It holds 680 device instances (div2 24, three `pc8` 192, `pc8last` 64, `lodrv` 272 and the two dummies 128). Only the schematic was timed, because log8 has no layout.
+`tests/faults/corrector_l_to_s.patch` draws and netlists the L-type inverter A3 of the last stage `pc8last` at the S-type size, a third of its width. It is a fault on the row `corrector_phase_hi`, which the corrector bench now holds. @@FAULT@@
 
-| f_LO | CPU s at 5 ps | at 2.5 ps | at 10 ps | largest phase change at 2.5 / 10 ps | drift |
-|---|---|---|---|---|---|
-| 432 MHz | 53.5 | 109.5 | 33.9 | 0.004 / 0.029° | 0.181° |
-| 864 MHz | 27.4 | 47.0 | 24.9 | 0.006 / 0.034° | 0.383° |
-
-The average of both band edges is 40.5 CPU s at 5 ps and 29.4 s at 10 ps, against 12 s. Another simulation ran on the machine at the same time, so the figures are upper bounds. A 10 ps step moves no phase by more than 0.034°, inside 0.05°. The dummies hold a fifth of the devices and switch nothing. At 864 MHz the sample drifts by 0.383°, above the 0.2° that mc allows, because the stored state has no mismatch and one settled period is not enough.
+A fault in the band bank was tried on the schematic only: with both band switches of node Y0 in `pc8last` held off, the cascade put its worst line at 6.11° at ss_hot and 432 MHz in band 3, and with only the bit-1 switch held off at 2.68° at tt. It is not a patch yet, because the layout script takes every node's bank alike (pending `gomsizer:fault_band_bank`).
 
 ## Misses
 
-- LO power: 27.81 mW at ff_cold and 864 MHz on the extracted cells against 9.27 mW (pending `hrm6p:spec:lo_power`, `gomsizer:lo_power`).
-- Random error: HRR mean - 3σ of 25.6 to 34.3 dB from the line errors of the last two stages and the drivers, against 39 dB (doc/lodrv.md, pending `gomsizer:lo_random`).
-- Residual: 0.38° at ff_cold and 432 MHz on the schematic, and 0.12 to 0.25° on the extracted cells (pending `gomsizer:lo_residual`).
-- The chooser's rule of fewest missed limits no longer picks the committed design (tests/test_logen_runs.py keeps that check as a listed miss).
-- One sample takes 40.5 CPU s against 12 s on the schematic, and drifts by 0.38° at 864 MHz (pending `gomsizer:mc_budget`).
-- The extracted cells add wiring to every ring node, so the extracted rings run slower than the schematic ones. The model and the choice rest on schematic runs.
-- The model's stage sigmas come from three samples a point. At ff_cold and 432 MHz the model gives 1.237° a stage against 0.750° from the study's 20 samples (a listed miss in tests/test_logen_runs.py).
+- HRR measure: the model gives 31.94 dB at worst against 39 dB, and the chain check 32.87 dB at ff_cold and 432 MHz; the drivers carry most of the line error (pending `gomsizer:lo_random`). This is the second of the three recorded attempts.
+- LO power: 27.73 mW at ff_cold and 864 MHz on the extracted cells against 9.27 mW (pending `hrm6p:spec:lo_power`, `gomsizer:lo_power`).
+- Lock: the extracted cascade does not lock at ss_hot and 864 MHz in band 0 (pending `hrm6p:spec:corrector_lock_hi`, `_phase_hi`, `_drift_hi`).
+- Residual: met on the schematic at the six points, missed at two boundaries on the schematic and on the extracted cells (pending `gomsizer:lo_residual`, `hrm6p:spec:lo_residual`).
+- One extracted sample takes 83.1 CPU s against 12 s (pending `gomsizer:mc_budget`).
+- The model's drivers come from the study of the first design's chain, checked with the present chain at one point only (pending `gomsizer:driver_term`).
+- The model fits the stages with a following stage of the same size as their load, so a taper's first large stage sees a smaller load in the model than in the cascade. The chosen design does not taper.
+- Stage 1 has its own runs only at the six points, so the model predicts no residual at the band boundaries; the cascade runs and the bands bench give it there.
+- No planted fault guards the band bank (pending `gomsizer:fault_band_bank`).
 - log8 has no layout, so its dummy correctors are not drawn or checked (pending `gomsizer:log8_layout`, `gomsizer:check_log8`).
