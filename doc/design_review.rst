@@ -118,7 +118,7 @@ These cases were found while the divider, the corrector stages and the drive sta
      - The drive stage, fed straight from the last core stage, carries 362.4 fF a line and cannot follow its injection at ss_hot and 864 MHz: without mismatch the worst line sits 84° off, and the stage runs of ``pc8d`` behind a plain ``pc8`` do not lock there.
      - high
      - Eight two-inverter line buffers (``lobuf``) drive the injection inputs of the drive stage, so the buffers sit inside the last correction.
-     - ``gomsizer logen --drivers`` (lock check at ss_hot and 864 MHz), the ``corrector_hi`` rows.
+     - ``gomsizer logen --drivers`` (lock check at ss_hot and 864 MHz), then the rows of the corrector bench at 864 MHz.
    * - 2
      - Every inverter of a corrector stage conducts against at least one other during part of each edge. The drive stage, sized for the line load, draws 24.0 mW at ff_cold and 864 MHz on its own, three times the plan's 8 mW for the whole LO generator.
      - high
@@ -128,7 +128,7 @@ These cases were found while the divider, the corrector stages and the drive sta
      - The corrector stages were sized on schematic netlists that carry no drain and source areas. With the first ``pc8`` layout each extracted output carried 41.6 fF of wiring and its drain areas besides, the ring slowed down, and the cascade at ss_hot and 864 MHz did not lock (105.6° worst line, 16.6° of drift, still unlocked after 30 periods), although the schematic locks there with 0.005°.
      - high
      - The phase tracks of ``pc8`` lost their shields and the gates cross on Metal3, which brings the wiring down to 22.2 to 22.4 fF a phase, and the extracted cascade locks at every corner. The schematic netlists still carry no drain areas, so the model rests on a faster ring than the extracted one.
-     - The ``corrector_hi`` and ``corrector_lo`` rows.
+     - The rows of the corrector bench. With the band bank the tracks grew to 27.2 to 28.0 fF a phase, and the extracted cascade again does not lock at ss_hot and 864 MHz in band 0: pending ``hrm6p:spec:corrector_lock_hi``.
 
 Review of the changes for the LO reference, start-up, the DC method, the run-time budgets and the optimiser
 -----------------------------------------------------------------------------------------------------------
