@@ -193,7 +193,7 @@ These cases were found in the plan after its first LO design missed its budgets.
      - The halving of the ``mc`` cost by a 10 ps step was measured on the schematic; on the extracted cascade it saves a third, so 300 devices average about 18 s a sample and 240 samples take 73 core-minutes against 48.
      - medium
      - The instance cap is about 200 at 10 ps, and one extracted sample and one ``startup`` run are timed before N, the stage sizes and the finger counts are fixed.
-     - ``log8`` now holds 680 device instances, 272 of them in ``lodrv``, whose fingers are separate instances for matching (doc/lodrv.md). No extracted sample is timed yet: pending ``gomsizer:mc_budget``, ``gomsizer:log8_layout``.
+     - One mismatch sample of the chosen chain on the extracted cells (680 device instances, 272 of them in ``lodrv``, whose fingers are separate instances for matching, and 128 in the band banks) takes 90.7 and 75.4 CPU s at 432 and 864 MHz, against 12 s (``gomsizer bands --sample``, doc/logen.md). No lever was taken yet: pending ``gomsizer:mc_budget``, ``gomsizer:log8_layout``.
    * - 17
      - With 1 % path gain σ and 0.15° of residual, 1.15° a line gives HRR3 39.1 dB for independent lines but 36.3 dB when lines k and k + 4 move together, as they do at ff_cold and 432 MHz.
      - high
