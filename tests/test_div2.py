@@ -4,10 +4,13 @@ import tomllib
 
 import pytest
 
-from gomsizer import postgain
 from gomsizer.kit import open_kit
-from gomsizer.netlist import (DIV2_HALVES, NetlistError, load_div2, render_div2, render_div2_bench,
+from gomsizer.netlist import NetlistError
+from gomsizer.lo.structure import load_div2
+from gomsizer.lo.cells import (DIV2_HALVES, render_div2, render_div2_bench,
                               write_div2)
+from gomsizer import postgain
+from gomsizer.corners import read_corners
 from gomsizer.postgain import parse_figures
 from gomsizer.spice import run
 
@@ -174,7 +177,7 @@ def test_write_div2_puts_cell_and_bench_apart(tmp_path):
 # SIMULATION AGAINST HAND
 
 def simulate(cell_text, bench_text, corner, folder, name):
-    corners = postgain.read_corners(REPO / "signoff" / "hrm6p.limits.toml")
+    corners = read_corners(REPO / "signoff" / "hrm6p.limits.toml")
     deck = postgain.corner_deck(bench_text, cell_text, corners[corner])
     log = run(deck, open_kit(), folder, name=name).log
     return parse_figures(log, FIGURES, source=f"div2 bench at {corner}")

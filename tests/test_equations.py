@@ -5,11 +5,13 @@ import numpy as np
 import pytest
 
 from gomsizer.equations import (
-    PRE_6P, PRE_14P, POST_6P, POST_14P, SEGMENT_UNITS, SQRT2, Draws, EquationError, Spread, Surd, agreement,
-    at_printed_precision, bilinear_form, check_weights, composite, divider_outputs, equation,
-    first_order_power, hrr_db, larger, larger_magnitude, line_count, lo_loads, monte_carlo, parse_weights,
-    fig7_phase, phase_for_floor, residue, resultant, rppd_fault, sample_sidebands, segment_cut_gains, sidebands,
-    skew_lines, structure_paths, table1_db, table1_power, two_stage_paths, worst_harmonic,
+    PRE_6P, PRE_14P, POST_6P, POST_14P, SEGMENT_UNITS, SQRT2, EquationError, Surd, agreement, at_printed_precision,
+    bilinear_form, check_weights, composite, equation, fig7_phase, hrr_db, larger, line_count, lo_loads,
+    parse_weights, residue, resultant, sidebands, table1_db, table1_power, two_stage_paths, worst_harmonic,
+)
+from gomsizer.montecarlo import (
+    Draws, Spread, divider_outputs, first_order_power, larger_magnitude, monte_carlo, phase_for_floor, rppd_fault,
+    sample_sidebands, segment_cut_gains, skew_lines, structure_paths,
 )
 
 

@@ -6,11 +6,14 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from gomsizer import logen, lodrv
+from gomsizer.corners import read_corners
 from gomsizer.kit import open_kit
-from gomsizer.logen import LogenError
-from gomsizer.netlist import NetlistError, lodrv_sizes, render_log8, render_lodrv, render_lodrv_bench
-from gomsizer.postgain import read_corners
+from gomsizer.lo import cells, decks, drivers as lodrv, structure
+from gomsizer.lo import model as corrector
+from gomsizer.lo.cells import render_log8, render_lodrv, render_lodrv_bench
+from gomsizer.lo.structure import LogenError, lodrv_sizes
+from gomsizer.netlist import NetlistError
+from gomsizer.spice import printed
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -76,7 +79,7 @@ def test_the_bench_drives_input_k_half_a_period_from_output_k():
     assert delays["VIN4"] == pytest.approx(0.0, abs=1e-15)
     assert delays["VIN0"] == pytest.approx(period / 2, rel=1e-6)
     assert delays["VIN1"] - delays["VIN0"] == pytest.approx(period / 8, rel=1e-5)
-    assert f"cline={logen.LINE_LOAD_F * 1e15:g}f" in bench
+    assert f"cline={structure.LINE_LOAD_F * 1e15:g}f" in bench
 
 
 # STUDY FIGURES
@@ -86,7 +89,7 @@ def test_the_correction_fit_finds_the_transfer_of_a_known_stage():
     before = generator.normal(0, 0.5, (40, 8))
     column = np.zeros(8)
     column[0], column[1], column[7] = 0.3, 0.1, 0.1
-    after = np.array([logen.circulant(column) @ row for row in before]) + generator.normal(0, 0.01, (40, 8))
+    after = np.array([corrector.circulant(column) @ row for row in before]) + generator.normal(0, 0.01, (40, 8))
     found, passed = lodrv.correction(before, after)
     assert np.allclose(found, column, atol=0.01)
     assert passed.std() == pytest.approx((after - after.mean(axis=0)).std(), rel=0.05)
@@ -155,7 +158,7 @@ def first_inverter_sigma(tmp_path, ramp):
     corner = read_corners(ROOT / "signoff" / "hrm6p.limits.toml")["tt"]
     copies = 40
     log = run_log(lodrv.first_inverter_deck(SECTION, corner, 1, copies, ramp), tmp_path, "first")
-    delays = np.array([logen.read_measure(log, f"delay{copy}") for copy in range(copies)])
+    delays = np.array([printed(log, f"delay{copy}") for copy in range(copies)])
     fingers, n_width, p_width = lodrv_sizes(SECTION)[1][0]
     coefficients = lodrv.threshold_coefficients(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2")
     sigma_v = lodrv.threshold_sigma(coefficients, n_width / 1000, p_width / 1000, SECTION["lodrv"]["length_um"],
@@ -190,18 +193,17 @@ def test_first_inverter_sigma_within_the_threshold_term(slow_ramp):
                                       "give 2.13 times sigma_Vth / slew at tt; the current factor of the two 1 um "
                                       "fingers also moves the output edge")
 def test_first_inverter_sigma_at_the_node_slew(tmp_path):
-    measured, predicted = first_inverter_sigma(tmp_path, logen.NODE_EDGE_S / 0.6)
+    measured, predicted = first_inverter_sigma(tmp_path, structure.NODE_EDGE_S / 0.6)
     assert 1 / 1.5 < measured / predicted < 1.5
 
 
 # SUPPLY AGAINST C V^2 F
 
 def bench_deck(corner, line_load):
-    from gomsizer.netlist import render_lodrv
-    bench = render_lodrv_bench(SECTION).replace(f"cline={logen.LINE_LOAD_F * 1e15:g}f", f"cline={line_load:g}")
+    bench = render_lodrv_bench(SECTION).replace(f"cline={structure.LINE_LOAD_F * 1e15:g}f", f"cline={line_load:g}")
     title, _, body = bench.partition("\n")
-    header = logen.corner_header(title, corner)
-    cell = logen.bare(render_lodrv(SECTION))
+    header = decks.corner_header(title, corner)
+    cell = cells.bare(render_lodrv(SECTION))
     return "\n".join(header) + "\n" + cell + "\n" + body
 
 
@@ -209,16 +211,16 @@ def test_the_supply_grows_by_c_v2_f_of_the_line_load(tmp_path):
     corner = read_corners(ROOT / "signoff" / "hrm6p.limits.toml")["tt"]
     extra = 100e-15
     powers = []
-    for load in (logen.LINE_LOAD_F, logen.LINE_LOAD_F + extra):
+    for load in (structure.LINE_LOAD_F, structure.LINE_LOAD_F + extra):
         log = run_log(bench_deck(corner, load), tmp_path, "supply")
-        powers.append(logen.read_measure(log, "power_uw") * 1e-6)
+        powers.append(printed(log, "power_uw") * 1e-6)
     # hand calculation: eight lines, each charged from VDD once a period
     expected = 8 * extra * corner.vdd ** 2 * 864e6
     print(f"lodrv supply {powers[0] * 1e3:.3f} mW, {powers[1] * 1e3:.3f} mW with 100 fF more a line: "
           f"{(powers[1] - powers[0]) * 1e3:.4f} mW against {expected * 1e3:.4f} mW")
     assert powers[1] - powers[0] == pytest.approx(expected, rel=0.05)
     # the lines alone draw C V^2 f; the chain's own gates and drains come on top
-    assert 8 * logen.LINE_LOAD_F * corner.vdd ** 2 * 864e6 < powers[0]
+    assert 8 * structure.LINE_LOAD_F * corner.vdd ** 2 * 864e6 < powers[0]
 
 
 # STUDY DECK

@@ -8,7 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from gomsizer.netlist import lodrv_sizes, render_lodrv
+from gomsizer.lo.cells import render_lodrv
+from gomsizer.lo.structure import lodrv_sizes
 from conftest import REPO, build_layout
 
 BUILDER = REPO / "layout" / "lodrv.py"

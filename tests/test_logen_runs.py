@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gomsizer import lodrv, logen, lohrr
+from gomsizer.lo import bands, choice, drivers as lodrv, hrr as lohrr, report, runfiles, runs
+from gomsizer.lo import model as corrector
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "sizing" / "logen_runs.json"
@@ -14,12 +15,12 @@ CHECK_POINT = ("ff_cold", 432e6)
 
 @pytest.fixture(scope="module")
 def document():
-    return logen.load_runs(RUNS)
+    return runfiles.load_runs(RUNS)
 
 
 @pytest.fixture(scope="module")
 def model(document):
-    return logen.fit(document["stage_runs"])
+    return corrector.fit(document["stage_runs"])
 
 
 @pytest.fixture(scope="module")
@@ -29,22 +30,23 @@ def section():
 
 @pytest.fixture(scope="module")
 def drivers():
-    return logen.load_drivers(ROOT / logen.DRIVER_RUNS)
+    path = ROOT / lodrv.DEFAULT_RUNS
+    return corrector.driver_points(lodrv.load_runs(path), path)
 
 
 @pytest.fixture(scope="module")
 def choices(model, section, drivers):
-    return [logen.assess(model, design, drivers) for design in logen.candidates(model, section["bands"])]
+    return [choice.assess(model, design, drivers) for design in choice.candidates(model, section["bands"])]
 
 
 def test_the_committed_design_is_the_choice(choices, section):
-    assert logen.choose(choices).design == logen.design_of(section)
+    assert choice.choose(choices).design == choice.design_of(section)
 
 
 def test_every_fitted_sigma_rests_on_20_samples(model):
     sampled = [point for key, point in model.items() if key[0] == "pc8" and point.samples]
     assert len(sampled) == 2 * 6  # two units at the six points
-    assert all(point.samples >= logen.FIT_SAMPLES for point in sampled)
+    assert all(point.samples >= corrector.FIT_SAMPLES for point in sampled)
 
 
 def test_every_stage_locks_at_every_fitted_point(model):
@@ -53,33 +55,33 @@ def test_every_stage_locks_at_every_fitted_point(model):
 
 def test_the_model_reproduces_the_runs_it_was_fitted_on(document, model):
     for record in document["stage_runs"]:
-        if record["seed"] or record["pattern"] not in logen.FIT_PATTERNS:
+        if record["seed"] or record["pattern"] not in runs.FIT_PATTERNS:
             continue
-        point = model[logen.point_key(record)]
-        predicted = logen.centre(point.transfer() @ logen.centre(record["input_deg"]))
-        assert np.max(np.abs(predicted - logen.centre(record["output_deg"]))) < 0.1
+        point = model[corrector.point_key(record)]
+        predicted = corrector.centre(point.transfer() @ corrector.centre(record["input_deg"]))
+        assert np.max(np.abs(predicted - corrector.centre(record["output_deg"]))) < 0.1
 
 
 def test_the_table_starts_from_the_divider_quadrature_error(document, model, section):
     runs = document["cascade_runs"]
-    rows = logen.table_rows(model, logen.design_of(section), runs)
-    for corner in logen.MODEL_CORNERS:
-        for freq in logen.BAND_HZ:
+    rows = report.table_rows(model, choice.design_of(section), runs)
+    for corner in choice.MODEL_CORNERS:
+        for freq in bands.BAND_HZ:
             pair = {r["duty"]: r for r in runs if r["corner"] == corner and r["freq_hz"] == freq}
             low, high = pair[0.48]["quad_err_deg"], pair[0.52]["quad_err_deg"]
             # hand calculation: (d - 0.5) x 180 deg, so -3.6 and +3.6
             assert -4.2 < low < -3.0 and 3.0 < high < 4.2
     for record, model_errors in rows:
-        if record["freq_hz"] in logen.BAND_HZ:
-            assert model_errors[0] == pytest.approx(logen.divider_error(record["duty"]))
+        if record["freq_hz"] in bands.BAND_HZ:
+            assert model_errors[0] == pytest.approx(corrector.divider_error(record["duty"]))
         else:
             assert model_errors is None  # no stage-1 run at a boundary
 
 
 def test_every_boundary_has_its_cascade_runs_in_both_bands(document, section):
     runs = {(r["corner"], r["freq_hz"], r["band"]) for r in document["cascade_runs"]}
-    for freq, lower, upper in logen.boundaries(section["bands"]):
-        for corner in logen.BOUNDARY_CORNERS:
+    for freq, lower, upper in bands.boundaries(section["bands"]):
+        for corner in choice.BOUNDARY_CORNERS:
             assert {(corner, freq, lower), (corner, freq, upper)} <= runs
 
 
@@ -87,7 +89,7 @@ def test_the_model_against_a_cascade_run_it_was_not_fitted_on(document, model, s
     # the transistor-level cascade at tt, 864 MHz and 48 %: no stage run saw the divider or the whole chain
     record = next(r for r in document["cascade_runs"]
                   if r["corner"] == "tt" and r["freq_hz"] == 864e6 and r["duty"] == 0.48)
-    prediction = logen.predict(model, logen.design_of(section), "tt", 864e6, 0.48, quadrature=record["quad_err_deg"])
+    prediction = corrector.predict(model, choice.design_of(section), "tt", 864e6, 0.48, quadrature=record["quad_err_deg"])
     for predicted, measured in zip(prediction.errors[1:], record["stage_err_deg"]):
         assert predicted == pytest.approx(measured, rel=0.25, abs=0.02)
 
@@ -109,9 +111,9 @@ def chain():
 def chain_covariance(model, section, drivers, plain):
     """The model's line covariance behind the study's input: two stages of the design and the drivers."""
     corner, freq = CHECK_POINT
-    band = logen.band_for(freq, section["bands"])
-    design = logen.design_of(section)
-    points = [logen.stage_point(model, "pc8", corner, logen.stage_key(design, unit), freq, band)
+    band = bands.band_for(freq, section["bands"])
+    design = choice.design_of(section)
+    points = [corrector.stage_point(model, "pc8", corner, corrector.stage_key(design, unit), freq, band)
               for unit in design["units"][-2:]]
     projector = np.eye(8) - np.ones((8, 8)) / 8
     covariance = np.zeros((8, 8))
@@ -134,10 +136,10 @@ def test_the_hrr_measure_against_the_equation_layer_on_the_chain_samples(model, 
     samples, plain = chain
     errors = np.array([r["errors_deg"] for r in samples])
     residual = plain["errors_deg"]
-    from_samples = lohrr.hrr_from_samples(errors, residual_deg=residual, sigma_a=logen.GAIN_SIGMA,
-                                          draws=logen.HRR_DRAWS).worst()[1]
+    from_samples = lohrr.hrr_from_samples(errors, residual_deg=residual, sigma_a=choice.GAIN_SIGMA,
+                                          draws=choice.HRR_DRAWS).worst()[1]
     from_model = lohrr.hrr_from_covariance(chain_covariance(model, section, drivers, plain), residual_deg=residual,
-                                           sigma_a=logen.GAIN_SIGMA, draws=logen.HRR_DRAWS).worst()[1]
+                                           sigma_a=choice.GAIN_SIGMA, draws=choice.HRR_DRAWS).worst()[1]
     print(f"ff_cold, 432 MHz: HRR measure {from_model:.2f} dB from the model, {from_samples:.2f} dB from the samples")
     assert from_model == pytest.approx(from_samples, abs=2.0)
 
@@ -147,8 +149,8 @@ def test_the_model_stage_power_against_the_chain(model, section, chain):
     # injection inverters of a following pc8 that the model's runs had
     samples, plain = chain
     corner, freq = CHECK_POINT
-    design = logen.design_of(section)
-    predicted = logen.stage_point(model, "pc8", corner, logen.stage_key(design, design["units"][-1]), freq,
-                                  logen.band_for(freq, section["bands"])).power_uw
+    design = choice.design_of(section)
+    predicted = corrector.stage_point(model, "pc8", corner, corrector.stage_key(design, design["units"][-1]), freq,
+                                  bands.band_for(freq, section["bands"])).power_uw
     print(f"{corner}, {freq / 1e6:g} MHz: model {predicted:.0f} uW a stage, last stage in the chain {plain['last_uw']:.0f} uW")
     assert predicted == pytest.approx(plain["last_uw"], rel=0.15)

@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from gomsizer import lohrr
-from gomsizer.equations import EquationError, Spread, first_order_power, power_db, sidebands, structure_paths
-from gomsizer.lohrr import (Harmonic, LoHrr, LohrrError, check_covariance, circulant, duty_residual,
+from gomsizer.lo import hrr as lohrr
+from gomsizer.equations import EquationError, power_db, sidebands
+from gomsizer.montecarlo import Spread, first_order_power, structure_paths
+from gomsizer.lo.hrr import (Harmonic, LoHrr, LohrrError, check_covariance, circulant, duty_residual,
                             hrr_from_covariance, hrr_from_samples, least_group, line_statistics, pair_covariance,
                             parse_residual, read_run_file)
 

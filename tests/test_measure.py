@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from gomsizer import lophases, measure
+from gomsizer import measure
+from gomsizer.lo import bench
+from gomsizer.lo.structure import DIVIDER, probe_names
 from gomsizer.measure import MeasureError
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
@@ -75,7 +77,7 @@ def test_seven_lines_fail():
         measure.phase_errors([0] * 7)
 
 
-# CORRECTOR BENCH POST SCRIPT
+# CORRECTOR BENCH FIGURES
 
 def write_run(path, time, waves):
     rows = [" ".join(f"{t:.6e} {wave[i]:.6e}" for wave in waves) for i, t in enumerate(time)]
@@ -88,44 +90,125 @@ def bench_waves(time, quadrature, last_errors, stages=1):
     return divider + cascade + lines(time, last_errors)
 
 
-def test_post_script_prints_every_figure(tmp_path, time, capsys, monkeypatch):
+def test_the_window_gives_every_figure(tmp_path, time):
     write_run(tmp_path / "run.txt", time[::5], [w[::5] for w in bench_waves(time, -3.6, [0, 0, 0, 1.5, 0, 0, 0, 0])])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert lophases.main(["run.txt", str(FREQ)]) == 0
-    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(out["quad_err_deg"]) == pytest.approx(-3.6, abs=0.05)
-    assert float(out["phase_worst_deg"]) == pytest.approx(1.5 - 1.5 / 8, abs=0.05)
-    assert float(out["stage1_err_deg"]) < 0.05
-    assert float(out["drift_deg"]) < 0.05
+    run_time, waves = measure.read_wrdata(tmp_path / "run.txt", probe_names(1))
+    values = bench.window_figures(run_time, waves, FREQ, 1)
+    assert values["quad_err_deg"] == pytest.approx(-3.6, abs=0.05)
+    assert values["phase_worst_deg"] == pytest.approx(1.5 - 1.5 / 8, abs=0.05)
+    assert values["stage1_err_deg"] < 0.05
+    assert values["drift_deg"] < 0.05
 
 
 def test_quadrature_sign_follows_the_late_edge(time):
-    names = lophases.DIVIDER
     for quadrature in (3.6, -3.6):
-        waves = dict(zip(names, bench_waves(time, quadrature, [0] * 8)[:4]))
-        assert lophases.quadrature_error(time, waves, FREQ) == pytest.approx(quadrature, abs=0.05)
+        waves = dict(zip(DIVIDER, bench_waves(time, quadrature, [0] * 8)[:4]))
+        assert bench.quadrature_error(time, waves, FREQ) == pytest.approx(quadrature, abs=0.05)
 
 
-def test_a_missing_run_file_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert lophases.main(["absent.txt", str(FREQ)]) == 1
-    assert "no waveform file" in capsys.readouterr().err
+def test_a_missing_run_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no waveform file"):
+        measure.read_wrdata(tmp_path / "absent.txt", probe_names(1))
 
 
-def test_a_garbled_run_file_fails(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
-    assert lophases.main(["corrector_garbled.txt", str(FREQ)]) == 1
-    assert "not a row of numbers" in capsys.readouterr().err
+def test_a_garbled_run_file_fails():
+    with pytest.raises(MeasureError, match="not a row of numbers"):
+        measure.read_wrdata(CASES / "corrector_garbled.txt", probe_names(3))
 
 
 def test_a_short_row_fails(tmp_path):
     (tmp_path / "run.txt").write_text("0 1 0 1\n1e-12 1 1e-12 1\n")
     with pytest.raises(MeasureError, match="columns"):
-        lophases.read_wrdata(tmp_path / "run.txt", ["a", "b", "c"])
+        measure.read_wrdata(tmp_path / "run.txt", ["a", "b", "c"])
 
 
-def test_a_file_without_whole_stages_fails(tmp_path, monkeypatch, capsys):
+def test_a_file_of_another_stage_count_fails(tmp_path):
     (tmp_path / "run.txt").write_text(" ".join(["0 1"] * 13) + "\n" + " ".join(["1e-12 1"] * 13) + "\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert lophases.main(["run.txt", str(FREQ)]) == 1
-    assert "whole stages" in capsys.readouterr().err
+    with pytest.raises(MeasureError, match="columns"):
+        measure.read_wrdata(tmp_path / "run.txt", probe_names(1))
+
+
+# SETTLING
+
+def geometric(first, ratios, periods=12, settled=None):
+    """Period errors whose line k approaches its settled error by ratios[k] a period."""
+    settled = settled or [0.3, -0.2, 0.1, 0.0, -0.1, 0.2, -0.3, 0.0]
+    return [[settled[k] + first * ratios[k] ** index for k in range(8)] for index in range(periods)]
+
+
+@pytest.mark.parametrize("ratios", [[0.7] + [0.3] * 7, [0.3] * 7 + [0.7]])
+def test_a_geometric_run_settles_where_its_slowest_line_moves_under_the_limit(ratios):
+    errors = geometric(1.0, ratios)
+    # hand calculation: the slowest line moves 1.0 x 0.7^(p-2) x 0.3 from period p-1 to p, which is
+    # 0.0247 at p = 9 and 0.0173 at p = 10
+    settling = measure.settling(errors, 12)
+    assert settling.period == 10
+    assert settling.moves[8] == pytest.approx(0.3 * 0.7 ** 8, abs=1e-12)
+    assert measure.decay_ratios(errors) == pytest.approx(ratios, abs=1e-9)
+
+
+@pytest.mark.parametrize("move, period", [(0.021, None), (0.019, 2)])
+def test_a_move_just_past_the_limit_is_refused(move, period):
+    errors = [[0.0] * 8, [move] + [0.0] * 7, [2 * move] + [0.0] * 7]
+    assert measure.settling(errors, 3).period == period
+    errors = [[0.0] * 8, [0.0] * 7 + [-move], [0.0] * 7 + [-2 * move]]
+    assert measure.settling(errors, 3).period == period
+
+
+def test_a_run_that_reaches_its_count_is_unsettled():
+    errors = geometric(1.0, [0.7] * 8, periods=20)
+    assert not measure.settling(errors, 9).settled
+    assert measure.settling(errors, 10).period == 10
+    assert measure.settling(errors, 20).period == 10
+
+
+def test_a_move_across_the_wrap_is_read_short():
+    errors = [[179.99] + [0.0] * 7, [-179.995] + [0.0] * 7]
+    assert measure.moves(errors)[0] == pytest.approx(0.015, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors, words", [
+    ([[0.0] * 8], "at least 2"),
+    ([[0.0] * 7, [0.0] * 7], "8 lines"),
+    ([[0.0] * 8, [0.0] * 7 + [math.nan]], "not a number"),
+    ([[0.0] * 8, ["x"] * 8], "rows of numbers"),
+])
+def test_garbled_period_errors_are_refused(errors, words):
+    with pytest.raises(MeasureError, match=words):
+        measure.settling(errors, 5)
+
+
+def test_a_settling_count_under_two_is_refused():
+    with pytest.raises(MeasureError, match="at least 2"):
+        measure.settling(geometric(1.0, [0.5] * 8), 1)
+
+
+def test_a_line_under_the_floor_has_no_decay_ratio():
+    errors = geometric(1.0, [0.5] * 7 + [0.0])
+    ratios = measure.decay_ratios(errors)
+    assert ratios[7] is None and ratios[0] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_period_errors_follow_a_line_that_moves_each_period():
+    # line 3 lags 1 degree more in every period; each period reads its own error
+    period = 1 / FREQ
+    run_time = np.arange(0, 4 * period + 1e-13, 1e-12)
+    waves = [square(run_time, 45 * k) for k in range(8)]
+    stepped = np.zeros_like(run_time)
+    for index in range(4):
+        inside = (run_time >= index * period) & (run_time < (index + 1) * period + 1e-13)
+        stepped = np.where(inside, square(run_time, 135 + index), stepped)
+    waves[3] = stepped
+    errors = measure.period_errors(run_time, waves, FREQ)
+    assert len(errors) == 4
+    for index, row in enumerate(errors):
+        assert row[3] == pytest.approx(index * 7 / 8, abs=0.03)
+        assert row[0] == pytest.approx(-index / 8, abs=0.03)
+
+
+def test_a_run_halted_just_short_of_a_period_end_holds_that_period():
+    period = 1 / FREQ
+    run_time = np.arange(0, 3 * period - 2e-15, 1e-12)
+    run_time = np.append(run_time, 3 * period - 2e-15)
+    waves = [square(run_time, 45 * k) for k in range(8)]
+    assert len(measure.period_errors(run_time, waves, FREQ)) == 3

@@ -3,8 +3,8 @@ import re
 
 import pytest
 
-from gomsizer.netlist import NetlistError, load_pregain, render_pregain, um
-from gomsizer.pregain import DIVIDERS, section, size
+from gomsizer.netlist import NetlistError, um
+from gomsizer.pregain import DIVIDERS, load_pregain, render_pregain, section, size
 from conftest import CASES, REPO
 
 PORTS = "BBIP BBIN BBQP BBQN AIP25 AIP35 AIN25 AIN35 AQP25 AQP35 AQN25 AQN35 CMI CMQ VSS".split()

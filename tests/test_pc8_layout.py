@@ -5,8 +5,8 @@ import re
 import klayout.db as db
 import pytest
 
-from gomsizer import logen
-from gomsizer.netlist import render_pc8
+from gomsizer.lo import structure
+from gomsizer.lo.cells import render_pc8
 from conftest import REPO, build_layout
 
 PORTS = [f"X{k}" for k in range(8)] + [f"Y{k}" for k in range(8)] + ["BAND0", "BAND1", "VDD", "VSS"]
@@ -62,7 +62,7 @@ def damaged(stage, old, new):
 def test_reads_every_inverter(stage):
     ports, inverters, bank = pc8.read_stage(stage, "pc8")
     assert ports == PORTS
-    assert inverters == {inverter.name: (inverter.input, inverter.output) for inverter in logen.stage_inverters()}
+    assert inverters == {inverter.name: (inverter.input, inverter.output) for inverter in structure.stage_inverters()}
     assert bank == []
 
 
@@ -82,7 +82,7 @@ def test_columns_hold_the_drivers_of_one_phase(stage):
 
 
 def test_types_agree_with_the_schematic():
-    for inverter in logen.stage_inverters():
+    for inverter in structure.stage_inverters():
         assert pc8.inverter_type(inverter.name) == inverter.type, inverter.name
 
 

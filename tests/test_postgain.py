@@ -6,10 +6,12 @@ import numpy as np
 import pytest
 from spicelib import RawRead
 
-from gomsizer import equations, postgain
+from gomsizer import equations, montecarlo, paths, postgain, switches
 from gomsizer.kit import open_kit
-from gomsizer.netlist import NetlistError, load_postgain, render_gmunit, render_gmunit_bench
-from gomsizer.postgain import PostgainError
+from gomsizer.corners import Corner, CornerError, read_corners
+from gomsizer.netlist import NetlistError
+from gomsizer.paths import PathError
+from gomsizer.postgain import PostgainError, load_postgain, render_gmunit, render_gmunit_bench
 from gomsizer.spice import run
 
 from conftest import CASES, REPO
@@ -21,12 +23,12 @@ BOLTZMANN = 1.380649e-23
 
 @pytest.fixture(scope="module")
 def design():
-    return postgain.plan()
+    return paths.plan()
 
 
 @pytest.fixture(scope="module")
 def corners():
-    return postgain.read_corners(LIMITS)
+    return read_corners(LIMITS)
 
 
 @pytest.fixture(scope="module")
@@ -38,40 +40,40 @@ def committed():
 
 def test_units_of_the_paper_ratio():
     # 4 : 5.6 : 4 times 5/4
-    assert postgain.segment_units((4, 5.6, 4)) == (5, 7, 5)
-    assert postgain.segment_units(postgain.RATIO_6P) == (5, 7, 5)
+    assert paths.segment_units((4, 5.6, 4)) == (5, 7, 5)
+    assert paths.segment_units(paths.RATIO_6P) == (5, 7, 5)
 
 
 def test_ratio_just_inside_the_unit_tolerance_rounds():
-    assert postgain.segment_units((4, 5.6 * 1.00099, 4)) == (5, 7, 5)
+    assert paths.segment_units((4, 5.6 * 1.00099, 4)) == (5, 7, 5)
 
 
 def test_ratio_just_past_the_unit_tolerance_refused():
-    with pytest.raises(PostgainError, match="no whole unit counts"):
-        postgain.segment_units((4, 5.6 * 1.00101, 4))
+    with pytest.raises(PathError, match="no whole unit counts"):
+        paths.segment_units((4, 5.6 * 1.00101, 4))
 
 
 def test_unit_count_just_past_the_largest_refused():
-    assert postgain.segment_units((15, 16, 15)) == (15, 16, 15)
-    with pytest.raises(PostgainError, match="at most 16"):
-        postgain.segment_units((16, 17, 16))
+    assert paths.segment_units((15, 16, 15)) == (15, 16, 15)
+    with pytest.raises(PathError, match="at most 16"):
+        paths.segment_units((16, 17, 16))
 
 
 @pytest.mark.parametrize("ratio", [(4, 0, 4), (0, 5.6, 0), (4, -5.6, 4), (4, float("nan"), 4), (4, "5.6", 4)])
 def test_segment_of_zero_units_refused(ratio):
-    with pytest.raises(PostgainError):
-        postgain.segment_units(ratio)
+    with pytest.raises(PathError):
+        paths.segment_units(ratio)
 
 
 @pytest.mark.parametrize("units", [(5, 0, 5), (0, 7, 0), (5, 7), (5, 7.0, 5)])
 def test_path_table_refuses_bad_units(units):
-    with pytest.raises(PostgainError, match="whole counts"):
-        postgain.path_table(units)
+    with pytest.raises(PathError, match="whole counts"):
+        paths.path_table(units)
 
 
 def test_unequal_outer_segments_refused():
-    with pytest.raises(PostgainError, match="outer segments"):
-        postgain.segment_units((4, 5.6, 5))
+    with pytest.raises(PathError, match="outer segments"):
+        paths.segment_units((4, 5.6, 5))
 
 
 # COMPOSITE AND RESULTANT
@@ -86,20 +88,20 @@ def test_composite_and_resultant_by_hand(design):
 
 
 def test_resultant_just_past_its_tolerance_refused():
-    with pytest.raises(PostgainError, match="from 1 : sqrt 2 : 1"):
-        postgain.plan(resultant_tolerance=2.96e-4)
-    assert postgain.plan(resultant_tolerance=2.98e-4).units == (5, 7, 5)
+    with pytest.raises(PathError, match="from 1 : sqrt 2 : 1"):
+        paths.plan(resultant_tolerance=2.96e-4)
+    assert paths.plan(resultant_tolerance=2.98e-4).units == (5, 7, 5)
 
 
 def test_table_composite_matches_the_equation_layer(design):
     weights = equations.composite(equations.PRE_6P, design.units)
     assert {m: weights[m] for m in (-1, 0, 1)} == design.weights
-    assert postgain.composite(design.rows, "Q") == design.weights
+    assert paths.composite(design.rows, "Q") == design.weights
 
 
 def test_fundamental_factor_by_hand(design):
-    assert postgain.fundamental_factor(design.rows, "I") == pytest.approx(8.2 + 2 * 5.8 * math.cos(math.pi / 4))
-    assert postgain.fundamental_factor(design.rows, "Q") == pytest.approx(16.40244, rel=1e-6)
+    assert paths.fundamental_factor(design.rows, "I") == pytest.approx(8.2 + 2 * 5.8 * math.cos(math.pi / 4))
+    assert paths.fundamental_factor(design.rows, "Q") == pytest.approx(16.40244, rel=1e-6)
 
 
 # PATH TABLE
@@ -130,20 +132,20 @@ def test_active_path_gates_and_lo_pairs(design):
 def test_every_lo_line_equally_loaded(design):
     assert design.loads == {line: 48 for line in range(8)}
     assert design.load == 48
-    assert postgain.pair_loads(design.rows) == {(0, 4): 24, (1, 5): 24, (2, 6): 24, (3, 7): 24}
+    assert paths.pair_loads(design.rows) == {(0, 4): 24, (1, 5): 24, (2, 6): 24, (3, 7): 24}
 
 
 def test_one_dummy_removed_is_flagged(design):
     rows = [row for row in design.rows if not (row.channel == "I" and row.role == "dummy" and row.k == 1)]
-    loads = postgain.line_loads(rows)
+    loads = paths.line_loads(rows)
     assert loads[2] == loads[6] == 40
-    with pytest.raises(PostgainError, match="LO0 carries 48 switch gates, LO2 40"):
-        postgain.check_loads(loads)
+    with pytest.raises(PathError, match="LO0 carries 48 switch gates, LO2 40"):
+        paths.check_loads(loads)
 
 
 def test_no_dummies_leaves_the_even_pairs_light():
-    rows = postgain.path_table((5, 7, 5), dummies=False)
-    assert postgain.pair_loads(rows) == {(0, 4): 17, (1, 5): 24, (2, 6): 17, (3, 7): 24}
+    rows = paths.path_table((5, 7, 5), dummies=False)
+    assert paths.pair_loads(rows) == {(0, 4): 17, (1, 5): 24, (2, 6): 17, (3, 7): 24}
 
 
 @pytest.mark.parametrize("loads, heavy, light", [
@@ -151,26 +153,26 @@ def test_no_dummies_leaves_the_even_pairs_light():
     ({0: 46, 1: 48, 2: 48, 3: 48, 4: 48, 5: 48, 6: 48, 7: 50}, "LO7 carries 50", "LO0 46"),
 ])
 def test_unequal_loads_named_in_both_orders(loads, heavy, light):
-    with pytest.raises(PostgainError, match=f"{heavy} switch gates, {light}"):
-        postgain.check_loads(loads)
+    with pytest.raises(PathError, match=f"{heavy} switch gates, {light}"):
+        paths.check_loads(loads)
 
 
 def test_dummy_split_is_whole_units():
-    assert postgain.split_units(7, 2) == [3, 4]
-    assert postgain.split_units(8, 2) == [4, 4]
-    assert postgain.split_units(7, 3) == [2, 2, 3]
+    assert paths.split_units(7, 2) == [3, 4]
+    assert paths.split_units(8, 2) == [4, 4]
+    assert paths.split_units(7, 3) == [2, 2, 3]
 
 
 def test_equation_layer_reads_the_table(design):
     from_table = equations.table_paths(design.rows)
-    assert equations.structure_paths("project") == (from_table, equations.STEP_6P)
+    assert montecarlo.structure_paths("project") == (from_table, equations.STEP_6P)
     built = equations.two_stage_paths(equations.PRE_6P, design.units, 45, signal_free="dummy")
     assert built == from_table
     assert set(equations.lo_loads(built).values()) == {24}
 
 
 def test_gate_count_of_each_pregain_node(design):
-    counts = postgain.gate_counts(design.rows)
+    counts = paths.gate_counts(design.rows)
     assert counts["AIP25"] == counts["AQN25"] == 24
     assert counts["AIP35"] == counts["AQN35"] == 17
 
@@ -183,7 +185,7 @@ def test_full_scale_current_by_hand():
 
 
 def test_required_gm_by_hand(design):
-    factor = postgain.fundamental_factor(design.rows)
+    factor = paths.fundamental_factor(design.rows)
     need = postgain.required_gm(0.75, factor)
     assert need == pytest.approx(2.8284e-3 / (4 / math.pi * 16.40244 * 0.75), rel=1e-4)
     assert need == pytest.approx(180.58e-6, rel=1e-3)
@@ -236,16 +238,16 @@ def test_missing_or_garbled_figure_fails(log, message):
 
 
 def test_corners_read_from_the_limits():
-    corners = postgain.read_corners(LIMITS)
-    assert corners["ss_hot"] == postgain.Corner("ss_hot", "ss", 1.08, 85.0)
+    corners = read_corners(LIMITS)
+    assert corners["ss_hot"] == Corner("ss_hot", "ss", 1.08, 85.0)
     assert corners["ff_cold"].vdd == 1.32
 
 
 def test_limits_without_a_corner_refused(tmp_path):
     text = LIMITS.read_text().replace('name = "ff_cold"', 'name = "cold"')
     (tmp_path / "limits.toml").write_text(text)
-    with pytest.raises(PostgainError, match="no corner ff_cold"):
-        postgain.read_corners(tmp_path / "limits.toml")
+    with pytest.raises(CornerError, match="no corner ff_cold"):
+        read_corners(tmp_path / "limits.toml")
 
 
 @pytest.mark.parametrize("text, message", [(None, "not found"), ("kind = \n", "not valid TOML")])
@@ -253,8 +255,8 @@ def test_missing_or_garbled_limits_refused(tmp_path, text, message):
     path = tmp_path / "limits.toml"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(PostgainError, match=message):
-        postgain.read_corners(path)
+    with pytest.raises(CornerError, match=message):
+        read_corners(path)
 
 
 # SIZING FILE
@@ -339,7 +341,7 @@ def tt_figures(committed, corners, tmp_path_factory):
 
 def test_bench_noise_term_matches_the_tool(committed, tt_figures):
     section, design = committed
-    carrier = (4 / math.pi * postgain.fundamental_factor(design.rows) * tt_figures["gm_us"] * 1e-6
+    carrier = (4 / math.pi * paths.fundamental_factor(design.rows) * tt_figures["gm_us"] * 1e-6
                * section["vfs_v"] * 10 ** (-tt_figures["comp_db"] / 20))
     term = postgain.noise_term_dbc(design.rows, (tt_figures["noise_pa"] * 1e-12) ** 2,
                                    (tt_figures["noise_white_pa"] * 1e-12) ** 2, carrier)
@@ -385,7 +387,7 @@ def tone_deck(bench, cell, corner, frequency, periods):
     ramp = f"VTHETA theta 0 pwl(0 0 {periods / frequency:g} {2 * math.pi * periods:.9f})"
     circuit = circuit.replace("VTHETA theta 0 1.5707963", ramp)
     step = 1 / frequency / 2000  # the tone converges on the quasi-static curve only below about 1/1000 of a period
-    control = f".save v(diff)\n.tran {step:g} {periods / frequency:g} 0 {step:g}\n.end\n"
+    control = f".save v(diff)\n.options klu\n.tran {step:g} {periods / frequency:g} 0 {step:g}\n.end\n"
     return postgain.corner_deck(circuit + control, cell, corner)
 
 
@@ -416,7 +418,7 @@ def test_iref_is_the_least_that_meets_the_need(committed, corners, tmp_path):
     section, design = committed
     kit = open_kit()
     sizes = {name: section[name] for name in postgain.DEFAULT_SIZES}
-    factor = postgain.fundamental_factor(design.rows)
+    factor = paths.fundamental_factor(design.rows)
     corner = corners["ss_hot"]
     for iref, meets in ((section["iref_ua"], True), (section["iref_ua"] - 0.1, False)):
         trial = postgain.trial_section(sizes, design, iref * 1e-6, section["vfs_v"])
@@ -522,7 +524,7 @@ def test_dummy_unit_loads_the_lo_within_three_percent(committed, corners, tmp_pa
 
 
 def test_line_units_count_active_and_dummy(design):
-    units = postgain.line_units(design.rows)
+    units = paths.line_units(design.rows)
     assert units[0] == units[4] == (17, 7)
     assert units[2] == units[6] == (17, 7)
     assert units[1] == units[3] == (24, 0)
@@ -539,7 +541,7 @@ PASSING = {"vcm_v": 0.6, "i_unit_ua": 84.0, "i_err_pct": 0.0, "bb_headroom_v": 0
 @pytest.fixture
 def rows(monkeypatch):
     monkeypatch.chdir(REPO)
-    return postgain.read_rows(CONFIG)[0]
+    return switches.read_rows(CONFIG)[0]
 
 
 def point(width, load_ff, **changes):
@@ -547,12 +549,12 @@ def point(width, load_ff, **changes):
     figures = {corner: dict(PASSING) for corner in postgain.BENCH_CORNERS}
     for name, (corner, value) in changes.items():
         figures[corner][name] = value
-    return postgain.WidthPoint(width, load_ff * 1e-15, figures, 84e-6, 0.75)
+    return switches.WidthPoint(width, load_ff * 1e-15, figures, 84e-6, 0.75)
 
 
 def test_rows_read_from_the_signoff_configuration(monkeypatch):
     monkeypatch.chdir(REPO)
-    rows, left_out = postgain.read_rows(CONFIG)
+    rows, left_out = switches.read_rows(CONFIG)
     assert [row.name for row in rows] == ["gmunit_gm", "gmunit_current", "gmunit_comp", "gmunit_noise",
                                           "gmunit_bb_headroom", "gmunit_bb_floor"]
     comp = rows[2]
@@ -564,7 +566,7 @@ def test_rows_read_from_the_signoff_configuration(monkeypatch):
 
 @pytest.mark.parametrize("first, second", [((3.0, 184.4), (4.0, 243.8)), ((4.0, 243.8), (3.0, 184.4))])
 def test_least_passing_width_chosen_in_either_order(rows, first, second):
-    chosen, verdicts = postgain.choose_width([point(*first), point(*second)], rows)
+    chosen, verdicts = switches.choose_width([point(*first), point(*second)], rows)
     assert chosen.point.width == 3.0
     assert chosen.point.load == pytest.approx(184.4e-15, rel=1e-9, abs=0)
     assert all(not verdict.failures for verdict in verdicts)
@@ -572,7 +574,7 @@ def test_least_passing_width_chosen_in_either_order(rows, first, second):
 
 @pytest.mark.parametrize("comp, holds", [(0.499, True), (0.501, False), (-0.501, False)])
 def test_compression_row_edge(rows, comp, holds):
-    chosen, verdicts = postgain.choose_width([point(3.0, 184.4, comp_db=("ss_hot", comp)), point(6.0, 362.5)],
+    chosen, verdicts = switches.choose_width([point(3.0, 184.4, comp_db=("ss_hot", comp)), point(6.0, 362.5)],
                                              rows)
     assert (chosen.point.width == 3.0) is holds
     if not holds:
@@ -580,15 +582,15 @@ def test_compression_row_edge(rows, comp, holds):
 
 
 def test_width_failing_gm_refused(rows):
-    chosen, verdicts = postgain.choose_width([point(3.0, 184.4, gm_us=("ff_cold", 188.2)), point(6.0, 362.5)],
+    chosen, verdicts = switches.choose_width([point(3.0, 184.4, gm_us=("ff_cold", 188.2)), point(6.0, 362.5)],
                                              rows)
     assert chosen.point.width == 6.0
     assert verdicts[0].failures == ("gmunit_gm at ff_cold: 188.2 uS, limit at least 188.3 uS",)
 
 
 def test_every_width_refused_names_each_row(rows):
-    with pytest.raises(postgain.WidthError, match="2 um: gmunit_bb_headroom at ss_hot.*3 um: gmunit_comp") as error:
-        postgain.choose_width([point(2.0, 123.0, bb_headroom_v=("ss_hot", 0.049)),
+    with pytest.raises(switches.WidthError, match="2 um: gmunit_bb_headroom at ss_hot.*3 um: gmunit_comp") as error:
+        switches.choose_width([point(2.0, 123.0, bb_headroom_v=("ss_hot", 0.049)),
                                point(3.0, 184.4, comp_db=("tt", 0.6))], rows)
     assert len(error.value.verdicts) == 2
 
@@ -596,7 +598,7 @@ def test_every_width_refused_names_each_row(rows):
 def test_missing_corner_refused(rows):
     incomplete = point(3.0, 184.4)
     del incomplete.figures["ff_cold"]
-    chosen, verdicts = postgain.choose_width([incomplete, point(6.0, 362.5)], rows)
+    chosen, verdicts = switches.choose_width([incomplete, point(6.0, 362.5)], rows)
     assert chosen.point.width == 6.0
     assert verdicts[0].failures == ("no figures at ff_cold",)
 
@@ -608,43 +610,43 @@ def test_missing_or_garbled_figure_refused(rows, value):
         del damaged.figures["tt"]["comp_db"]
     else:
         damaged.figures["tt"]["comp_db"] = value
-    chosen, verdicts = postgain.choose_width([damaged, point(6.0, 362.5)], rows)
+    chosen, verdicts = switches.choose_width([damaged, point(6.0, 362.5)], rows)
     assert chosen.point.width == 6.0
     assert verdicts[0].failures == ("gmunit_comp: no comp_db at tt",)
 
 
 @pytest.mark.parametrize("load", [0.0, -1.0, float("nan"), None])
 def test_width_without_a_load_refused(rows, load):
-    unloaded = postgain.WidthPoint(3.0, load, point(3.0, 1.0).figures)
-    chosen, verdicts = postgain.choose_width([unloaded, point(6.0, 362.5)], rows)
+    unloaded = switches.WidthPoint(3.0, load, point(3.0, 1.0).figures)
+    chosen, verdicts = switches.choose_width([unloaded, point(6.0, 362.5)], rows)
     assert chosen.point.width == 6.0
     assert verdicts[0].failures[0].startswith("no LO line load")
 
 
 def test_width_without_a_sizing_refused(rows):
-    stopped = postgain.WidthPoint(2.5, 154.7e-15, point(2.5, 1.0).figures, 95e-6, 0.75,
+    stopped = switches.WidthPoint(2.5, 154.7e-15, point(2.5, 1.0).figures, 95e-6, 0.75,
                                   refusal="no sizing: no IREF up to 95.0 uA")
-    chosen, verdicts = postgain.choose_width([stopped, point(6.0, 362.5)], rows)
+    chosen, verdicts = switches.choose_width([stopped, point(6.0, 362.5)], rows)
     assert chosen.point.width == 6.0
     assert verdicts[0].failures == ("no sizing: no IREF up to 95.0 uA",)
 
 
 def test_repeated_width_refused(rows):
     with pytest.raises(PostgainError, match="repeat"):
-        postgain.choose_width([point(3.0, 184.4), point(3.0, 183.0)], rows)
+        switches.choose_width([point(3.0, 184.4), point(3.0, 183.0)], rows)
 
 
 def test_no_width_or_no_row_refused(rows):
     with pytest.raises(PostgainError, match="no switch width"):
-        postgain.choose_width([], rows)
+        switches.choose_width([], rows)
     with pytest.raises(PostgainError, match="no gmunit row"):
-        postgain.choose_width([point(3.0, 184.4)], [])
+        switches.choose_width([point(3.0, 184.4)], [])
 
 
 @pytest.mark.parametrize("headroom, floor, tightest", [(0.055, 0.06, "gmunit_bb_headroom"),
                                                         (0.06, 0.055, "gmunit_bb_floor")])
 def test_tightest_row_in_either_order(rows, headroom, floor, tightest):
-    verdict = postgain.judge(point(3.0, 184.4, bb_headroom_v=("ss_hot", headroom), bb_floor_v=("tt", floor)),
+    verdict = switches.judge(point(3.0, 184.4, bb_headroom_v=("ss_hot", headroom), bb_floor_v=("tt", floor)),
                              rows)
     row, corner, margin, share = verdict.tightest
     assert row.name == tightest
@@ -655,9 +657,9 @@ def test_tightest_row_in_either_order(rows, headroom, floor, tightest):
 def test_row_margin_shares_by_hand(rows):
     by_name = {row.name: row for row in rows}
     # two-sided: of half the window; one-sided in dB: the power ratio; otherwise: of the limit
-    assert postgain.row_margin(by_name["gmunit_comp"], 0.4) == pytest.approx((0.1, 0.2))
-    assert postgain.row_margin(by_name["gmunit_noise"], -159.45) == pytest.approx((3.0, 10 ** 0.3 - 1))
-    assert postgain.row_margin(by_name["gmunit_gm"], 207.13) == pytest.approx((18.83, 0.1))
+    assert switches.row_margin(by_name["gmunit_comp"], 0.4) == pytest.approx((0.1, 0.2))
+    assert switches.row_margin(by_name["gmunit_noise"], -159.45) == pytest.approx((3.0, 10 ** 0.3 - 1))
+    assert switches.row_margin(by_name["gmunit_gm"], 207.13) == pytest.approx((18.83, 0.1))
 
 
 @pytest.mark.parametrize("text, message", [(None, "not found"), ("[[spec]\nname = 1\n", "not valid TOML")])
@@ -666,12 +668,12 @@ def test_missing_or_garbled_signoff_configuration_refused(tmp_path, text, messag
     if text is not None:
         path.write_text(text)
     with pytest.raises(PostgainError, match=message):
-        postgain.read_rows(path)
+        switches.read_rows(path)
 
 
 def test_garbled_signoff_case_refused():
     with pytest.raises(PostgainError, match="not valid TOML"):
-        postgain.read_rows(CASES / "signoff_gmunit_garbled.toml")
+        switches.read_rows(CASES / "signoff_gmunit_garbled.toml")
 
 
 def changed_config(tmp_path, old, new):
@@ -695,22 +697,22 @@ def changed_config(tmp_path, old, new):
 def test_damaged_row_refused(tmp_path, monkeypatch, old, new, message):
     monkeypatch.chdir(REPO)
     with pytest.raises(PostgainError, match=message):
-        postgain.read_rows(changed_config(tmp_path, old, new))
+        switches.read_rows(changed_config(tmp_path, old, new))
 
 
 def test_configuration_without_gmunit_rows_refused(tmp_path):
     path = tmp_path / "hrm6p.toml"
     path.write_text('[[spec]]\nname = "pregain_pair_ip"\nfigure = "pregain.pair_dev_ip_pct"\nmax = 0.5\n')
     with pytest.raises(PostgainError, match="no gmunit row"):
-        postgain.read_rows(path)
+        switches.read_rows(path)
 
 
 def test_row_limited_to_fewer_corners_judged_there_only(tmp_path, monkeypatch):
     monkeypatch.chdir(REPO)
     path = changed_config(tmp_path, 'min = 188.3\n', 'min = 188.3\ncorners = ["ss_hot"]\n')
-    rows, _ = postgain.read_rows(path)
+    rows, _ = switches.read_rows(path)
     assert rows[0].corners == ("ss_hot",)
-    verdict = postgain.judge(point(3.0, 184.4, gm_us=("tt", 100.0)), rows)
+    verdict = switches.judge(point(3.0, 184.4, gm_us=("tt", 100.0)), rows)
     assert verdict.failures == ()
 
 
@@ -718,7 +720,7 @@ def test_row_limited_to_fewer_corners_judged_there_only(tmp_path, monkeypatch):
                                            ("6,4,3.002", "off the 5 nm grid"), ("6,0.1", "outside")])
 def test_bad_width_list_refused(text, message):
     with pytest.raises(PostgainError, match=message):
-        postgain.parse_widths(text)
+        switches.parse_widths(text)
 
 
 def test_width_list_of_the_command(cli, tmp_path):
@@ -732,7 +734,7 @@ def test_committed_width_repeats_its_sizing(committed, corners, tmp_path):
     section, design = committed
     width = section["switch_w_um"]
     assert postgain.DEFAULT_SIZES["switch_w_um"] == width
-    result = postgain.width_point(open_kit(), corners, tmp_path, width)
+    result = switches.width_point(open_kit(), corners, tmp_path, width)
     assert result.refusal == ""
     assert (round(result.iref * 1e6, 1), result.vfs) == (section["iref_ua"], section["vfs_v"])
     written = postgain.section(result.sizing)

@@ -2,9 +2,8 @@ import json
 
 import pytest
 
-from gomsizer.netlist import render_pregain
-from gomsizer.pregain import section, size
-from gomsizer.spice import SpiceError, run
+from gomsizer.pregain import render_pregain, section, size
+from gomsizer.spice import SpiceError, batch, check_solver, error_lines, printed, run, spiceinit_text
 
 UNIT_DECK = """\
 rppd unit at the sized w and l
@@ -83,6 +82,7 @@ def test_timeout_fails(kit, tmp_path):
 VIN a 0 SIN(0 1 1G)
 R1 a b 1k
 C1 b 0 1p
+.options klu
 .tran 1f 1m
 .end
 """
@@ -147,3 +147,68 @@ def test_missing_trace_fails(kit, tmp_path):
     result = run(UNIT_DECK.format(corner="res_typ", w=2, l=50), kit, tmp_path, name="unit")
     with pytest.raises(SpiceError, match="no trace v\\(nowhere\\)"):
         result.operating_point("v(nowhere)")
+
+
+# SOLVER AND LOG
+
+RC_TRANSIENT = """rc transient
+V1 in 0 pulse(0 1 0 10p 10p 0.49n 1n)
+R1 in out 1k
+C1 out 0 0.1p
+{options}
+.tran 1p 4n
+.control
+{control}
+.endc
+.end
+"""
+
+
+def test_a_transient_without_klu_is_refused(kit, tmp_path):
+    deck = RC_TRANSIENT.format(options=".options method=gear", control="run")
+    with pytest.raises(SpiceError, match="without the KLU option"):
+        run(deck, kit, tmp_path, name="sparse")
+    with pytest.raises(SpiceError, match="without the KLU option"):
+        check_solver("title\nR1 a 0 1\n.control\ntran 1p 1n\n.endc\n")
+    check_solver("title\nR1 a 0 1\n.options klu\n.control\ntran 1p 1n\n.endc\n")
+    check_solver("title\nR1 a 0 1\n.control\nop\n.endc\n")
+
+
+def test_a_stop_breakpoint_is_no_error_but_an_interrupt_is():
+    paused = "1 : condition met: stop  when time > 1e-09\ndoAnalyses: pause requested\n\nrun simulation interrupted\n"
+    assert error_lines(paused) == []
+    assert error_lines("doAnalyses: something else\nsimulation interrupted\n") == ["simulation interrupted"]
+    assert error_lines("Error: no such vector\n") == ["Error: no such vector"]
+
+
+def test_a_run_halted_period_by_period_gives_the_straight_run(kit, tmp_path):
+    control = "\n".join(["let p = 0", "while p < 3", "  let p = p + 1", "  let tend = p * 1n", "  delete all",
+                         "  stop when time > $&tend", "  if p = 1", "    run", "  else", "    resume", "  end", "end",
+                         "meas tran vavg avg v(out) from=0 to=3n", "rusage all"])
+    folders = []
+    for name, text in (("halted", control), ("straight", "run\nmeas tran vavg avg v(out) from=0 to=3n")):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / ".spiceinit").write_text(spiceinit_text(kit))
+        (folder / "rc.sp").write_text(RC_TRANSIENT.format(options=".options method=gear klu", control=text))
+        folders.append(batch(folder / "rc.sp", timeout=60))
+    (halted, cpu), (straight, _) = folders
+    assert cpu >= 0
+    assert halted.count("simulation interrupted") == 3
+    assert printed(halted, "vavg") == pytest.approx(printed(straight, "vavg"), rel=1e-4)
+
+
+def test_a_printed_figure_is_read_and_a_missing_one_fails():
+    assert printed("power_uw = 12.5\nx = 1\npower_uw = 1.25e3\n", "power_uw") == 1250.0
+    with pytest.raises(SpiceError, match="printed no power_uw"):
+        printed("power = 12\npower_uw = high\n", "power_uw")
+
+
+def test_batch_fails_on_an_error_line(kit, tmp_path):
+    (tmp_path / ".spiceinit").write_text(spiceinit_text(kit))
+    (tmp_path / "bad.sp").write_text(RC_TRANSIENT.format(options=".options klu", control="run\nlet y = nofunction(v(out))"))
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        batch(tmp_path / "bad.sp", timeout=60)
+    (tmp_path / "sparse.sp").write_text(RC_TRANSIENT.format(options="", control="run"))
+    with pytest.raises(SpiceError, match="without the KLU option"):
+        batch(tmp_path / "sparse.sp", timeout=60)

@@ -4,18 +4,22 @@ import math
 import re
 import sys
 from fractions import Fraction
+from pathlib import Path
 
-from . import equations
-from .equations import EquationError
+from . import equation_report, montecarlo, postgain, switches
+from .corners import DEFAULT_LIMITS, CornerError, read_corners
+from .equations import EquationError, parse_weights
 from .kit import KitError, open_kit, snap_nm
-from . import bands, lodrv, logen, lohrr, postgain
-from .bands import BandsError
-from .logen import LogenError
-from .lohrr import LohrrError
-from .netlist import (NetlistError, load_div2, load_logen, load_postgain, load_pregain, write_div2, write_gmunit,
-                      write_logen, write_pregain, write_stages)
-from .postgain import PostgainError
-from .pregain import PregainError, report, size, write_section
+from .lo import choice, drivers as lodrv, hrr as lohrr, model, report as lo_report, runfiles, runs
+from .lo.cells import write_div2, write_logen, write_stages
+from .lo.hrr import LohrrError
+from .lo.structure import LogenError, load_div2, load_logen
+from .measure import MeasureError
+from .netlist import NetlistError
+from .paths import PathError, plan
+from .postgain import PostgainError, load_postgain, write_gmunit
+from .pregain import PregainError, load_pregain, report, size, write_pregain, write_section
+from .spice import SpiceError
 
 DEFAULT_SIZING = "sizing/hrm6p.json"
 SI_PREFIXES = {
@@ -54,14 +58,14 @@ def parser():
                            f"section of this sizing file (default {DEFAULT_SIZING})")
     post.add_argument("--budget", action="store_true",
                       help="print the current, power and noise budget of the sized paths")
-    post.add_argument("--switch-widths", nargs="?", const=postgain.SWITCH_WIDTHS_TEXT, metavar="UM,UM,...",
+    post.add_argument("--switch-widths", nargs="?", const=switches.SWITCH_WIDTHS_TEXT, metavar="UM,UM,...",
                       help="size the unit at each switch width, judge it by the gmunit rows and choose the least "
                            f"width that holds them; with --write, write that width (default "
-                           f"{postgain.SWITCH_WIDTHS_TEXT})")
-    post.add_argument("--spec", default=postgain.SIGNOFF_CONFIG,
-                      help=f"signoff configuration whose gmunit rows judge the widths (default {postgain.SIGNOFF_CONFIG})")
+                           f"{switches.SWITCH_WIDTHS_TEXT})")
+    post.add_argument("--spec", default=switches.SIGNOFF_CONFIG,
+                      help=f"signoff configuration whose gmunit rows judge the widths (default {switches.SIGNOFF_CONFIG})")
     post.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file for --budget (default {DEFAULT_SIZING})")
-    post.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
+    post.add_argument("--limits", default=DEFAULT_LIMITS, help="limits file naming the corners")
     post.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
 
     netlist = commands.add_parser("netlist", help="render cell netlists from the sizing file")
@@ -92,14 +96,14 @@ def parser():
     fig7.add_argument("--sigma-a", type=float, default=0.01, help="relative gain sigma (default 0.01)")
     fig7.add_argument("--plot", metavar="PNG", help="also draw the figure (needs matplotlib)")
 
-    montecarlo = commands.add_parser("montecarlo", help="HRR spread of a path structure from fixed-seed draws")
-    montecarlo.add_argument("--structure", choices=tuple(equations.STRUCTURES), default="project")
-    montecarlo.add_argument("--sigma-a", type=float, default=0.01, help="relative gain sigma of a path")
-    montecarlo.add_argument("--line-3sigma-deg", type=float, default=3.6, help="3 sigma phase of an LO line")
-    montecarlo.add_argument("--quad-3sigma-deg", type=float, default=0.0,
+    carlo = commands.add_parser("montecarlo", help="HRR spread of a path structure from fixed-seed draws")
+    carlo.add_argument("--structure", choices=tuple(montecarlo.STRUCTURES), default="project")
+    carlo.add_argument("--sigma-a", type=float, default=0.01, help="relative gain sigma of a path")
+    carlo.add_argument("--line-3sigma-deg", type=float, default=3.6, help="3 sigma phase of an LO line")
+    carlo.add_argument("--quad-3sigma-deg", type=float, default=0.0,
                             help="3 sigma phase of a quad of its own (default 0)")
-    montecarlo.add_argument("--samples", type=int, default=40000, help="draws (default 40000)")
-    montecarlo.add_argument("--seed", type=int, default=1, help="seed (default 1)")
+    carlo.add_argument("--samples", type=int, default=40000, help="draws (default 40000)")
+    carlo.add_argument("--seed", type=int, default=1, help="seed (default 1)")
 
     hrr = commands.add_parser("lohrr", help="HRR3 and HRR5 from the covariance of the LO line errors")
     source = hrr.add_mutually_exclusive_group(required=True)
@@ -120,7 +124,9 @@ def parser():
     faults.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file (default {DEFAULT_SIZING})")
     lo = commands.add_parser("logen", help="corrector model, choice of N, L/S and unit, phase-correction table")
     lo.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file (default {DEFAULT_SIZING})")
-    lo.add_argument("--runs", default=logen.DEFAULT_RUNS, help=f"run file (default {logen.DEFAULT_RUNS})")
+    lo.add_argument("--runs", default=runfiles.DEFAULT_RUNS, help=f"run file (default {runfiles.DEFAULT_RUNS})")
+    lo.add_argument("--driver-runs", default=lodrv.DEFAULT_RUNS,
+                    help=f"line-driver study whose error and power the model takes (default {lodrv.DEFAULT_RUNS})")
     lo.add_argument("--characterise", action="store_true",
                     help="rerun every stage characterisation run (hours of ngspice) into the run file")
     lo.add_argument("--compare-bands", action="store_true",
@@ -130,63 +136,74 @@ def parser():
                          "every band boundary in both bands at ss_hot and ff_cold")
     lo.add_argument("--startup", action="store_true",
                     help="rerun start-up of log8 at the weakest point from power-up and from a latched ring")
-    lo.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
+    lo.add_argument("--limits", default=DEFAULT_LIMITS, help="limits file naming the corners")
     lo.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
     lo.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
-    bands_parser = commands.add_parser("bands", help="stored states and the timed sample of the extracted cascade")
+    bands_parser = commands.add_parser("bands", help="stored states, settling and the timed sample of the extracted "
+                                                     "cascade")
     bands_parser.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file (default {DEFAULT_SIZING})")
-    bands_parser.add_argument("--runs", default=bands.RUNS, help=f"run file (default {bands.RUNS})")
-    bands_parser.add_argument("--netlists", default=str(bands.EXTRACTED_DIR),
-                              help=f"extracted netlists (default {bands.EXTRACTED_DIR}, from signoff's pex)")
+    bands_parser.add_argument("--runs", default=runfiles.BANDS_RUNS, help=f"run file (default {runfiles.BANDS_RUNS})")
+    bands_parser.add_argument("--netlists", default=str(runs.EXTRACTED_DIR),
+                              help=f"extracted netlists (default {runs.EXTRACTED_DIR}, from signoff's pex)")
     bands_parser.add_argument("--states", action="store_true",
-                              help="rerun the start-ups that write the stored states of the bands bench and the sample")
+                              help="rerun the start-ups that write the stored states of the benches and the sample")
     bands_parser.add_argument("--sample", action="store_true",
-                              help="rerun and time one mismatch sample at both band edges, one run at a time")
-    bands_parser.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
+                              help="rerun and time one settled mismatch sample at both band edges, one run at a time")
+    bands_parser.add_argument("--decay", action="store_true",
+                              help=f"run the same sample for {runs.DECAY_PERIODS} periods at both band edges and "
+                                   "print each line's decay")
+    bands_parser.add_argument("--solvers", action="store_true",
+                              help="time the sample and a corrector bench run on each solver at both band edges, one "
+                                   "run at a time")
+    bands_parser.add_argument("--limits", default=DEFAULT_LIMITS, help="limits file naming the corners")
     bands_parser.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
     bands_parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
     drivers = commands.add_parser("lodrv", help="the last two stages and the line drivers with mismatch")
     drivers.add_argument("--sizing", default=DEFAULT_SIZING, help=f"sizing file (default {DEFAULT_SIZING})")
     drivers.add_argument("--runs", default=lodrv.DEFAULT_RUNS, help=f"run file (default {lodrv.DEFAULT_RUNS})")
-    drivers.add_argument("--logen-runs", default=logen.DEFAULT_RUNS,
-                         help=f"run file holding the cascade runs (default {logen.DEFAULT_RUNS})")
+    drivers.add_argument("--logen-runs", default=runfiles.DEFAULT_RUNS,
+                         help=f"run file holding the cascade runs (default {runfiles.DEFAULT_RUNS})")
     drivers.add_argument("--study", action="store_true",
                          help="rerun the study: 20 mismatch samples and one plain run at each corner and band edge")
     drivers.add_argument("--samples", type=int, default=lodrv.STUDY_SAMPLES, help="samples a point (default 20)")
     drivers.add_argument("--points", help="study only these points, such as ff_cold:432,tt:864 (f_LO in MHz)")
-    drivers.add_argument("--limits", default=postgain.DEFAULT_LIMITS, help="limits file naming the corners")
+    drivers.add_argument("--limits", default=DEFAULT_LIMITS, help="limits file naming the corners")
     drivers.add_argument("--workdir", default="build/runs", help="folder for the ngspice runs (default build/runs)")
     drivers.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
     return top
 
 
 def run_bands(options):
-    from pathlib import Path
     section = load_logen(options.sizing)
-    corners = postgain.read_corners(options.limits)
+    corners = read_corners(options.limits)
     workdir = Path(options.workdir).resolve()
+    cells = runs.extracted_cells(options.netlists) if (options.states or options.sample or options.decay
+                                                        or options.solvers) else None
     if options.states:
-        jobs = bands.state_jobs(corners, section, workdir, bands.extracted_cells(options.netlists))
-        bands.save_runs(options.runs, state_runs=bands.run_all(bands.run_state, jobs, options.workers))
+        jobs = runs.state_jobs(corners, section, workdir, cells)
+        runfiles.save_bands_runs(options.runs, state_runs=runs.run_all(runs.run_state, jobs, options.workers))
+    # the timed runs go one at a time, so that their CPU seconds compare
     if options.sample:
-        cells = bands.extracted_cells(options.netlists)
-        text = bands.spiceinit()
-        records = [bands.run_sample({"corner": corners[name], "freq_hz": freq,
-                                     "band": logen.band_for(freq, section.get("bands")), "seed": 1,
-                                     "section": section, "cells": cells, "spiceinit": text, "workdir": str(workdir)})
-                   for name, freq in bands.SAMPLE_POINTS]
-        bands.save_runs(options.runs, sample_runs=records)
-    print(bands.report(bands.load_runs(options.runs)))
+        jobs = runs.extracted_jobs(corners, section, workdir, cells, runs.SAMPLE_POINTS, runs.SAMPLE_SEED)
+        runfiles.save_bands_runs(options.runs, sample_runs=[runs.run_sample(job) for job in jobs])
+    if options.decay:
+        jobs = runs.extracted_jobs(corners, section, workdir, cells, runs.SAMPLE_POINTS, runs.SAMPLE_SEED)
+        runfiles.save_bands_runs(options.runs, decay_runs=runs.run_all(runs.run_decay, jobs, options.workers))
+    if options.solvers:
+        jobs = [job for seed in (runs.SAMPLE_SEED, 0) for solver in runs.SOLVERS
+                for job in runs.extracted_jobs(corners, section, workdir, cells, runs.SAMPLE_POINTS, seed,
+                                               solver=solver)]
+        runfiles.save_bands_runs(options.runs, solver_runs=[runs.run_solver(job) for job in jobs])
+    print(lo_report.bands_report(runfiles.load_bands_runs(options.runs)))
 
 
 def run_lodrv(options):
-    from pathlib import Path
     section = load_logen(options.sizing)
     if options.study:
         if options.samples < lodrv.STUDY_SAMPLES:
             raise LogenError(f"the study needs at least {lodrv.STUDY_SAMPLES} samples a point")
-        document = logen.load_runs(options.logen_runs)
-        records = lodrv.study_all(postgain.read_corners(options.limits), section, document,
+        document = runfiles.load_runs(options.logen_runs)
+        records = lodrv.study_all(read_corners(options.limits), section, document,
                                   Path(options.workdir).resolve(), options.workers, options.samples,
                                   points=lodrv.parse_points(options.points),
                                   progress=lambda done, total, r: print(f"  {done}/{total} {r['corner']} "
@@ -198,32 +215,27 @@ def run_lodrv(options):
 
 
 def run_logen(options):
-    from pathlib import Path
     section = load_logen(options.sizing)
-    corners = postgain.read_corners(options.limits)
-    model_corners = [corners[name] for name in logen.MODEL_CORNERS]
+    corners = read_corners(options.limits)
+    model_corners = [corners[name] for name in choice.MODEL_CORNERS]
+    workdir = Path(options.workdir).resolve()
     if options.characterise:
-        records = logen.characterise(model_corners, section, Path(options.workdir).resolve(), options.workers,
-                                     progress=lambda done, total, r: print(f"  {done}/{total} {json.dumps(r)}",
-                                                                           flush=True))
-        logen.save_runs(options.runs, stage_runs=records)
+        records = runs.run_all(runs.run_stage, runs.plan_jobs(model_corners, section, workdir), options.workers,
+                               progress=lambda done, total, r: print(f"  {done}/{total} {json.dumps(r)}", flush=True))
+        runfiles.save_runs(options.runs, stage_runs=records)
     if options.compare_bands:
-        from concurrent.futures import ProcessPoolExecutor
-        jobs = logen.compare_jobs(model_corners, section, Path(options.workdir).resolve())
-        with ProcessPoolExecutor(max_workers=options.workers) as pool:
-            records = list(pool.map(logen.run_stage, jobs))
-        logen.save_runs(options.runs, compare_runs=records)
+        records = runs.run_all(runs.run_stage, runs.compare_jobs(model_corners, section, workdir), options.workers)
+        runfiles.save_runs(options.runs, compare_runs=records)
     if options.cascade:
-        records = logen.cascade_all(model_corners, section, options.sizing, Path(options.workdir).resolve(),
-                                    options.workers)
-        logen.save_runs(options.runs, cascade_runs=records)
+        records = runs.cascade_all(model_corners, section, options.sizing, workdir, options.workers)
+        runfiles.save_runs(options.runs, cascade_runs=records)
     if options.startup:
-        records = logen.startup_all(corners, section, options.sizing, Path(options.workdir).resolve(),
-                                    options.workers)
-        logen.save_runs(options.runs, startup_runs=records)
-    document = logen.load_runs(options.runs)
-    model = logen.fit(document["stage_runs"])
-    text, _ = logen.report(model, section, document, options.runs)
+        records = runs.startup_all(corners, section, options.sizing, workdir, options.workers)
+        runfiles.save_runs(options.runs, startup_runs=records)
+    document = runfiles.load_runs(options.runs)
+    stage_model = model.fit(document["stage_runs"])
+    drivers = model.driver_points(lodrv.load_runs(options.driver_runs), options.driver_runs)
+    text, _ = lo_report.report(stage_model, section, document, options.runs, drivers)
     print(text)
 
 
@@ -240,14 +252,12 @@ def run_netlist(options):
     load_postgain(options.sizing)
     load_logen(options.sizing)
     load_div2(options.sizing)
-    print(f"wrote {write_pregain(options.sizing, options.out)}")
-    for target in write_gmunit(options.sizing, options.out, options.benches):
-        print(f"wrote {target}")
-    for target in write_stages(options.sizing, options.out):
-        print(f"wrote {target}")
-    for target in write_div2(options.sizing, options.out, options.benches):
-        print(f"wrote {target}")
-    for target in write_logen(options.sizing, options.out, options.benches):
+    targets = [write_pregain(options.sizing, options.out)]
+    targets += write_gmunit(options.sizing, options.out, options.benches)
+    targets += write_stages(options.sizing, options.out)
+    targets += write_div2(options.sizing, options.out, options.benches)
+    targets += write_logen(options.sizing, options.out, options.benches)
+    for target in targets:
         print(f"wrote {target}")
 
 
@@ -259,12 +269,12 @@ def parse_ratio(text):
 
 
 def run_postgain(options):
-    design = postgain.plan(parse_ratio(options.ratio))
+    design = plan(parse_ratio(options.ratio))
     print(postgain.table_report(design))
     if options.switch_widths:
         sizing = choose_switch_width(options, design)
     elif options.write:
-        sizing = postgain.size(open_kit(), postgain.read_corners(options.limits), options.workdir,
+        sizing = postgain.size(open_kit(), read_corners(options.limits), options.workdir,
                                ratio=design.ratio)
     if options.write:
         postgain.write_section(options.write, postgain.section(sizing))
@@ -275,25 +285,25 @@ def run_postgain(options):
                   f"{postgain.COMPRESSION_TARGET_DB:g} dB sizing target or the rails at some corner")
     if options.budget:
         section, sized = postgain.load_section(options.write or options.sizing)
-        result = postgain.budget(open_kit(), postgain.read_corners(options.limits), section, sized,
+        result = postgain.budget(open_kit(), read_corners(options.limits), section, sized,
                                  options.workdir)
         print()
         print(postgain.budget_report(result))
 
 
 def choose_switch_width(options, design):
-    widths = postgain.parse_widths(options.switch_widths)
-    rows, left_out = postgain.read_rows(options.spec)
-    kit, corners = open_kit(), postgain.read_corners(options.limits)
-    points = [postgain.width_point(kit, corners, options.workdir, width, design.ratio) for width in widths]
+    widths = switches.parse_widths(options.switch_widths)
+    rows, left_out = switches.read_rows(options.spec)
+    kit, corners = open_kit(), read_corners(options.limits)
+    points = [switches.width_point(kit, corners, options.workdir, width, design.ratio) for width in widths]
     try:
-        chosen, verdicts = postgain.choose_width(points, rows)
-    except postgain.WidthError as error:
+        chosen, verdicts = switches.choose_width(points, rows)
+    except switches.WidthError as error:
         print()
-        print(postgain.width_report(error.verdicts, None, rows, left_out, options.spec))
+        print(switches.width_report(error.verdicts, None, rows, left_out, options.spec))
         raise
     print()
-    print(postgain.width_report(verdicts, chosen, rows, left_out, options.spec))
+    print(switches.width_report(verdicts, chosen, rows, left_out, options.spec))
     return chosen.point.sizing
 
 
@@ -304,25 +314,25 @@ def run_table1(options):
         sigma_phi = math.radians(options.sigma_phi_deg)
     else:
         sigma_phi = math.radians(1.2)
-    print(equations.table1_report(options.sigma_a, sigma_phi, options.duty))
+    print(equation_report.table1_report(options.sigma_a, sigma_phi, options.duty))
 
 
 def run_composite(options):
-    pre = equations.parse_weights(options.pre, "pre-gain")
-    post = equations.parse_weights(options.post, "post-gain")
-    print(equations.composite_report(pre, post, options.step, options.alpha, options.beta,
+    pre = parse_weights(options.pre, "pre-gain")
+    post = parse_weights(options.post, "post-gain")
+    print(equation_report.composite_report(pre, post, options.step, options.alpha, options.beta,
                                      options.up_to, options.duty))
 
 
 def run_fig7(options):
-    print(equations.fig7_report(options.sigma_a))
+    print(equation_report.fig7_report(options.sigma_a))
     if options.plot:
-        equations.fig7_plot(options.plot, options.sigma_a)
+        equation_report.fig7_plot(options.plot, options.sigma_a)
         print(f"\nwrote {options.plot}")
 
 
 def run_montecarlo(options):
-    print(equations.montecarlo_report(options.structure, options.sigma_a, options.line_3sigma_deg,
+    print(equation_report.montecarlo_report(options.structure, options.sigma_a, options.line_3sigma_deg,
                                       options.quad_3sigma_deg, options.samples, options.seed))
 
 
@@ -362,14 +372,14 @@ def drawn_unit_error(sizing_path):
 
 
 def run_faults(options):
-    print(equations.faults_report(options.unit_error, drawn_unit_error(options.sizing)))
+    print(equation_report.faults_report(options.unit_error, drawn_unit_error(options.sizing)))
 
 
 COMMANDS = {
     "pregain": run_pregain, "postgain": run_postgain, "netlist": run_netlist, "table1": run_table1,
     "composite": run_composite,
-    "eq1": lambda options: print(equations.equation_report("eq1")),
-    "eq2": lambda options: print(equations.equation_report("eq2")),
+    "eq1": lambda options: print(equation_report.equation_report("eq1")),
+    "eq2": lambda options: print(equation_report.equation_report("eq2")),
     "fig7": run_fig7, "montecarlo": run_montecarlo, "faults": run_faults, "logen": run_logen,
     "lohrr": run_lohrr, "lodrv": run_lodrv, "bands": run_bands,
 }
@@ -383,8 +393,8 @@ def main(argv=None):
 
     try:
         COMMANDS[options.command](options)
-    except (KitError, PregainError, PostgainError, NetlistError, EquationError, LogenError, LohrrError,
-            BandsError) as error:
+    except (KitError, CornerError, PregainError, PathError, NetlistError, EquationError, LogenError, LohrrError,
+            MeasureError, SpiceError) as error:
         print(f"gomsizer {options.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,24 +1,16 @@
-import cmath
-import json
 import math
 import re
-import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from fractions import Fraction
 from numbers import Real
-from pathlib import Path
 
+from .corners import NAMES
 from .kit import GRID_NM, KIT_NAME
-from .pregain import UNITS as PREGAIN_UNITS, r2_units
-from .sizing import update_section
-
-RATIO_6P = (Fraction(4), Fraction(28, 5), Fraction(4))  # 4 : 5.6 : 4 of the white-space transmitter paper
-MAX_SEGMENT_UNITS = 16
-RATIO_TOLERANCE = 1e-3  # a segment's realised ratio against the one asked for
-RESULTANT_TOLERANCE = 3e-4  # resultant against 1 : sqrt 2 : 1
-LINES = 8
-STEP_DEG = 45
-CHANNEL_OFFSET = {"I": 0, "Q": -1}  # in quarter turns; Q leads, so I = cos and Q = sin give f_LO + f_BB
+from .netlist import NetlistError, sizing_label, template, um, write_files
+from .paths import (RATIO_6P, STEP_DEG, PathError, Plan, active_units, check_ratio, dummy_units, fundamental_factor,
+                    gate_counts, line_units, pair_loads, plan, pre_gains, MAX_SEGMENT_UNITS, RATIO_TOLERANCE)
+from .sizing import read_json, update_section
+from .spice import SpiceError, run
 
 # OUTPUT AND FULL SCALE
 LOAD_OHM = 50.0  # each output to VDD, 100 ohm differential
@@ -35,241 +27,11 @@ FUNDAMENTAL_SHARE = 4 / math.pi ** 2  # power share of a +-1 square wave's first
 DEFAULT_SIZES = {"gm_w_um": 1.5, "gm_l_um": 0.5, "switch_w_um": 4.0, "switch_l_um": 0.13}
 SIZE_RANGE = {"gm_w_um": (0.15, 100.0), "gm_l_um": (0.13, 10.0),
               "switch_w_um": (0.15, 100.0), "switch_l_um": (0.13, 10.0)}
-DEFAULT_LIMITS = "signoff/hrm6p.limits.toml"
-BENCH_CORNERS = ("tt", "ss_hot", "ff_cold")
+BENCH_CORNERS = NAMES
 
 
-class PostgainError(ValueError):
+class PostgainError(PathError):
     pass
-
-
-# SEGMENT UNITS
-
-def check_ratio(ratio):
-    values = tuple(ratio)
-    if len(values) != 3:
-        raise PostgainError(f"a post-gain ratio has three segments (outer, centre, outer), got {len(values)}")
-    for value in values:
-        if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
-            shown = f"{float(value):g}" if isinstance(value, Real) and not isinstance(value, bool) else repr(value)
-            raise PostgainError(f"every segment of the ratio must be a positive number; {shown} would need "
-                                f"zero or fewer units")
-    if values[0] != values[2]:
-        raise PostgainError(f"the outer segments must be equal, got {values[0]} and {values[2]}")
-    return values
-
-
-def segment_units(ratio=RATIO_6P, max_units=MAX_SEGMENT_UNITS, tolerance=RATIO_TOLERANCE):
-    """Smallest whole unit counts whose ratio lies within tolerance of the one asked for."""
-    ratio = check_ratio(ratio)
-    least = min(ratio)
-    for base in range(1, max_units + 1):
-        scale = base / least
-        units = tuple(round(value * scale) for value in ratio)
-        if max(units) > max_units:
-            break
-        errors = [abs(units[i] / units[1] / (ratio[i] / ratio[1]) - 1) for i in range(3)]
-        if max(errors) <= tolerance:
-            return units
-    raise PostgainError(f"no whole unit counts of at most {max_units} give "
-                        f"{':'.join(f'{float(v):g}' for v in ratio)} within {tolerance * 100:g} %")
-
-
-def pre_gains():
-    """a_j for j = -1, 0, +1 from the pre-gain dividers: 2/5, 3/5, 2/5."""
-    return (Fraction(r2_units("IP25"), PREGAIN_UNITS), Fraction(r2_units("IP35"), PREGAIN_UNITS),
-            Fraction(r2_units("IP25"), PREGAIN_UNITS))
-
-
-# PATH TABLE
-
-@dataclass(frozen=True)
-class PathRow:
-    channel: str
-    k: int  # post-gain segment
-    j: int  # pre-gain node
-    inputs: tuple  # gate nets (plus, minus)
-    units: int
-    steps: int  # LO phase in 45 degree steps, channel offset included
-    lines: tuple  # LO lines (LOA, LOB) of the quad
-    role: str  # "active" or "dummy"
-    pre: Fraction
-
-    @property
-    def weight(self):
-        return Fraction(0) if self.role == "dummy" else self.pre * self.units
-
-    @property
-    def load(self):
-        return self.units
-
-    @property
-    def lo(self):
-        return tuple(f"LO{line}" for line in self.lines)
-
-
-def pregain_nodes(channel, j):
-    gain = "35" if j == 0 else "25"
-    return f"A{channel}P{gain}", f"A{channel}N{gain}"
-
-
-def path_table(units, pre=None, channels=("I", "Q"), dummies=True):
-    """Every path of the block; the two signal-free positions of a channel become dummy quads."""
-    units = tuple(units)
-    if len(units) != 3 or any(isinstance(u, bool) or not isinstance(u, int) or u < 1 for u in units):
-        raise PostgainError(f"segment units must be three whole counts of at least 1, got {units!r}")
-    pre = pre_gains() if pre is None else tuple(pre)
-    rows = []
-    for channel in channels:
-        if channel not in CHANNEL_OFFSET:
-            raise PostgainError(f"channels are I and Q, not {channel!r}")
-        for k in (-1, 0, 1):
-            for j in (-1, 0, 1):
-                m = k + j
-                signal_free = abs(m) == 2 and pre[0] == pre[2] and units[0] == units[2]
-                if signal_free and not dummies:
-                    continue
-                steps = m + 2 * CHANNEL_OFFSET[channel]
-                lines = (steps % LINES, (steps + LINES // 2) % LINES)
-                role = "dummy" if signal_free else "active"
-                inputs = ("VSS", "VSS") if signal_free else pregain_nodes(channel, j)
-                rows.append(PathRow(channel, k, j, inputs, units[k + 1], steps, lines, role, pre[j + 1]))
-    return balance_dummies(rows)
-
-
-def split_units(total, count):
-    """Whole units for count dummies adding to total, as even as they can be, the larger ones last."""
-    base, extra = divmod(total, count)
-    return [base] * (count - extra) + [base + 1] * extra
-
-
-def balance_dummies(rows):
-    carried = pair_loads([row for row in rows if row.role == "active"])
-    heaviest = max(carried.values())
-    positions = {}
-    for index, row in enumerate(rows):
-        if row.role == "dummy":
-            positions.setdefault(tuple(sorted(row.lines)), []).append(index)
-    balanced = list(rows)
-    for pair, indices in positions.items():
-        for index, count in zip(indices, split_units(heaviest - carried.get(pair, 0), len(indices))):
-            balanced[index] = replace(rows[index], units=count)
-    return [row for row in balanced if row.units > 0]
-
-
-def pair_loads(rows):
-    """Units of switch quads on each LO pair, even line first; a quad loads both of its lines alike."""
-    loads = {}
-    for row in rows:
-        pair = tuple(sorted(row.lines))
-        loads[pair] = loads.get(pair, 0) + row.load
-    return dict(sorted(loads.items()))
-
-
-def line_loads(rows):
-    """Switch gates on each LO line: a unit's quad puts two on each of its lines."""
-    loads = {line: 0 for line in range(LINES)}
-    for row in rows:
-        for line in row.lines:
-            loads[line] += 2 * row.units
-    return loads
-
-
-def line_units(rows):
-    """Active and dummy units on each LO line."""
-    units = {line: [0, 0] for line in range(LINES)}
-    for row in rows:
-        for line in row.lines:
-            units[line][row.role == "dummy"] += row.units
-    return {line: tuple(counts) for line, counts in units.items()}
-
-
-def check_loads(loads):
-    heaviest = max(loads, key=lambda line: (loads[line], -line))
-    lightest = min(loads, key=lambda line: (loads[line], line))
-    if loads[heaviest] != loads[lightest]:
-        raise PostgainError(f"LO lines are loaded unequally: LO{heaviest} carries {loads[heaviest]} switch gates, "
-                            f"LO{lightest} {loads[lightest]}")
-    return loads[heaviest]
-
-
-# COMPOSITE AND RESULTANT
-
-def composite(rows, channel="I"):
-    """Weight of each LO phase m = k + j over the active paths of one channel."""
-    weights = {}
-    for row in rows:
-        if row.channel == channel and row.role == "active":
-            weights[row.k + row.j] = weights.get(row.k + row.j, 0) + row.weight
-    return dict(sorted(weights.items()))
-
-
-def resultant(weights):
-    """Smallest whole numbers in the ratio of the composite weights."""
-    values = [Fraction(value) for value in weights.values()]
-    scale = math.lcm(*(value.denominator for value in values))
-    common = math.gcd(*(int(value * scale) for value in values))
-    return {m: int(Fraction(value) * scale / common) for m, value in weights.items()}
-
-
-def resultant_error(weights):
-    """Largest relative error of centre over outer against sqrt 2, with its sign."""
-    centre = float(weights[0])
-    errors = [centre / float(weights[m]) / math.sqrt(2) - 1 for m in (-1, 1)]
-    return max(errors, key=abs)
-
-
-def fundamental_factor(rows, channel="I"):
-    """abs of the sum of the active weights at their LO phases, in unit transconductances."""
-    total = sum(float(row.weight) * cmath.exp(-1j * math.radians(row.steps * STEP_DEG))
-                for row in rows if row.channel == channel and row.role == "active")
-    return abs(total)
-
-
-def active_units(rows):
-    return sum(row.units for row in rows if row.role == "active")
-
-
-def dummy_units(rows):
-    return sum(row.units for row in rows if row.role == "dummy")
-
-
-def gate_counts(rows):
-    """Transconductor gates on each pre-gain node, counting both devices of a unit."""
-    counts = {}
-    for row in rows:
-        if row.role == "active":
-            for net in row.inputs:
-                counts[net] = counts.get(net, 0) + row.units
-    return dict(sorted(counts.items()))
-
-
-@dataclass(frozen=True)
-class Plan:
-    ratio: tuple
-    units: tuple
-    rows: list
-    weights: dict
-    resultant: dict
-    error: float
-    loads: dict
-    load: int
-
-
-def plan(ratio=RATIO_6P, max_units=MAX_SEGMENT_UNITS, tolerance=RATIO_TOLERANCE,
-         resultant_tolerance=RESULTANT_TOLERANCE):
-    ratio = check_ratio(ratio)
-    units = segment_units(ratio, max_units, tolerance)
-    rows = path_table(units)
-    weights = composite(rows, "I")
-    if composite(rows, "Q") != weights:
-        raise PostgainError("the I and Q channels have different composite weights")
-    error = resultant_error(weights)
-    if abs(error) > resultant_tolerance:
-        raise PostgainError(f"units {units} give a resultant {error * 100:+.4f} % from 1 : sqrt 2 : 1, "
-                            f"beyond {resultant_tolerance * 100:g} %")
-    loads = line_loads(rows)
-    return Plan(ratio, units, rows, weights, resultant(weights), error, loads, check_loads(loads))
 
 
 # FULL SCALE
@@ -318,37 +80,6 @@ def unit_noise_limit(rows, term_dbc, pout_dbm=POUT_DBM):
     return 10 ** (term_dbc / 10) * carrier / active_units(rows)
 
 
-# CORNERS
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-def read_corners(path=DEFAULT_LIMITS):
-    path = Path(path)
-    try:
-        document = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise PostgainError(f"limits file {path} not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PostgainError(f"limits file {path} is not valid TOML ({error})") from None
-    corners = {}
-    for entry in document.get("corner", []):
-        try:
-            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise PostgainError(f"{path}: a corner lacks a readable {error}") from None
-        corners[corner.name] = corner
-    missing = [name for name in BENCH_CORNERS if name not in corners]
-    if missing:
-        raise PostgainError(f"{path} names no corner {', '.join(missing)}")
-    return corners
-
-
 # SIZING FILE
 
 SECTION_KEYS = ("ratio", "segment_units", "gm_w_um", "gm_l_um", "switch_w_um", "switch_l_um",
@@ -368,13 +99,7 @@ def check_size(name, value, source):
 
 
 def load_section(path):
-    path = Path(path)
-    try:
-        document = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise PostgainError(f"sizing file {path} not found") from None
-    except json.JSONDecodeError as error:
-        raise PostgainError(f"sizing file {path} is not valid JSON: {error}") from None
+    document = read_json(path, PostgainError, "sizing file")
     if not isinstance(document, dict) or not isinstance(document.get("postgain"), dict):
         raise PostgainError(f"sizing file {path} has no 'postgain' section")
     section = document["postgain"]
@@ -384,9 +109,14 @@ def load_section(path):
 
     try:
         ratio = check_ratio(tuple(Fraction(str(value)) for value in section["ratio"]))
+    except PathError as error:
+        raise PostgainError(f"{path}: {error}") from None
     except (TypeError, ValueError):
         raise PostgainError(f"{path}: postgain.ratio must be three numbers") from None
-    expected = plan(ratio)
+    try:
+        expected = plan(ratio)
+    except PathError as error:
+        raise PostgainError(f"{path}: {error}") from None
     if list(section["segment_units"]) != list(expected.units):
         raise PostgainError(f"{path}: postgain.segment_units {section['segment_units']} do not follow from the "
                             f"ratio, which gives {list(expected.units)}")
@@ -468,6 +198,56 @@ def parse_figures(log, names, source="bench"):
     return figures
 
 
+# NETLISTS
+
+GMUNIT_TEMPLATE = "gmunit.sp.j2"
+GMUNIT_BENCH_TEMPLATE = "gmunit_bench.sp.j2"
+
+
+def load_postgain(sizing_path):
+    try:
+        return load_section(sizing_path)
+    except PathError as error:
+        raise NetlistError(str(error)) from None
+
+
+def gmunit_values(section, label="sizing/hrm6p.json"):
+    sizes = {name: um(round(section[name] * 1000)) for name in DEFAULT_SIZES}
+    return {"sizing": label, "gm_w": sizes["gm_w_um"], "gm_l": sizes["gm_l_um"],
+            "switch_w": sizes["switch_w_um"], "switch_l": sizes["switch_l_um"]}
+
+
+def bench_values(section, design, label="sizing/hrm6p.json"):
+    vfs = section["vfs_v"]
+    return {
+        "sizing": label,
+        "iref": f"{section['iref_ua']:g}u",
+        "vfs": f"{vfs:g}",
+        "drop": f"{section['output_drop_v']:g}",
+        "drive": f"{float(max(pre_gains())) * vfs:.6g}",
+        "noise_offset": f"{NOISE_OFFSET_HZ:g}",
+        "white": f"{WHITE_HZ:g}",
+        "units": active_units(design.rows),
+        "factor": f"{fundamental_factor(design.rows):.6f}",
+        "share": f"{FUNDAMENTAL_SHARE:.6f}",
+    }
+
+
+def render_gmunit(section, label="sizing/hrm6p.json"):
+    return template(GMUNIT_TEMPLATE).render(**gmunit_values(section, label))
+
+
+def render_gmunit_bench(section, design, label="sizing/hrm6p.json"):
+    return template(GMUNIT_BENCH_TEMPLATE).render(**bench_values(section, design, label))
+
+
+def write_gmunit(sizing_path, out_dir, bench_dir):
+    section, design = load_postgain(sizing_path)
+    label = sizing_label(sizing_path)
+    return write_files([(out_dir, "gmunit.spice", render_gmunit(section, label)),
+                        (bench_dir, "gmunit.sp", render_gmunit_bench(section, design, label))])
+
+
 # BENCH RUNS
 
 BENCH_FIGURES = ("vcm_v", "i_unit_ua", "i_err_pct", "bb_headroom_v", "bb_floor_v", "gm_us", "comp_db",
@@ -488,8 +268,6 @@ def corner_deck(bench_text, cell_text, corner):
 
 def run_bench(kit, section, design, corner, workdir, name, control=None):
     """The gmunit bench on the schematic at corner, with its own control block or another."""
-    from .netlist import render_gmunit, render_gmunit_bench
-    from .spice import SpiceError, run
 
     bench = render_gmunit_bench(section, design)
     if control is not None:
@@ -648,8 +426,6 @@ LO_PERIODS = 3  # one settles, two are measured
 
 def lo_deck(section, design, corner):
     """An active unit and a dummy unit, each with its own LO pair, on the bench's bias and outputs."""
-    from .netlist import render_gmunit, render_gmunit_bench
-
     circuit = render_gmunit_bench(section, design).split("* UNIT, LOA HIGH")[0]
     period = 1 / LO_HZ
     ramp = LO_EDGE_S / 0.6
@@ -663,7 +439,7 @@ def lo_deck(section, design, corner):
               "xactive vcm vcm loa_active lob_active outp outn 0 gmunit",
               "xdummy 0 0 loa_dummy lob_dummy outp outn 0 gmunit",
               "VOP vdd outp {drop}", "VON vdd outn {drop}", "",
-              ".control", f"tran {period / 400:.4g} {LO_PERIODS * period:.6g} 0 {period / 400:.4g}"]
+              ".options klu", ".control", f"tran {period / 400:.4g} {LO_PERIODS * period:.6g} 0 {period / 400:.4g}"]
     # charge into each line while it rises and stays high, in the last period
     windows = {"a": (start, start + period / 2), "b": (start + period / 2, start + period * 0.99)}
     for unit in ("active", "dummy"):
@@ -679,281 +455,12 @@ def lo_deck(section, design, corner):
 
 def lo_load(kit, section, design, corner, workdir):
     """Capacitance that one unit puts on each of its LO lines, from the energy its LO sources give."""
-    from .spice import SpiceError, run
-
     try:
         log = run(lo_deck(section, design, corner), kit, workdir, name=f"lo-load-{corner.name}").log
     except SpiceError as error:
         raise PostgainError(str(error)) from None
     figures = parse_figures(log, ("lo_active_ff", "lo_dummy_ff"), source=f"LO load at {corner.name}")
     return figures["lo_active_ff"] * 1e-15, figures["lo_dummy_ff"] * 1e-15
-
-
-# SWITCH WIDTH
-
-SIGNOFF_CONFIG = "signoff/hrm6p.toml"
-SWITCH_WIDTHS_TEXT = "6,4,3,2"
-ROW_PREFIX = "gmunit."
-
-
-@dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str  # bench figure, without the bench name
-    low: float | None
-    high: float | None
-    unit: str
-    corners: tuple
-
-
-def read_spec_tables(path, seen=()):
-    """Every [[spec]] table of a signoff configuration and of the files it includes, in order."""
-    path = Path(path)
-    if path.resolve() in seen:
-        raise PostgainError(f"{path} includes itself")
-    try:
-        document = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise PostgainError(f"signoff configuration {path} not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PostgainError(f"signoff configuration {path} is not valid TOML ({error})") from None
-    included = document.get("include", [])
-    included = [included] if isinstance(included, str) else included
-    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
-        raise PostgainError(f"{path}: include must name files")
-    tables = []
-    # signoff reads included paths from the project's root, which is where gomsizer runs
-    for name in included:
-        tables += read_spec_tables(name, seen + (path.resolve(),))
-    specs = document.get("spec", [])
-    if not isinstance(specs, list) or not all(isinstance(table, dict) for table in specs):
-        raise PostgainError(f"{path}: spec must be a list of tables")
-    return tables + [(path, table) for table in specs]
-
-
-def limit_value(path, name, table, key):
-    value = table.get(key)
-    if value is None:
-        return None
-    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
-        raise PostgainError(f"{path}: row {name} has a {key} that is no number ({value!r})")
-    return float(value)
-
-
-def read_rows(path=SIGNOFF_CONFIG):
-    """The gmunit rows that one bench run at each corner can judge, and the others with the reason."""
-    rows, left_out = [], []
-    for source, table in read_spec_tables(path):
-        figure = table.get("figure")
-        if not isinstance(figure, str) or not figure.startswith(ROW_PREFIX):
-            continue
-        name = table.get("name")
-        if not isinstance(name, str) or not name:
-            raise PostgainError(f"{source}: a row on {figure} has no name")
-        if table.get("stretch") is True:
-            left_out.append((name, "stretch"))
-            continue
-        if "samples" in table:
-            left_out.append((name, f"{table['samples']} mismatch samples"))
-            continue
-        if "at" in table:
-            raise PostgainError(f"{source}: row {name} sweeps {table['at']}, which one bench run a corner "
-                                f"does not cover")
-        bench_figure = figure[len(ROW_PREFIX):]
-        if bench_figure not in BENCH_FIGURES:
-            raise PostgainError(f"{source}: row {name} judges {figure}, which the gmunit bench does not print")
-        low, high = limit_value(source, name, table, "min"), limit_value(source, name, table, "max")
-        if low is None and high is None:
-            raise PostgainError(f"{source}: row {name} has neither min nor max")
-        if low is not None and high is not None and low >= high:
-            raise PostgainError(f"{source}: row {name} has min {low:g} at or above max {high:g}")
-        corners = table.get("corners", list(BENCH_CORNERS))
-        if not isinstance(corners, list) or not corners or any(corner not in BENCH_CORNERS for corner in corners):
-            raise PostgainError(f"{source}: row {name} names corners {corners!r}; the bench runs "
-                                f"{', '.join(BENCH_CORNERS)}")
-        rows.append(Row(name, bench_figure, low, high, str(table.get("unit", "")), tuple(corners)))
-    if not rows:
-        raise PostgainError(f"{path} holds no gmunit row that the width study can judge")
-    return rows, left_out
-
-
-def limit_text(row):
-    if row.low is not None and row.high is not None:
-        return f"{row.low:g} to {row.high:g} {row.unit}".rstrip()
-    return (f"at least {row.low:g} {row.unit}" if row.low is not None else f"at most {row.high:g} {row.unit}").rstrip()
-
-
-def row_margin(row, value):
-    """Distance inside the nearer limit in the row's unit, and as a share of the room the row gives.
-
-    A two-sided row's share is of half its window. A one-sided row in dB gives the power ratio its
-    margin stands for, because the zero of a dB scale says nothing about the room.
-    """
-    margins = []
-    if row.low is not None:
-        margins.append(value - row.low)
-    if row.high is not None:
-        margins.append(row.high - value)
-    margin = min(margins)
-    if row.low is not None and row.high is not None:
-        return margin, margin / ((row.high - row.low) / 2)
-    if row.unit.startswith("dB"):
-        return margin, 10 ** (margin / 10) - 1
-    limit = row.low if row.low is not None else row.high
-    return margin, margin / abs(limit) if limit else margin
-
-
-@dataclass(frozen=True)
-class WidthPoint:
-    width: float  # um
-    load: float  # F on the heaviest LO line
-    figures: dict  # bench figures at each corner
-    iref: float | None = None
-    vfs: float | None = None
-    refusal: str = ""  # why the sizing gave no point; the figures are then those where it stopped
-    note: str = ""
-    sizing: object = None
-
-
-@dataclass(frozen=True)
-class Verdict:
-    point: WidthPoint
-    failures: tuple
-    tightest: tuple | None  # row, corner, margin, share
-
-
-def judge(point, rows):
-    failures = [point.refusal] if point.refusal else []
-    if (isinstance(point.width, bool) or not isinstance(point.width, Real) or not math.isfinite(point.width)
-            or point.width <= 0):
-        failures.append(f"width {point.width!r} is no positive number")
-    if (isinstance(point.load, bool) or not isinstance(point.load, Real) or not math.isfinite(point.load)
-            or point.load <= 0):
-        failures.append(f"no LO line load ({point.load!r})")
-    tightest = None
-    missing = set()
-    for row in rows:
-        for corner in row.corners:
-            figures = point.figures.get(corner)
-            if not isinstance(figures, dict):
-                if corner not in missing:
-                    failures.append(f"no figures at {corner}")
-                    missing.add(corner)
-                continue
-            value = figures.get(row.figure)
-            if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
-                failures.append(f"{row.name}: no {row.figure} at {corner}")
-                continue
-            margin, share = row_margin(row, value)
-            if margin < 0:
-                failures.append(f"{row.name} at {corner}: {value:.4g} {row.unit}, limit {limit_text(row)}")
-            if tightest is None or share < tightest[3]:
-                tightest = (row, corner, margin, share)
-    return Verdict(point, tuple(failures), tightest)
-
-
-class WidthError(PostgainError):
-    def __init__(self, message, verdicts):
-        super().__init__(message)
-        self.verdicts = verdicts
-
-
-def choose_width(points, rows):
-    """The least switch width whose figures hold every row at every corner, with the verdict on each."""
-    points = list(points)
-    if not points:
-        raise PostgainError("no switch width to choose from")
-    if not rows:
-        raise PostgainError("no gmunit row to judge the switch widths by")
-    widths = [point.width for point in points]
-    if len(set(widths)) != len(widths):
-        raise PostgainError(f"switch widths repeat: {widths}")
-    verdicts = [judge(point, rows) for point in points]
-    passing = [verdict for verdict in verdicts if not verdict.failures]
-    if not passing:
-        raise WidthError("no switch width holds every gmunit row: " + "; ".join(
-            f"{verdict.point.width:g} um: {verdict.failures[0]}" for verdict in verdicts), verdicts)
-    return min(passing, key=lambda verdict: (verdict.point.width, verdict.point.load)), verdicts
-
-
-def parse_widths(text):
-    try:
-        widths = [float(part) for part in text.split(",")]
-    except ValueError:
-        raise PostgainError(f"'{text}' is not a list of widths in um such as 6,4,3,2") from None
-    if len(set(widths)) != len(widths):
-        raise PostgainError(f"switch widths repeat in '{text}'")
-    for width in widths:
-        check_size("switch_w_um", width, "--switch-widths")
-    return widths
-
-
-def heaviest_line(design, active, dummy):
-    totals = {line: counts[0] * active + counts[1] * dummy for line, counts in line_units(design.rows).items()}
-    return max(totals.values())
-
-
-def width_point(kit, corners, workdir, width, ratio=RATIO_6P, margin=GM_MARGIN):
-    """One switch width sized as 'gomsizer postgain --write' sizes the unit, and its LO line load at tt."""
-    workdir = Path(workdir) / f"switch-{width:g}um"
-    sizes = dict(DEFAULT_SIZES, switch_w_um=width)
-    try:
-        sizing = size(kit, corners, workdir, sizes, ratio, margin)
-    except CurrentError as error:
-        # the figures where the search stopped show how far the width is from the rows
-        design = plan(ratio)
-        trial = trial_section(sizes, design, error.iref, VFS_MIN)
-        figures = {name: characterise(kit, trial, design, corners[name], workdir) for name in BENCH_CORNERS}
-        load = heaviest_line(design, *lo_load(kit, trial, design, corners["tt"], workdir))
-        return WidthPoint(width, load, figures, error.iref, VFS_MIN, refusal=f"no sizing: {error}")
-    written = section(sizing)
-    load = heaviest_line(sizing.design, *lo_load(kit, written, sizing.design, corners["tt"], workdir))
-    note = "" if sizing.within_target else (f"V_FS held at {VFS_MIN:g} V outside the "
-                                             f"{COMPRESSION_TARGET_DB:g} dB sizing target")
-    return WidthPoint(width, load, sizing.figures, sizing.iref, sizing.vfs, note=note, sizing=sizing)
-
-
-def width_report(verdicts, chosen, rows, left_out, config):
-    lines = [
-        "switch width study, each width sized as 'gomsizer postgain --write' sizes it (schematic)",
-        "",
-        f"  rows judged from {config}: " + ", ".join(f"{row.name} ({limit_text(row)})" for row in rows),
-        "  rows left out: " + ", ".join(f"{name} ({reason})" for name, reason in left_out),
-        "",
-        "  width  LO line   IREF   V_FS  corner   comp dB   gm uS  headroom V  floor V",
-        "  um     fF        uA     V",
-    ]
-    for verdict in verdicts:
-        point = verdict.point
-        for index, corner in enumerate(BENCH_CORNERS):
-            load = f"{point.load * 1e15:6.1f}" if isinstance(point.load, Real) else "     -"
-            head = (f"  {point.width:<5g}  {load}  "
-                    + (f"{point.iref * 1e6:6.1f}" if point.iref is not None else "     -")
-                    + (f"  {point.vfs:4.2f}" if point.vfs is not None else "     -"))
-            head = head if index == 0 else " " * len(head)
-            figures = point.figures.get(corner)
-            if isinstance(figures, dict) and all(name in figures for name in
-                                                 ("comp_db", "gm_us", "bb_headroom_v", "bb_floor_v")):
-                lines.append(f"{head}  {corner:7}  {figures['comp_db']:+7.3f}  {figures['gm_us']:6.1f}  "
-                             f"{figures['bb_headroom_v']:10.4f}  {figures['bb_floor_v']:7.4f}")
-            else:
-                lines.append(f"{head}  {corner:7}  no figures")
-        if verdict.tightest is not None:
-            row, corner, margin, share = verdict.tightest
-            lines.append(f"{'':7}tightest row {row.name} at {corner}, {margin:+.4g} {row.unit} "
-                         f"({share * 100:+.1f} % of its room)")
-        if point.note:
-            lines.append(f"{'':7}{point.note}")
-        for failure in verdict.failures:
-            lines.append(f"{'':7}refused: {failure}")
-        lines.append("")
-    if chosen is not None:
-        lines.append(f"  chose {chosen.point.width:g} um, the least width that holds every judged row at every "
-                     f"corner: {chosen.point.load * 1e15:.1f} fF a line, IREF {chosen.point.iref * 1e6:.1f} uA, "
-                     f"V_FS {chosen.point.vfs:g} V")
-    else:
-        lines.append("  no width holds every judged row")
-    return "\n".join(lines)
 
 
 # BUDGET

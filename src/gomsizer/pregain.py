@@ -1,26 +1,20 @@
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq
 
 from .kit import GRID_NM, KIT_NAME, snap_nm
+from .netlist import NetlistError, read_section, sizing_label, template, to_grid_nm, um, write_files
+from .paths import DIVIDERS, UNITS, divider_nets, r1_units, r2_units
 from .sizing import update_section
 
 PAPER_PARALLEL = 7.96e3  # ohm, R1||R2 quoted with eq. (3) of the white-space transmitter paper
-UNITS = 5
 RTOL = 1e-9  # relative slack on kit limits, so that 8p typed as 8e-12 still passes
 WIRING = 20e-15  # F on each chain node, back-annotated from the extracted layout
 UNIT_WIRING = 23.4  # ohm in series with every unit, back-annotated from the R and C extraction
 CAP_WIRING = 12.7  # ohm from each output to its cmim top plate, from the same extraction
-
-DIVIDERS = ("IP25", "IP35", "IN25", "IN35", "QP25", "QP35", "QN25", "QN35")
-PHASES = {
-    "IP": ("BBIP", "CMI"),
-    "IN": ("BBIN", "CMI"),
-    "QP": ("BBQP", "CMQ"),
-    "QN": ("BBQN", "CMQ"),
-}
 
 # COMMON-CENTROID ROW
 ACTIVE_SLOTS = 40
@@ -35,19 +29,6 @@ DUMMY = "dummy"
 
 class PregainError(ValueError):
     pass
-
-
-def r1_units(divider):
-    return 3 if divider.endswith("25") else 2
-
-
-def r2_units(divider):
-    return UNITS - r1_units(divider)
-
-
-def divider_nets(divider):
-    source, common = PHASES[divider[:2]]
-    return {"input": source, "output": "A" + divider, "common": common}
 
 
 def common_centroid():
@@ -366,3 +347,98 @@ def report(sizing):
                      f"{r1:14}  {r2:14}  {centroid(pattern, name):+.2f}")
     return "\n".join(lines)
 
+
+# NETLIST
+
+TEMPLATE = "pregain.sp.j2"
+UNIT_ENTRY = re.compile(r"^([A-Z]{2}\d{2})\.(\d+)$")
+
+
+def load_pregain(path):
+    pregain = read_section(path, "pregain", f"; run 'gomsizer pregain --write {path}' first")
+
+    required = ("unit_w_um", "unit_l_um", "cap_w_um", "cap_l_um", "dummies_per_end", "dividers", "pattern")
+    missing = [key for key in required if key not in pregain]
+    if missing:
+        raise NetlistError(f"{path}: pregain section lacks {', '.join(missing)}")
+
+    # dividers
+    dividers = pregain["dividers"]
+    if not isinstance(dividers, dict) or list(dividers) != list(DIVIDERS):
+        raise NetlistError(f"{path}: pregain.dividers must name {', '.join(DIVIDERS)} in that order")
+    for name, divider in dividers.items():
+        expected = divider_nets(name)
+        if not isinstance(divider, dict):
+            raise NetlistError(f"{path}: pregain.dividers.{name} is not an object")
+        for key, net in expected.items():
+            if divider.get(key) != net:
+                raise NetlistError(f"{path}: pregain.dividers.{name}.{key} is {divider.get(key)!r}, "
+                                   f"the cell port is {net}")
+        r1, r2 = divider.get("r1_units"), divider.get("r2_units")
+        if not (isinstance(r1, int) and isinstance(r2, int) and r1 >= 1 and r2 >= 1 and r1 + r2 == UNITS):
+            raise NetlistError(f"{path}: pregain.dividers.{name} needs r1_units and r2_units adding to {UNITS}")
+
+    # pattern
+    pattern = pregain["pattern"]
+    ends = pregain["dummies_per_end"]
+    if not isinstance(pattern, list) or not all(isinstance(entry, str) for entry in pattern):
+        raise NetlistError(f"{path}: pregain.pattern must be a list of strings")
+    if not isinstance(ends, int) or ends < 1 or len(pattern) != len(DIVIDERS) * UNITS + 2 * ends:
+        raise NetlistError(f"{path}: pregain.pattern has {len(pattern)} slots, which does not fit "
+                           f"{len(DIVIDERS) * UNITS} units and {ends!r} dummies per end")
+    if any(entry != DUMMY for entry in pattern[:ends] + pattern[len(pattern) - ends:]):
+        raise NetlistError(f"{path}: pregain.pattern must start and end with {ends} dummies")
+    seen = set()
+    for entry in pattern[ends:len(pattern) - ends]:
+        match = UNIT_ENTRY.match(entry)
+        if match is None or match.group(1) not in dividers or not 1 <= int(match.group(2)) <= UNITS:
+            raise NetlistError(f"{path}: pregain.pattern entry {entry!r} is not a divider unit")
+        if entry in seen:
+            raise NetlistError(f"{path}: pregain.pattern holds {entry} twice")
+        seen.add(entry)
+
+    sizes = {key: to_grid_nm(pregain[key], key, path)
+             for key in ("unit_w_um", "unit_l_um", "cap_w_um", "cap_l_um")}
+    return pregain, sizes
+
+
+def divider_chain(name, divider):
+    """Units from the input end: input - 1 - N1 - 2 - ... - output - ... - common node."""
+    r1 = divider["r1_units"]
+    nodes = [divider["input"]]
+    for k in range(1, UNITS):
+        nodes.append(divider["output"] if k == r1 else f"{name}_N{k}")
+    nodes.append(divider["common"])
+    return [
+        {"instance": f"XR_{name}_{k}", "plus": nodes[k - 1], "minus": nodes[k]}
+        for k in range(1, UNITS + 1)
+    ]
+
+
+def render_pregain(sizing_path):
+    pregain, sizes = load_pregain(sizing_path)
+    dividers = [
+        {
+            "name": name,
+            "gain": f"{divider['r2_units']}/{UNITS}",
+            "output": divider["output"],
+            "units": divider_chain(name, divider),
+        }
+        for name, divider in pregain["dividers"].items()
+    ]
+    dummies = [f"XR_DUMMY{n}" for n in range(1, pregain["pattern"].count(DUMMY) + 1)]
+
+    return template(TEMPLATE).render(
+        sizing=sizing_label(sizing_path),
+        dividers=dividers,
+        dummies=dummies,
+        unit_w=um(sizes["unit_w_um"]),
+        unit_l=um(sizes["unit_l_um"]),
+        cap_w=um(sizes["cap_w_um"]),
+        cap_l=um(sizes["cap_l_um"]),
+    )
+
+
+def write_pregain(sizing_path, out_dir):
+    text = render_pregain(sizing_path)
+    return write_files([(out_dir, "pregain.spice", text)])[0]

@@ -16,3 +16,16 @@ def update_section(path, name, section, error=ValueError):
     document[name] = section
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(document, indent=2) + "\n")
+
+
+def read_json(path, error, what, hint=""):
+    """A JSON file of the project; a missing or garbled file raises error, naming the file as what."""
+    path = Path(path)
+    try:
+        return json.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{what} {path} not found{hint}") from None
+    except json.JSONDecodeError as problem:
+        raise error(f"{what} {path} is not valid JSON: {problem}") from None
+    except OSError as problem:
+        raise error(f"cannot read {what} {path}: {problem.strerror}") from None

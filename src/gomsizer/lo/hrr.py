@@ -5,8 +5,8 @@ from numbers import Real
 
 import numpy as np
 
-from .equations import (GAIN_SIGMA_MAX, SET_SIZE, SETS, Draws, Spread, check_sigma, db_text, larger_magnitude,
-                        line_count, power_db, sample_sidebands, structure_paths, worst_harmonic)
+from ..equations import GAIN_SIGMA_MAX, SET_SIZE, SETS, check_sigma, db_text, line_count, power_db, worst_harmonic
+from ..montecarlo import Draws, Spread, larger_magnitude, sample_sidebands, structure_paths
 
 LINES = 8
 HARMONICS = (3, 5)

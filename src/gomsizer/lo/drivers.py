@@ -1,11 +1,22 @@
 import json
 import math
+import re
+import resource
 from pathlib import Path
 
 import numpy as np
 
-from . import logen, measure
-from .logen import PHASES, LogenError, nets
+from .. import measure
+from ..kit import open_kit
+from ..netlist import um
+from ..spice import SpiceError, printed, run
+from .bands import band_for
+from .cells import bare, render_lodrv, render_pc8
+from .decks import band_lines, corner_header, options, pulse_sources
+from ..sizing import read_json
+from .hrr import hrr_from_samples, line_statistics
+from .runs import run_all
+from .structure import LINE_LOAD_F, PHASES, LogenError, instance_count, inverting, lodrv_sizes, nets
 
 DEFAULT_RUNS = "sizing/lodrv_runs.json"
 RUNS_GENERATOR = "gomsizer lodrv --study; do not edit"
@@ -32,11 +43,10 @@ def fixed(cell_text):
 
 
 def study_cells(section):
-    from .netlist import render_lodrv, render_pc8
     shaping = render_pc8(section["pc8"], "pc8fixed")
     text = (fixed(shaping) + render_pc8(section["pc8"], "pc8") + render_pc8(section["pc8last"], "pc8last")
             + render_lodrv(section))
-    return logen.bare(text)
+    return bare(text)
 
 
 def first_stage_error(document, corner, freq, duty=STUDY_DUTY):
@@ -47,18 +57,18 @@ def first_stage_error(document, corner, freq, duty=STUDY_DUTY):
     raise LogenError(f"no cascade run at {corner}, {freq / 1e6:g} MHz, duty {duty:g} for the study's input")
 
 
-def study_deck(section, corner, freq, seed, errors, line_load=logen.LINE_LOAD_F,
+def study_deck(section, corner, freq, seed, errors, line_load=LINE_LOAD_F,
                periods=STUDY_PERIODS, step=STUDY_STEP_S):
     """Stage 2 without mismatch, then stage 3, the last stage and the drivers with it, each on its own supply."""
     period = 1 / freq
     stop = sum(periods) * period
-    lines = logen.corner_header(f"last two stages and lodrv, {freq / 1e6:g} MHz, {corner.name}, seed {seed}",
+    lines = corner_header(f"last two stages and lodrv, {freq / 1e6:g} MHz, {corner.name}, seed {seed}",
                                 corner, seed)
     lines += ["VDD vdd 0 {vdd}", "VLAST vlast 0 {vdd}", "VDRV vdrv 0 {vdd}"]
-    lines += logen.band_lines(logen.band_for(freq, section.get("bands")))
+    lines += band_lines(band_for(freq, section.get("bands")))
     lines += [study_cells(section)]
-    lines += logen.pulse_sources(freq, errors)
-    shift = PHASES // 2 if logen.inverting(section) else 0
+    lines += pulse_sources(freq, errors)
+    shift = PHASES // 2 if inverting(section) else 0
     before = "pc8last" if section.get("large_stages", 1) > 1 else "pc8"
     lines += [f"XSH {nets('in')} {nets('a')} band0 band1 vdd 0 pc8fixed",
               f"XPRE {nets('a')} {nets('b')} band0 band1 vdd 0 {before}",
@@ -66,7 +76,7 @@ def study_deck(section, corner, freq, seed, errors, line_load=logen.LINE_LOAD_F,
               "XDRV " + " ".join(f"y{(k + shift) % PHASES}" for k in range(PHASES)) + f" {nets('lo')} vdrv 0 lodrv"]
     lines += [f"CLINE{k} lo{k} 0 {line_load:g}" for k in range(PHASES)]
     lines += [".save " + " ".join(f"v(b{k}) v(y{k}) v(lo{k})" for k in range(PHASES)) + " i(vlast) i(vdrv)",
-              ".options method=gear interp",
+              options(interp=True),
               f".tran {step:g} {stop:.6e} {stop - (periods[1] + 0.5) * period:.6e} {step:g}",
               ".control", "set filetype=binary", "run",
               f"meas tran ilast avg i(vlast) from={stop - periods[1] * period:.6e} to={stop:.6e}",
@@ -97,19 +107,18 @@ def edge_time(time, wave, low, high):
 
 
 def run_study(job):
-    import resource
-    from .kit import open_kit
-    from .spice import SpiceError, run
     section, corner, freq = job["section"], job["corner"], job["freq_hz"]
     deck = study_deck(section, corner, freq, job["seed"], job["errors"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = run(deck, open_kit(), job["workdir"], name=f"study-{corner.name}", timeout=job["timeout"])
+        last_uw = -printed(result.log, "ilast") * corner.vdd * 1e6
+        lodrv_uw = -printed(result.log, "idrv") * corner.vdd * 1e6
     except SpiceError as error:
         raise LogenError(str(error)) from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     names = [f"{stem}{k}" for stem in ("b", "y", "lo") for k in range(PHASES)]
-    time, waves = logen.read_waves(result.folder / "tran.raw", names)
+    time, waves = measure.read_waves(result.folder / "tran.raw", names)
     before_last, last, lines = waves[:PHASES], waves[PHASES:2 * PHASES], waves[2 * PHASES:]
     window = time >= time[-1] - 2 / freq
     return {
@@ -123,10 +132,10 @@ def run_study(job):
                                   for wave in last) * 1e12, 2),
         "line_edge_ps": round(max(edge_time(time[window], wave[window], 0.2 * corner.vdd, 0.8 * corner.vdd)
                                   for wave in lines) * 1e12, 2),
-        "last_uw": round(-logen.read_measure(result.log, "ilast") * corner.vdd * 1e6, 1),
-        "lodrv_uw": round(-logen.read_measure(result.log, "idrv") * corner.vdd * 1e6, 1),
+        "last_uw": round(last_uw, 1),
+        "lodrv_uw": round(lodrv_uw, 1),
         "cpu_s": round((after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), 1),
-        "instances": logen.instance_count(deck),
+        "instances": instance_count(deck),
     }
 
 
@@ -159,31 +168,18 @@ def parse_points(text):
 
 
 def study_all(corners, section, document, workdir, workers=2, samples=STUDY_SAMPLES, progress=None, points=None):
-    from concurrent.futures import ProcessPoolExecutor
     jobs = study_jobs(corners, section, document, workdir, samples, points=points)
-    records = []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        for record in pool.map(run_study, jobs):
-            records.append(record)
-            if progress:
-                progress(len(records), len(jobs), record)
-    return records
+    return run_all(run_study, jobs, workers, progress)
 
 
 def save_runs(path, records, sizes):
-    document = {"generator": RUNS_GENERATOR, "lodrv": sizes, "line_load_f": logen.LINE_LOAD_F,
+    document = {"generator": RUNS_GENERATOR, "lodrv": sizes, "line_load_f": LINE_LOAD_F,
                 "study_runs": records}
     Path(path).write_text(json.dumps(document, indent=1) + "\n")
 
 
 def load_runs(path):
-    path = Path(path)
-    try:
-        document = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise LogenError(f"{path}: no study runs; run 'gomsizer lodrv --study'") from None
-    except json.JSONDecodeError as error:
-        raise LogenError(f"{path}: not valid JSON: {error}") from None
+    document = read_json(path, LogenError, "driver run file", "; there are no study runs, run 'gomsizer lodrv --study'")
     records = document.get("study_runs") if isinstance(document, dict) else None
     if not isinstance(records, list) or not records:
         raise LogenError(f"{path}: no study_runs list")
@@ -220,7 +216,6 @@ def correction(before, after):
 
 
 def point_figures(records, corner, freq, sigma_a=0.01, draws=40000):
-    from . import lohrr
     plain = [r for r in records if r["seed"] == 0]
     samples = [r for r in records if r["seed"] != 0]
     if len(plain) != 1:
@@ -228,8 +223,8 @@ def point_figures(records, corner, freq, sigma_a=0.01, draws=40000):
     errors = np.array([r["errors_deg"] for r in samples])
     before = np.array([r["before_last_deg"] for r in samples])
     residual = np.array(plain[0]["errors_deg"])
-    statistics = lohrr.line_statistics(errors, f"{corner}, {freq / 1e6:g} MHz")
-    result = lohrr.hrr_from_samples(errors, residual_deg=list(residual), sigma_a=sigma_a, draws=draws)
+    statistics = line_statistics(errors, f"{corner}, {freq / 1e6:g} MHz")
+    result = hrr_from_samples(errors, residual_deg=list(residual), sigma_a=sigma_a, draws=draws)
     quads = (errors + np.roll(errors, -PHASES // 2, axis=1))[:, :PHASES // 2] / 2
     column, passed = correction(before, errors)
     line_sigma = errors.std(axis=0, ddof=1)
@@ -308,7 +303,6 @@ MISMATCH_LIBRARY = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
 def threshold_coefficients(kit_root):
     """Pelgrom coefficients of delvto in V um for the NMOS and the PMOS, read from the kit."""
-    import re
     path = Path(kit_root) / MISMATCH_LIBRARY
     try:
         text = path.read_text()
@@ -342,10 +336,9 @@ def edge_sigma(threshold_sigma_v, slew_v_per_s):
 
 def first_inverter_deck(section, corner, seed, copies, ramp_s, load_f=20e-15):
     """copies of the first inverter, each with its own fingers and mismatch, read by one ramp."""
-    from .netlist import lodrv_sizes, um
     length_nm, sizes = lodrv_sizes(section)
     fingers, n_width, p_width = sizes[0]
-    lines = logen.corner_header(f"first inverter of lodrv, {copies} copies, {corner.name}", corner, seed)
+    lines = corner_header(f"first inverter of lodrv, {copies} copies, {corner.name}", corner, seed)
     lines += ["VDD vdd 0 {vdd}", f"VIN in 0 pwl(0 0 100p 0 {100e-12 + ramp_s:.6e} {{vdd}})"]
     for copy in range(copies):
         for finger in range(fingers):
@@ -353,7 +346,7 @@ def first_inverter_deck(section, corner, seed, copies, ramp_s, load_f=20e-15):
             lines.append(f"XP{copy}_{finger} out{copy} in vdd vdd sg13_lv_pmos w={um(p_width)} l={um(length_nm)} "
                          "ng=1")
         lines.append(f"CL{copy} out{copy} 0 {load_f:g}")
-    lines += [".options method=gear", f".tran 0.5p {200e-12 + 2 * ramp_s:.6e}", ".control", "run",
+    lines += [options(), f".tran 0.5p {200e-12 + 2 * ramp_s:.6e}", ".control", "run",
               "let middle = 0.5 * mean(v(vdd))"]
     for copy in range(copies):
         lines.append(f"meas tran delay{copy} trig v(in) val=$&middle rise=1 targ v(out{copy}) val=$&middle fall=1")
