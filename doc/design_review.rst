@@ -219,3 +219,43 @@ These cases were found in the plan after its first LO design missed its budgets.
      - medium
      - The switches are 1 µm and 2 µm, which costs band 0 3 % (758 MHz at tt, 517 MHz at ss_hot).
      - Stage runs at ss_hot and 864 MHz in band 0 lock (sizing/logen_runs.json), and the corrector bench holds lock there on the extracted cells (row ``corrector_lock_hi``).
+
+Review of the third LO attempt
+------------------------------
+
+These cases were found in the plan for the third LO attempt, after the second design missed its HRR measure, its power and its lock after extraction. Only finding 23 is closed here; the others wait for the lock margin and the third attempt, and each stays open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A three-period sample costs 15 to 16 µs a device and iteration with KLU, so a 12 s sample holds about 420 devices, and bringing the drivers from 1.93 to 2.37 ps to their 0.868 ps by instance count alone needs about 1080 devices in the deck, 30 s a sample and 78 minutes of signoff on 2 cores.
+     - high
+     - The ``mc`` deck has a ceiling of about 420 devices at three periods, fewer where settling needs more. The drivers meet their share within it through the chain's delay, wide fingers and instances only where the delay dominates, or that analysis is the third attempt's record.
+     - Open. The settled sample of the present chain (680 devices) takes 47.9 and 52.2 CPU s on KLU (``gomsizer bands --sample``, doc/logen.md): pending ``gomsizer:mc_budget``, ``hrm6p:spec:lodrv_delay*_sigma``.
+   * - 23
+     - A sample started from the nominal state approaches its own error by a ratio r a period, so after one settled and two measured periods it reads its error low and its drift passes a 0.2° gate; at r = 0.5 a 1° error reads 0.81° and drifts 0.125°.
+     - high
+     - Every run from a stored state goes on period by period until no line's error moves by more than 0.02° from one period to the next, up to a fixed count, and fails its rows unsettled. The drift rows are 0.02°. Aitken's extrapolation is taken only where it is measured with its tolerance and step against a long run.
+     - The corrector and bands benches and the extracted sample settle period by period on one transient (12 periods at most, then 2 measured), and a run that does not settle prints its settling alone, so its rows fail (tests/test_bands.py, tests/test_measure.py). ``corrector_drift_*``, ``bands_drift_*`` and ``mc_drift`` hold 0.02°. The 20-period runs at both band edges (``gomsizer bands --decay``) put the decay ratio at 0.04 to 0.13 a period, settled after 4 and 5 periods, and the settled sample reads within 0.0064° of the long run (doc/logen.md). Aitken's extrapolation is not taken.
+   * - 24
+     - The signoff budget's items sum to 81 core-minutes against 80 without ``bands``, and eight power-up ``startup`` runs take about 7 core-minutes against 3.
+     - medium
+     - Signoff is budgeted at 50 minutes on 2 cores, with ``startup`` 8 and ``bands`` 8 core-minutes and faults 8, summing to 98, and ``make startup`` rewrites the stored states outside CI.
+     - Open: the ``startup``, ``tran``, ``mc`` and ``block`` benches are not built (pending ``gomsizer:logen_startup``, ``hrm6p:spec:lo_phase_worst``, ``hrm6p:spec:lo_phase*_3sigma``, ``hrm6p:spec:block_*``).
+   * - 25
+     - The margin of 5 % in frequency was checked in one place only, so HRR and the residual push L/S to the largest value that just locks at 864 MHz at ss_hot and fail the 907 MHz check by construction.
+     - high
+     - One margin of 5 % is used by the band table, the model, the chooser, the optimiser and the benches, with margin runs beside the boundary runs.
+     - Open: pending ``hrm6p:spec:corrector_lock_hi``, ``gomsizer:lock_margin``.
+   * - 26
+     - At ss_hot a four-finger first driver inverter takes 12.9 to 19.1 fF of charge a transition from its ring node, and reading both complementary nodes doubles that, against the 27 to 28 fF of extracted wiring that already moved band 0 out of lock.
+     - high
+     - The drivers' input capacitance on each ring node is limited by the 907 MHz lock, and the band table and the model are fitted with the final driver inputs attached.
+     - Open: pending ``hrm6p:spec:lodrv_delay*_sigma``, ``gomsizer:lock_margin``.

@@ -15,7 +15,7 @@ Other targets: `make netlists` (cells/*.spice and the generated benches from siz
 
 `gomsizer postgain` prints the segment units, the resultant and the path table; `--write` sizes IREF and V_FS and updates sizing/hrm6p.json, `--switch-widths` sizes and judges each switch width against the `gmunit` rows and chooses the least that holds, and `--budget` prints the path current, the path power at ff_cold, the transconductor noise term and the LO line load.
 
-`gomsizer logen` reads sizing/logen_runs.json and prints the band table, every candidate, the choice and the tables. Its run options rerun the transistor-level runs behind that file: `--characterise` (every stage run, about five core-hours), `--compare-bands`, `--cascade` and `--startup`. `gomsizer bands` reads sizing/bands_runs.json: `--states` runs the extracted cascade from power-up at every point of the corrector and bands benches and writes the stored states in sizing/lo_states, and `--sample` times one mismatch sample on the extracted cells (both need signoff's extracted netlists in build/signoff/hrm6p/netlists). `gomsizer lodrv` reads sizing/lodrv_runs.json, and `--study` reruns it (126 transients, about four core-hours). The equation commands are `gomsizer table1`, `composite`, `eq1`, `eq2`, `fig7`, `montecarlo`, `lohrr` and `faults`; each takes `--help`.
+`gomsizer logen` reads sizing/logen_runs.json and prints the band table, every candidate, the choice and the tables. Its run options rerun the transistor-level runs behind that file: `--characterise` (every stage run, about five core-hours), `--compare-bands`, `--cascade` and `--startup`. `gomsizer bands` reads sizing/bands_runs.json: `--states` runs the extracted cascade from power-up at every point of the corrector and bands benches and writes the stored states in sizing/lo_states, `--sample` times one settled mismatch sample on the extracted cells at both band edges, `--decay` runs the same sample for 20 periods and prints each line's decay, and `--solvers` times the sample and a corrector bench run on the sparse solver and on KLU (all four need signoff's extracted netlists in build/signoff/hrm6p/netlists, or `--netlists`). `gomsizer lodrv` reads sizing/lodrv_runs.json, and `--study` reruns it (126 transients, about four core-hours). The equation commands are `gomsizer table1`, `composite`, `eq1`, `eq2`, `fig7`, `montecarlo`, `lohrr` and `faults`; each takes `--help`.
 
 ## Tools
 
@@ -23,7 +23,7 @@ Other targets: `make netlists` (cells/*.spice and the generated benches from siz
 |---|---|
 | Python 3.11 | the `gomsizer` package, with numpy, scipy, optuna, pymoo, spicelib, jinja2 and the klayout module |
 | matplotlib | optional, the `plot` extra (`pip install -e '.[plot]'`), for `gomsizer fig7 --plot`; the test extra installs it |
-| ngspice 45 | batch simulation with the kit's .spiceinit and PDK=ihp-sg13g2 |
+| ngspice 45 | batch simulation with the kit's .spiceinit and PDK=ihp-sg13g2, every transient on the KLU solver |
 | KLayout | layout scripts (`klayout -zz -r`) with the SG13_dev PCells |
 | `signoff` | the project's sign-off: the kit's DRC and LVS, extraction, the benches on the extracted netlists over corners and mismatch, and the planted faults |
 | IHP SG13G2 | the process kit under $PDK_ROOT |
@@ -34,10 +34,11 @@ signoff is a tool that the project needs, installed on the machine and not part 
 
 | path | contents |
 |---|---|
-| src/gomsizer | the tool (`gomsizer pregain`, `gomsizer postgain`, `gomsizer logen`, `gomsizer bands`, `gomsizer lodrv`, `gomsizer netlist` and the equation commands); `python -m gomsizer.bands` is the command of the corrector and bands benches |
+| src/gomsizer | the tool (`gomsizer pregain`, `gomsizer postgain`, `gomsizer logen`, `gomsizer bands`, `gomsizer lodrv`, `gomsizer netlist` and the equation commands); the LO generator is the package `gomsizer.lo`, and `python -m gomsizer.lo.bench` is the command of the corrector and bands benches; beneath the parts lie `paths` (the path plan), `equations`, `montecarlo` and `equation_report` (the equation layer), `measure`, `spice`, `netlist` (the template environment), `corners`, `kit` and `sizing` |
+| src/gomsizer/lo | the LO generator: `structure` (stages, cascade and the sizing section), `bands` (the band table), `cells` (its netlists), `decks` (the one deck builder), `bench` (the corrector and bands benches), `runs` and `runfiles` (the transistor-level runs and their files), `model`, `choice`, `hrr`, `drivers` and `report` |
 | sizing/hrm6p.json | sizes written by the tool; every netlist and layout is built from it |
 | sizing/logen_runs.json | the LO generator's stage, comparison, cascade and start-up runs, written by `gomsizer logen` |
-| sizing/bands_runs.json, sizing/lo_states | the start-ups and the timed sample of the extracted cascade, and the stored states that the corrector and bands benches start from, written by `gomsizer bands` |
+| sizing/bands_runs.json, sizing/lo_states | the start-ups, the settled and timed sample, the 20-period runs and the solver runs of the extracted cascade, and the stored states that the corrector and bands benches start from, written by `gomsizer bands` |
 | sizing/lodrv_runs.json | the mismatch study of the last two stages and the line drivers, written by `gomsizer lodrv --study` |
 | templates, cells | Jinja2 netlist templates and the netlists rendered from them |
 | layout | KLayout scripts and the layout checks |

@@ -164,62 +164,88 @@ Every run locks. The residual meets 0.15° at all six points (at most 0.14°, at
 
 ## Device budget
 
-`gomsizer bands --sample` runs one mismatch sample (seed 1, tt, 48 %) of the chosen chain on the extracted cells: `div2`, three `pc8`, `pc8last` and `lodrv` as signoff extracted them (R and C), a 303.8 fF capacitor on each line, started from the stored state of its corner and band, one period settled and two measured at a 10 ps step. The runs went one at a time, with other simulations on the machine, so the CPU seconds are upper bounds.
+`gomsizer bands --sample` runs one mismatch sample (seed 1, tt, 48 %) of the chosen chain on the extracted cells: `div2`, three `pc8`, `pc8last` and `lodrv` as signoff extracted them (R and C), a 303.8 fF capacitor on each line, started from the stored state of its corner and band at a 10 ps step on KLU. It runs period by period until no line's error moves by more than 0.02° from one period to the next (at most 12 periods), then measures two more. The runs went one at a time on one core, with other simulations on the machine, so the CPU seconds are upper bounds.
 
-| f_LO | band | device instances | CPU s | drift |
+| f_LO | band | device instances | settled after | CPU s | worst line | drift |
+|---|---|---|---|---|---|---|
+| 432 MHz | 3 | 680 | 4 periods | 47.9 | 0.513° | 0.0012° |
+| 864 MHz | 0 | 680 | 5 periods | 52.2 | 0.659° | 0.0019° |
+
+The 680 devices are `div2` 24, four stages of 96 (64 inverter devices and the bank's 16 switches and 16 capacitors) and `lodrv` 272. The dummy correctors are left to `hrm6p`, as the plan allows, so they are not in the count. The average of 50.0 CPU s is four times the 12 s budget. The earlier sample of one settled and two measured periods on the sparse solver took 90.7 and 75.4 CPU s (commit 8dbc8cb). KLU cuts the cost of a period to between a half and a quarter (below), and settling needs six to seven periods in all. The levers left are fewer, larger fingers in `lodrv` (272 of the devices, kept separate for matching), a bank of one capacitor a node, and driving the last two stages from recorded waveforms of the stage before them.
+
+## Settling and the solver
+
+A run from a stored state starts from top-level nets of a run without mismatch, so it first approaches its own state. Every run from a stored state (the extracted sample and the corrector and bands benches, and later `tran` and `mc`) therefore goes on period by period on one transient. At the end of each period ngspice halts on a stop breakpoint, takes the fundamental of each line over that period, and resumes until no line's error moves by more than 0.02° from one period to the next. It then runs two measured periods. The post script reads every period again from the written waves and decides the settling itself. A run that is not settled within 12 periods, or whose settling leaves no two measured periods, prints only its settling, so that every row of its point fails for want of a figure. The waves are written at the solver's own time points, since the 10 ps output grid of `interp` does not divide the period and added 0.005 to 0.04° from one period to the next, more than the limit.
+
+`gomsizer bands --decay` ran the sample for 20 periods at both band edges (sizing/bands_runs.json). Period 1 holds the start from the stored state.
+
+| f_LO | largest change a period, periods 2 to 6 | after that | decay ratio a period (median, largest) | settled after |
 |---|---|---|---|---|
-| 432 MHz | 3 | 680 | 90.7 | 0.256° |
-| 864 MHz | 0 | 680 | 75.4 | 0.422° |
+| 432 MHz | 9.49, 0.249, 0.0156, 0.0003, 0.0000° | under 0.0001° | 0.067, 0.106 | 4 periods |
+| 864 MHz | 13.74, 0.395, 0.0557, 0.0169, 0.0010° | 0.0001 to 0.0034° | 0.086, 0.129 | 5 periods |
 
-The 680 devices are `div2` 24, four stages of 96 (64 inverter devices and the bank's 16 switches and 16 capacitors) and `lodrv` 272. The dummy correctors are left to `hrm6p`, as the plan allows, so they are not in the count. The average of 83.1 CPU s is seven times the 12 s for about 200 devices. No lever was taken this time: the bank, which the comparison above chose for its correction, added 128 devices, and the chain needs all four stages for the residual. The levers left are fewer, larger fingers in `lodrv` (272 of the devices, kept separate for matching), a bank of one capacitor a node, and a shorter settling. The stored states have no mismatch, so one settled period leaves the sample drifting by 0.26 to 0.42°, above the 0.2° that `mc` allows.
+The decay ratio is fitted on a log scale to each line's changes from period 2 until they fall under 0.005°. Two lines at 432 MHz fall under it too soon for a fit. The settled sample reads within 0.0006° (432 MHz) and 0.0064° (864 MHz) of the last two periods of the 20-period run. The earlier sample of one settled and two measured periods read its worst line at 0.601° and 0.890° with a drift of 0.256° and 0.422° (sizing/bands_runs.json at commit 8dbc8cb), most of it the start from the state. Aitken's extrapolation is not taken, since the runs settle after four or five periods.
+
+`gomsizer bands --solvers` ran the sample and a corrector bench run without mismatch over six periods from the stored state, one at a time on one core, on the sparse solver, on KLU, and on KLU with a looser relative tolerance (sizing/bands_runs.json).
+
+| run | solver | 432 MHz: CPU s, time points, iterations | change of a line | 864 MHz: CPU s, time points, iterations | change of a line |
+|---|---|---|---|---|---|
+| sample | sparse | 132.0, 1864, 5976 | reference | 123.3, 1214, 4029 | reference |
+| sample | KLU | 62.0, 1864, 5976 | 0.0000° | 35.1, 1214, 4029 | 0.0000° |
+| sample | KLU, reltol 3e-3 | 36.6, 1593, 4901 | 0.0027° | 25.0, 894, 2890 | 0.0065° |
+| sample | KLU, reltol 1e-2 | 42.1, 1545, 4679 | 0.0044° | 21.3, 845, 2624 | 0.0093° |
+| bench | sparse | 137.7, 1862, 5913 | reference | 136.2, 1212, 4019 | reference |
+| bench | KLU | 63.8, 1862, 5913 | 0.0000° | 37.6, 1212, 4019 | 0.0000° |
+| bench | KLU, reltol 3e-3 | 49.1, 1576, 4830 | 0.0028° | 25.9, 895, 2889 | 0.0083° |
+| bench | KLU, reltol 1e-2 | 40.7, 1545, 4663 | 0.0038° | 22.6, 845, 2611 | 0.0116° |
+
+KLU gives the sparse solver's time points and iterations and the same phases at a half to a quarter of its CPU seconds. The looser tolerances move the bench run at 864 MHz by 0.0116°, past the 0.01° that a relaxed tolerance may cost, and an exploratory probe of the same sample over three periods (not kept) moved it by 0.0121 to 0.0163°, so they are not taken. Every transient of the project and of signoff runs on KLU: `options = "klu"` under `[spice]` in signoff/hrm6p.toml, and `.options ... klu` in every deck that the tool writes, which `spice.run` and `spice.batch` refuse to run a transient without. ngspice has no noise analysis on KLU, so the `gmunit` bench switches back to the sparse solver for its noise runs.
 
 `gomsizer bands --states` also timed a start-up of the same extracted chain from a supply ramped in 2 ns, 20 periods at a 20 ps step, at every point of the corrector and bands benches (sizing/bands_runs.json). These ran four at a time, 473 to 921 CPU s each. Every one locked but one, at ss_hot and 864 MHz in band 0, where the extracted rings could not follow: stage 2 counted 15 edges in 16 reference edges of stage 1, and the lines slipped by 23° between the last two periods.
 
 ## Corrector and bands benches
 
-Both benches run under signoff as one command, `python -m gomsizer.bands`, on the extracted `div2`, `pc8`, `pc8last` and `lodrv` (R and C) with 303.8 fF a line and the reference at 48 %. Each run starts from the state stored for its corner, frequency and band (sizing/lo_states, the top-level nets at the end of the start-ups above, written by `gomsizer bands --states`), settles one period and measures two at a 10 ps step.
+Both benches run under signoff as one command, `python -m gomsizer.lo.bench`, on the extracted `div2`, `pc8`, `pc8last` and `lodrv` (R and C) with 303.8 fF a line and the reference at 48 %. Each run starts from the state stored for its corner, frequency and band (sizing/lo_states, the top-level nets at the end of the start-ups above, written by `gomsizer bands --states`) and settles period by period as above, then measures two periods at a 10 ps step on KLU.
 
 | bench | points | corners |
 |---|---|---|
 | `corrector` | 432 MHz in band 3 and 864 MHz in band 0, the bands that the table gives there | tt, ss_hot, ff_cold |
 | `bands` | 516, 593 and 695 MHz, each in the band below and the band above | ss_hot, ff_cold |
 
-Each point prints `locked`, `phase_worst_deg` (the largest line error), `drift_deg` (the largest change of a line's error between the two measured periods), `slip_deg` (the change of the lines' mean phase against the divider's 0° output between the two periods), `quad_err_deg` and `power_uw`. A point is locked when every line is within 10° of its place and both the drift and the slip are under 1°. The drift removes the mean of the eight lines, so a cascade that runs at its own frequency with its phases in order shows only in the slip (finding 20 of doc/design_review.rst).
+Each point prints `settled` and `periods` (the period it settled at), and, once settled, `locked`, `phase_worst_deg` (the largest line error), `drift_deg` (the largest change of a line's error between the two measured periods), `slip_deg` (the change of the lines' mean phase against the divider's 0° output between the two periods), `quad_err_deg` and `power_uw`. A point is locked when every line is within 10° of its place and both the drift and the slip are under 1°. The drift removes the mean of the eight lines, so a cascade that runs at its own frequency with its phases in order shows only in the slip (finding 20 of doc/design_review.rst).
 
 | row | figure | limit |
 |---|---|---|
 | `corrector_lock_hi`, `_lo`, `bands_lock_*` | locked | 1 |
 | `corrector_phase_hi`, `_lo`, `bands_phase_*` | largest line error | 3.6° |
-| `corrector_drift_hi`, `_lo`, `bands_drift_*` | drift | 0.2° |
+| `corrector_drift_hi`, `_lo`, `bands_drift_*` | drift | 0.02° |
 | `corrector_residual_hi`, `_lo`, `bands_residual_*` | largest line error, stretch | 0.15° |
 | `lo_power` | supply of the chain at ff_cold and 864 MHz | 9.27 mW |
 
-The figures below are from `signoff run signoff/hrm6p.toml -v -j 6` on a copy of this change, made before the planted fault moved to `corrector_phase_lo`.
-
 | `corrector` | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 432 MHz, band 3: largest line error | 0.096° | 0.180° | 0.209° |
-| drift, slip | 0.010°, 0.002° | 0.013°, 0.022° | 0.024°, 0.008° |
-| supply | 13.68 mW | 8.56 mW | 23.86 mW |
-| 864 MHz, band 0: largest line error | 0.323° | not locked (8.88°) | 0.253° |
-| drift, slip | 0.031°, 0.011° | 18.12°, 91.0° | 0.045°, 0.008° |
-| supply | 18.07 mW | 10.41 mW | 27.73 mW |
+| 432 MHz, band 3: settled after | 4 periods | 5 periods | 4 periods |
+| largest line error | 0.095° | 0.183° | 0.212° |
+| drift, slip | 0.001°, 0.001° | 0.001°, 0.002° | 0.003°, 0.001° |
+| supply | 13.67 mW | 8.56 mW | 23.89 mW |
+| 864 MHz, band 0: settled after | 5 periods | not in 12 periods | 5 periods |
+| largest line error | 0.314° | none | 0.245° |
+| drift, slip | 0.005°, 0.007° | none | 0.010°, 0.019° |
+| supply | 18.06 mW | none | 27.74 mW |
 
-At ss_hot and 864 MHz in band 0 the extracted cascade does not lock: the rows `corrector_lock_hi`, `corrector_phase_hi` and `corrector_drift_hi` fail there (pending). The schematic locks at that point (stage runs, cascade runs and the start-up above), so the extracted wiring takes the rings past the edge of their locking range. The bank added about 5 fF of track wiring to every ring node and its open switches slow band 0 by about 3 %, and with the first layout of `pc8` (41.6 fF a node) the extracted cascade of the first design did not lock there either. The residual misses 0.15° at 864 MHz at tt and ff_cold and at 432 MHz at ss_hot and ff_cold (stretch rows), and `lo_power` misses at 27.73 mW against 9.27 mW.
+At ss_hot and 864 MHz in band 0 the extracted cascade does not settle, because it does not lock: its stored state comes from a start-up that did not lock, and the rows `corrector_lock_hi`, `corrector_phase_hi` and `corrector_drift_hi` fail there for want of a figure (pending). The schematic locks at that point (stage runs, cascade runs and the start-up above), so the extracted wiring takes the rings past the edge of their locking range. The bank added about 5 fF of track wiring to every ring node and its open switches slow band 0 by about 3 %, and with the first layout of `pc8` (41.6 fF a node) the extracted cascade of the first design did not lock there either. The residual misses 0.15° at 864 MHz at tt and ff_cold and at 432 MHz at ss_hot and ff_cold (stretch rows), and `lo_power` misses at 27.74 mW against 9.27 mW.
 
-| `bands`, worst of ss_hot and ff_cold | 516 MHz, band 3 | 516, 2 | 593, 2 | 593, 1 | 695, 1 | 695, 0 |
+| `bands` | 516 MHz, band 3 | 516, 2 | 593, 2 | 593, 1 | 695, 1 | 695, 0 |
 |---|---|---|---|---|---|---|
-| locked | both | both | both | both | both | both |
-| largest line error | 0.176° | 0.181° | 0.132° | 0.200° | 0.252° | 0.207° |
-| drift | 0.040° | 0.022° | 0.036° | 0.026° | 0.010° | 0.052° |
+| settled after, ss_hot / ff_cold | 7 / 4 | 5 / 4 | 5 / 4 | 6 / 4 | 5 / 5 | 6 / 5 |
+| largest line error, worse corner | 0.171° | 0.178° | 0.138° | 0.205° | 0.220° | 0.202° |
+| drift, worse corner | 0.006° | 0.002° | 0.003° | 0.004° | 0.018° | 0.004° |
 
-Every boundary locks in both bands at both corners, with the largest line error at most 0.252° against 3.6°, so the bands overlap. The residual (stretch) is met only at 593 MHz in band 2.
-
-The corrector bench takes about 2 to 3 minutes a point and the bands bench about 2.5 minutes a point on one core, so the two add about 45 core-minutes to CI, against about 29 for the two ramped corrector benches that they replace.
+Every boundary settles and locks in both bands at both corners, with the largest line error at most 0.220° against 3.6°, so the bands overlap. The residual (stretch) is met only at 593 MHz in band 2. At ss_hot and 695 MHz in band 1 the lines' mean still moves 0.325° a period against the divider when their errors have settled, which the settling rule does not read (pending `gomsizer:settle_slip`).
 
 ## Start-up on the schematic
 
-`gomsizer logen --startup` runs log8 on the schematic with 30 periods at a 20 ps step, at ss_hot and 864 MHz in band 0, where the rings run furthest below the injected frequency, with the reference at 48 %. It starts once from a supply ramped from 0 V in 2 ns with no initial state, and once with every core stage set to the ring's own latched pattern (Y0..Y3 high, Y4..Y7 low, which every node's vote holds when the injection is absent).
+`gomsizer logen --startup` runs the cascade of log8 on the schematic (`div2`, the four stages and `lodrv`, without the unpowered dummy correctors) with 30 periods at a 20 ps step, at ss_hot and 864 MHz in band 0, where the rings run furthest below the injected frequency, with the reference at 48 %. It starts once from a supply ramped from 0 V in 2 ns with no initial state, and once with every core stage set to the ring's own latched pattern (Y0..Y3 high, Y4..Y7 low, which every node's vote holds when the injection is absent).
 
 | start | lock | periods until every line is within 10° | worst line | drift |
 |---|---|---|---|---|
@@ -237,10 +263,11 @@ A fault in the band bank was tried on the schematic only: with both band switche
 ## Misses
 
 - HRR measure: the model gives 31.94 dB at worst against 39 dB, and the chain check 32.87 dB at ff_cold and 432 MHz; the drivers carry most of the line error (pending `gomsizer:lo_random`). This is the second of the three recorded attempts.
-- LO power: 27.73 mW at ff_cold and 864 MHz on the extracted cells against 9.27 mW (pending `hrm6p:spec:lo_power`, `gomsizer:lo_power`).
-- Lock: the extracted cascade does not lock at ss_hot and 864 MHz in band 0 (pending `hrm6p:spec:corrector_lock_hi`, `_phase_hi`, `_drift_hi`).
+- LO power: 27.74 mW at ff_cold and 864 MHz on the extracted cells against 9.27 mW (pending `hrm6p:spec:lo_power`, `gomsizer:lo_power`).
+- Lock: the extracted cascade does not lock or settle at ss_hot and 864 MHz in band 0 (pending `hrm6p:spec:corrector_lock_hi`, `_phase_hi`, `_drift_hi`), and no margin run is built yet (pending `gomsizer:lock_margin`).
 - Residual: met on the schematic at the six points, missed at two boundaries on the schematic and on the extracted cells (pending `gomsizer:lo_residual`, `hrm6p:spec:lo_residual`).
-- One extracted sample takes 83.1 CPU s against 12 s (pending `gomsizer:mc_budget`).
+- One settled extracted sample takes 50.0 CPU s on average against 12 s (pending `gomsizer:mc_budget`).
+- The settling rule reads the line errors only, so a common slip against the divider can go on after a run settles (pending `gomsizer:settle_slip`).
 - The model's drivers come from the study of the first design's chain, checked with the present chain at one point only (pending `gomsizer:driver_term`).
 - The model fits the stages with a following stage of the same size as their load, so a taper's first large stage sees a smaller load in the model than in the cascade. The chosen design does not taper.
 - Stage 1 has its own runs only at the six points, so the model predicts no residual at the band boundaries; the cascade runs and the bands bench give it there.
