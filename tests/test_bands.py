@@ -263,3 +263,27 @@ def test_the_settled_sample_reads_the_long_run_within_the_limit():
                                       "other 17 start-ups lock")
 def test_every_start_up_of_the_extracted_cascade_locks():
     assert all(r["locked"] for r in committed()["state_runs"])
+
+
+def decay_record(first, ratio, periods=8):
+    rows = [[first * ratio ** index * (1 if k % 2 else -1) for k in range(8)] for index in range(periods)]
+    return {"corner": "tt", "freq_hz": 432e6, "band": 3, "seed": 1, "periods": periods, "cpu_s": 1.0,
+            "period_errors_deg": rows, "errors_deg": rows[-1]}
+
+
+def test_the_decay_report_names_the_period_a_run_settled_at_or_says_it_did_not():
+    # the change from period p to p + 1 is 0.5^p, so 0.0156 from period 6 to 7 is the first under 0.02
+    settled = "\n".join(report.decay_lines([decay_record(1.0, 0.5)]))
+    assert "from period 6 to 7" in settled and "median 0.500" in settled
+    unsettled = "\n".join(report.decay_lines([decay_record(10.0, 0.9)]))
+    assert "every period of the run moves a line by more than 0.02 deg" in unsettled
+
+
+def test_a_solver_run_without_its_sparse_reference_is_refused():
+    record = {"corner": "tt", "freq_hz": 432e6, "band": 3, "seed": 1, "solver": "klu", "cpu_s": 1.0,
+              "timepoints": 10, "iterations": 20, "errors_deg": [0.0] * 8}
+    with pytest.raises(LogenError, match="no sparse run"):
+        report.solver_lines([record])
+    sparse = dict(record, solver="sparse", errors_deg=[0.0] * 7 + [0.25])
+    text = "\n".join(report.solver_lines([sparse, record]))
+    assert "0.2500 deg" in text and "0.0000 deg" in text

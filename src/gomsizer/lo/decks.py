@@ -185,13 +185,14 @@ def settled_control(freq, count, measured, data, probes, limit):
               "    end", "  end",
               "end",
               'echo "settled_period = $&lp_settled"',
+              "let lp_end = lp_index * lp_period",
               "if lp_settled > 0",
               f"  let lp_end = (lp_settled + {measured}) * lp_period",
-              "  let lp_begin = lp_settled * lp_period",
               "  delete all", "  stop when time > $&lp_end", "  resume",
-              "  meas tran isupply avg i(vdd) from=$&lp_begin to=$&lp_end",
-              "  let power_uw = -isupply * mean(v(vdd)) * 1e6", '  echo "power_uw = $&power_uw"',
               "end",
+              f"let lp_begin = lp_end - {measured} * lp_period",
+              "meas tran isupply avg i(vdd) from=$&lp_begin to=$&lp_end",
+              "let power_uw = -isupply * mean(v(vdd)) * 1e6", 'echo "power_uw = $&power_uw"',
               f"wrdata {data} " + " ".join(f"v({name})" for name in probes),
               ".endc"]
     return lines

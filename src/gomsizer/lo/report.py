@@ -212,8 +212,11 @@ def decay_lines(records, samples=()):
         lines.append("    decay ratio a period, line 0 to 7: "
                      + " ".join("  -  " if r is None else f"{r:.3f}" for r in ratios)
                      + (f"; median {float(np.median(fitted)):.3f}, largest {fitted[-1]:.3f}" if fitted else ""))
-        lines.append(f"    no line moves by more than {measure.SETTLE_LIMIT_DEG:g} deg from period "
-                     + (f"{settling.period - 1} to {settling.period}" if settling.settled else "to period in the run"))
+        if settling.settled:
+            lines.append(f"    no line moves by more than {measure.SETTLE_LIMIT_DEG:g} deg from period "
+                         f"{settling.period - 1} to {settling.period}")
+        else:
+            lines.append(f"    every period of the run moves a line by more than {measure.SETTLE_LIMIT_DEG:g} deg")
         for sample in samples:
             if (sample["corner"], sample["freq_hz"], sample["seed"]) == (record["corner"], record["freq_hz"],
                                                                          record["seed"]) and sample["settled"]:
