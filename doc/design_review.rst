@@ -243,7 +243,7 @@ These cases were found in the plan for the third LO attempt, after the second de
      - A sample started from the nominal state approaches its own error by a ratio r a period, so after one settled and two measured periods it reads its error low and its drift passes a 0.2° gate; at r = 0.5 a 1° error reads 0.81° and drifts 0.125°.
      - high
      - Every run from a stored state goes on period by period until no line's error moves by more than 0.02° from one period to the next, up to a fixed count, and fails its rows unsettled. The drift rows are 0.02°. Aitken's extrapolation is taken only where it is measured with its tolerance and step against a long run.
-     - The corrector and bands benches and the extracted sample settle period by period on one transient (12 periods at most, then 2 measured), and a run that does not settle prints its settling alone, so its rows fail (tests/test_bands.py, tests/test_measure.py). ``corrector_drift_*``, ``bands_drift_*`` and ``mc_drift`` hold 0.02°. The 20-period runs at both band edges (``gomsizer bands --decay``) put the decay ratio at 0.04 to 0.13 a period, settled after 4 and 5 periods, and the settled sample reads within 0.0064° of the long run (doc/logen.md). Aitken's extrapolation is not taken.
+     - The corrector and bands benches and the extracted sample settle period by period on one transient (12 periods at most, then 2 measured), and a run that does not settle prints its settling alone, so its rows fail (tests/test_bands.py, tests/test_measure.py). ``corrector_drift_*``, ``bands_drift_*`` and ``mc_drift`` hold 0.02°. The 20-period runs at both band edges (``gomsizer bands --decay``) put the decay ratio at 0.04 to 0.13 a period, settled after 4 and 5 periods, and the settled sample reads within 0.0064° of the long run (doc/logen.md). In the CI run of commit ec34858 the benches settle after 4 to 7 periods, and the planted fault ``corrector_l_to_s``, started from the unpatched states, settles after 4 or 5 and is caught at every corner. Aitken's extrapolation is not taken.
    * - 24
      - The signoff budget's items sum to 81 core-minutes against 80 without ``bands``, and eight power-up ``startup`` runs take about 7 core-minutes against 3.
      - medium

@@ -222,6 +222,8 @@ Each point prints `settled` and `periods` (the period it settled at), and, once 
 | `corrector_residual_hi`, `_lo`, `bands_residual_*` | largest line error, stretch | 0.15° |
 | `lo_power` | supply of the chain at ff_cold and 864 MHz | 9.27 mW |
 
+The figures below are from the CI run of commit ec34858 on a clean clone on 2 cores (`signoff run signoff/hrm6p.toml -v` under `make test`).
+
 | `corrector` | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | 432 MHz, band 3: settled after | 4 periods | 5 periods | 4 periods |
@@ -256,7 +258,7 @@ On the extracted cells the same point does not lock (the device budget above). T
 
 ## Planted fault
 
-`tests/faults/corrector_l_to_s.patch` draws and netlists the L-type inverter A3 of the last stage `pc8last` at the S-type size, a third of its width. It was a fault on the row `corrector_phase_hi`, which now fails without it at ss_hot, where the extracted cascade does not lock, so it moved to `corrector_phase_lo`. In signoff's fault run on the extracted cells (`signoff run signoff/hrm6p.toml --only drc,lvs,pex,faults` on a copy of this change) the patched cascade puts its worst line at 17.42°, 15.08° and 22.12° at tt, ss_hot and ff_cold at 432 MHz in band 3, against 3.6°, so the fault is caught at every corner.
+`tests/faults/corrector_l_to_s.patch` draws and netlists the L-type inverter A3 of the last stage `pc8last` at the S-type size, a third of its width. It was a fault on the row `corrector_phase_hi`, which now fails without it at ss_hot, where the extracted cascade does not lock, so it moved to `corrector_phase_lo`. In signoff's fault run on the extracted cells (the CI run of commit ec34858) the patched cascade, started from the unpatched design's stored states, settles after 4, 5 and 4 periods and puts its worst line at 17.42°, 15.09° and 22.12° at tt, ss_hot and ff_cold at 432 MHz in band 3, against 3.6°, so the fault is caught at every corner.
 
 A fault in the band bank was tried on the schematic only: with both band switches of node Y0 in `pc8last` held off, the cascade put its worst line at 6.11° at ss_hot and 432 MHz in band 3, and with only the bit-1 switch held off at 2.68° at tt. It is not a patch yet, because the layout script takes every node's bank alike (pending `gomsizer:fault_band_bank`).
 
