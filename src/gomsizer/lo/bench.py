@@ -60,7 +60,7 @@ def settled_deck(head, section, freq, band, ic_lines, data, count=SETTLE_COUNT, 
     control = settled_control(freq, count, MEASURED_PERIODS, data, probe_names(section["stages"]),
                               measure.SETTLE_LIMIT_DEG)
     return cascade_deck(head, section, freq, band, duty, (count + MEASURED_PERIODS) / freq, STEP_S, control,
-                        ic_lines, interp=False, save=probes_saved(section))
+                        ic_lines, save=probes_saved(section))
 
 
 def bench_deck(section, freq, band, ic_lines, header, netlist, data, count=SETTLE_COUNT, duty=DUTY):

@@ -199,12 +199,14 @@ def settled_control(freq, count, measured, data, probes, limit):
 
 
 def cascade_deck(head, section, freq, band, duty, stop, step, control, ic_lines=(), ramp=None, start=0.0,
-                 interp=True, save=None):
-    """head (title, models or includes, cells), the cascade, its start and the control block."""
+                 interp=False, save=None):
+    """head (title, models or includes, cells), the cascade, its start and the control block.
+
+    Only the long start-ups take interp: its 10 ps output grid does not divide the period and moves a
+    period's phases by up to 0.04 deg, which the settled runs cannot take."""
     lines = list(head) + cascade_circuit(section, freq, band, duty, ramp) + list(ic_lines)
     if save is not None:
         lines.append(".save " + " ".join(save))
-    # interp writes one point a step; every solver point of a long run would not fit in memory
     lines += [options(interp), f".tran {step:g} {stop:.6e} {start:.6e} {step:g}"]
     return "\n".join(lines + list(control) + [".end", ""])
 

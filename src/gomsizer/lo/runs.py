@@ -6,8 +6,8 @@ from .. import measure
 from ..kit import open_kit
 from ..spice import SpiceError, batch, printed, run, spiceinit_text
 from .bands import BAND_HZ, band_for, bench_points, boundaries, tag
-from .bench import (BENCH_CORNERS, DUTY, STEP_S, read_state, settled_deck, settled_figures, state_path,
-                    window_figures)
+from .bench import (BENCH_CORNERS, DUTY, LOCK_DRIFT_DEG, LOCK_LIMIT_DEG, STEP_S, read_state, settled_deck,
+                    settled_figures, state_path, window_figures)
 from .cells import cascade_cells, stage_cells
 from .choice import BOUNDARY_CORNERS
 from .decks import cascade_deck, corner_header, fixed_control, options, stage_deck, strength_variant
@@ -152,7 +152,7 @@ def schematic_cascade_deck(section, sizing, corner, freq, duty, band, data="casc
                          f"{duty * 100:g} %, {corner.name}", corner) + [cascade_cells(section, sizing)]
     control = fixed_control(freq, stop, data, probe_names(section["stages"]), power_periods=measured)
     return cascade_deck(head, section, freq, band, duty, stop, CASCADE_STEP_S, control, ramp=SUPPLY_RAMP_S,
-                        start=(settled - 0.5) * period, interp=False)
+                        start=(settled - 0.5) * period)
 
 
 def run_cascade(job):
@@ -194,8 +194,6 @@ STARTUP_PERIODS = 30
 STARTUP_STEP_S = 20e-12
 STARTUP_RAMP_S = 2e-9
 LATCHED_PATTERN = (1, 1, 1, 1, 0, 0, 0, 0)  # a DC state of the ring alone: every node agrees with its vote
-LOCK_LIMIT_DEG = 10.0
-STARTUP_DRIFT_DEG = 1.0
 
 
 def startup_deck(section, sizing, corner, freq, duty, pattern=None):
@@ -209,7 +207,7 @@ def startup_deck(section, sizing, corner, freq, duty, pattern=None):
     title = f"cascade start-up at {freq / 1e6:g} MHz, {corner.name}, " + ("latched ring" if pattern else "power-up")
     head = corner_header(title, corner) + [cascade_cells(section, sizing)]
     return cascade_deck(head, section, freq, band_for(freq, section.get("bands")), duty, stop, STARTUP_STEP_S,
-                        fixed_control(freq, stop), ic_lines, ramp=None if pattern else STARTUP_RAMP_S,
+                        fixed_control(freq, stop), ic_lines, ramp=None if pattern else STARTUP_RAMP_S, interp=True,
                         save=[f"v(lo{k})" for k in range(PHASES)])
 
 
@@ -236,7 +234,7 @@ def run_startup(job):
     errors = measure.line_errors(time, waves, freq)
     drift = measure.drift(time, waves, freq)
     # phase order: every line must sit within the lock limit of its own 45 k degrees
-    is_locked = max(abs(e) for e in errors) < LOCK_LIMIT_DEG and drift < STARTUP_DRIFT_DEG
+    is_locked = max(abs(e) for e in errors) < LOCK_LIMIT_DEG and drift < LOCK_DRIFT_DEG
     return {"corner": corner.name, "freq_hz": freq, "duty": duty,
             "start": "latched ring" if job.get("pattern") else "power-up",
             "locked": is_locked, "periods_to_lock": periods_to_lock(time, waves, freq, STARTUP_PERIODS),
@@ -319,15 +317,16 @@ def run_state(job):
     stop = EXTRACTED_STARTUP_PERIODS / freq
     head = corner_header(f"start-up of the extracted cascade at {freq / 1e6:g} MHz, band {band}, {corner.name}",
                          corner) + [job["cells"]]
+    # every solver point of a 20-period start-up with every node saved would not fit in memory
     text = cascade_deck(head, job["section"], freq, band, DUTY, stop, STARTUP_STEP_S, fixed_control(freq, stop),
-                        ramp=STARTUP_RAMP_S)
+                        ramp=STARTUP_RAMP_S, interp=True)
     deck = folder / "startup.sp"
     deck.write_text(text)
     _, cpu = batch(deck, job.get("timeout", TIMEOUT_S))
     time, waves = measure.read_waves(folder / "tran.raw", [f"lo{k}" for k in range(PHASES)])
     errors = measure.line_errors(time, waves, freq)
     drift = measure.drift(time, waves, freq)
-    is_locked = max(abs(e) for e in errors) < LOCK_LIMIT_DEG and drift < STARTUP_DRIFT_DEG
+    is_locked = max(abs(e) for e in errors) < LOCK_LIMIT_DEG and drift < LOCK_DRIFT_DEG
     at, state = top_state(folder / "tran.raw", round(time[-1] * freq * 2) / freq / 2)
     record = {"corner": corner.name, "freq_hz": freq, "band": band, "duty": DUTY, "locked": bool(is_locked),
               "errors_deg": [round(e, 3) for e in errors], "drift_deg": round(drift, 4), "cpu_s": round(cpu, 1),
@@ -382,7 +381,7 @@ def run_decay(job):
     head = sample_head(job, f"{periods} periods of the extracted cascade")
     text = cascade_deck(head, job["section"], freq, band, DUTY, stop, STEP_S,
                         fixed_control(freq, stop, "decay.txt", probes), read_state(corner.name, freq, band),
-                        interp=False, save=[f"v({name})" for name in probes])
+                        save=[f"v({name})" for name in probes])
     deck = folder / "decay.sp"
     deck.write_text(text)
     _, cpu = batch(deck, job.get("timeout", TIMEOUT_S))
@@ -405,7 +404,7 @@ def solver_deck(job):
     control = fixed_control(freq, stop, "solver.txt", probes)
     control = control[:-1] + ["rusage all", ".endc"]
     text = cascade_deck(head, job["section"], freq, job["band"], DUTY, stop, STEP_S, control,
-                        read_state(job["corner"].name, freq, job["band"]), interp=False,
+                        read_state(job["corner"].name, freq, job["band"]),
                         save=[f"v({name})" for name in probes])
     return text.replace(options(), SOLVERS[job["solver"]])
 
