@@ -2,7 +2,7 @@
 
 gomsizer sizes a two-stage six-path harmonic-rejection upconverter (6P-HRM) and its 8-phase LO generator on IHP SG13G2 1.2 V CMOS, after the white-space transmitter paper listed below. It proves itself on one block, `hrm6p`, which is laid out, checked in DRC and LVS, extracted and simulated again.
 
-The cells built so far are `pregain`, the baseband RC pre-gain array (doc/pregain.md), and `gmunit`, the transconductor unit with its switch quad, biased from IREF through a replica that also gives the baseband common mode VCM (doc/gmunit.md). `gomsizer postgain` turns the 4 : 5.6 : 4 post-gain into whole units, lists every path of the block with its LO pair, and sets IREF and the full-scale swing V_FS from ngspice runs of the unit's bench. The equation layer (doc/study/equations.md) reproduces Table I, eq. (1) and (2) and Fig. 7 of the paper, and runs a Monte Carlo of the block's own paths that sets the LO phase target. The LO generator's cells are `div2` (doc/div2.md), the corrector stage `pc8` and its larger form `pc8last` for the end of the cascade, each with a band bank of switched capacitors on its ring nodes (doc/logen.md), and the line drivers `lodrv` (doc/lodrv.md). `gomsizer logen` prints the band table that sets BAND0 and BAND1 from f_LO, fits a corrector model to stage runs in every band, chooses the stage count, L/S and the unit of each stage against the HRR measure and the LO power, and prints the phase-correction tables from transistor-level runs of the chosen cascade. `gomsizer lohrr` turns sampled LO line errors into HRR3 and HRR5 (doc/lohrr.md), which is the measure every LO design is judged by, and `gomsizer lodrv` runs and reports the mismatch study of the last two stages and the line drivers. The LO generator misses its power, residual and random-error budgets, as doc/logen.md and doc/lodrv.md record. Every other cell, bench, view and study of the statement of work is still open, and each has a row in signoff/pending.
+The cells built so far are `pregain`, the baseband RC pre-gain array (doc/pregain.md), and `gmunit`, the transconductor unit with its switch quad, biased from IREF through a replica that also gives the baseband common mode VCM (doc/gmunit.md). `gomsizer postgain` turns the 4 : 5.6 : 4 post-gain into whole units, lists every path of the block with its LO pair, and sets IREF and the full-scale swing V_FS from ngspice runs of the unit's bench. The equation layer (doc/study/equations.md) reproduces Table I, eq. (1) and (2) and Fig. 7 of the paper, and runs a Monte Carlo of the block's own paths that sets the LO phase target. The LO generator's cells are `div2` (doc/div2.md), the corrector stage `pc8` and its larger form `pc8last` for the end of the cascade, each with a band bank of switched capacitors on its ring nodes (doc/logen.md), and the line drivers `lodrv` (doc/lodrv.md). `gomsizer logen` prints the band table that sets BAND0 and BAND1 from f_LO, fits a corrector model to stage runs in every band, chooses the stage count, L/S and the unit of each stage against the HRR measure and the LO power, and prints the phase-correction tables from transistor-level runs of the chosen cascade. `gomsizer lohrr` turns sampled LO line errors into HRR3 and HRR5 (doc/lohrr.md), which is the measure every LO design is judged by, and `gomsizer lodrv` runs and reports the mismatch study of the last two stages and the line drivers. The LO generator misses its power, residual and random-error budgets, and with them the specification's rows for HRR3 and HRR5 at mean - 3σ (32.06 and 31.94 dB at worst from its line errors, `gomsizer logen`, against 36 dB) and for the block's power (27.74 mW for the LO alone on the extracted cells at ff_cold and 864 MHz, corrector bench in the CI run of ec34858, against 20 mW), and its extracted cascade does not lock at ss_hot and 864 MHz in band 0 (corrector bench, the same CI run). doc/logen.md and doc/lodrv.md record these figures. Every other cell, bench, view and study of the statement of work is still open, and each has a row in signoff/pending.
 
 ## Commands
 
