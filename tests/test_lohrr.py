@@ -1,4 +1,7 @@
 import math
+import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -151,6 +154,59 @@ def test_semi_definite_sample_covariance_drawn():
     result = hrr_from_samples(errors, draws=1600)
     assert np.linalg.eigvalsh(result.covariance)[0] == pytest.approx(0, abs=1e-12)
     assert math.isfinite(result.harmonics[3].floor)
+
+
+def centred_circulant():
+    """The corrector model's kind of covariance: circulant, repeated eigenvalue pairs, common mode removed."""
+    first = np.array([0.09, -0.012, -0.004, 0.001, 0.002, 0.001, -0.004, -0.012])
+    matrix = np.array([np.roll(first, k) for k in range(8)])
+    centre = np.eye(8) - np.ones((8, 8)) / 8
+    return centre @ matrix @ centre
+
+
+def test_factor_of_a_singular_covariance_is_the_same_a_rounding_error_away():
+    # the same singular covariance with its null eigenvalue a rounding error above and below 0: Cholesky alone
+    # takes the first and refuses the second, and the eigenvectors of a repeated pair are any basis of their plane
+    matrix = centred_circulant()
+    values = np.linalg.eigvalsh(matrix)
+    assert values[0] == pytest.approx(0, abs=1e-15) and values[1] == pytest.approx(values[2], rel=1e-12)
+    base = lohrr.factor(matrix)
+    assert np.allclose(base, np.tril(base), rtol=0, atol=0)
+    assert np.allclose(base @ base.T, matrix, rtol=0, atol=1e-8 * np.trace(matrix))
+    common = np.ones((8, 8)) / 8  # the common mode, the null space
+    for sign in (1, -1):
+        assert np.max(np.abs(lohrr.factor(matrix + sign * 1e-15 * common) - base)) < 1e-6
+
+
+def test_factor_takes_the_negative_eigenvalue_that_the_check_lets_through():
+    paired = pair_covariance(3.0, 1.0)
+    inside = check_covariance(paired - np.diag([0] * 7 + [1e-9]))  # least eigenvalue about -5e-10
+    assert np.all(np.isfinite(lohrr.factor(inside)))
+    assert not lohrr.factor(np.zeros((8, 8))).any()
+
+
+DRAW_SCRIPT = """
+import sys
+import numpy as np
+from gomsizer.lo.hrr import hrr_from_covariance
+matrix = np.array([float(v) for v in sys.argv[1].split(",")]).reshape(8, 8)
+result = hrr_from_covariance(matrix, residual_deg=0.1, sigma_a=0.01, draws=1600)
+print(repr(result.harmonics[3].floor), repr(result.harmonics[5].floor))
+"""
+
+
+@pytest.mark.parametrize("kernel", ["Prescott", "Sandybridge"])
+def test_the_same_seed_draws_the_same_hrr_on_another_blas_kernel(kernel):
+    # OpenBLAS picks its kernel by processor; OPENBLAS_CORETYPE forces an older one. Where numpy carries
+    # another BLAS, or this processor's own kernel is the one named, the two runs are alike by construction.
+    matrix = centred_circulant() - 1e-15 * np.ones((8, 8)) / 8  # least eigenvalue a rounding error under 0
+    argument = ",".join(repr(float(v)) for v in matrix.ravel())
+    here = hrr_from_covariance(matrix, residual_deg=0.1, sigma_a=0.01, draws=1600)
+    done = subprocess.run([sys.executable, "-c", DRAW_SCRIPT, argument], capture_output=True, text=True,
+                          env={**os.environ, "OPENBLAS_CORETYPE": kernel}, timeout=120)
+    assert done.returncode == 0, done.stderr
+    floors = [float(v) for v in done.stdout.split()]
+    assert floors == pytest.approx([here.harmonics[3].floor, here.harmonics[5].floor], rel=0, abs=1e-6)
 
 
 # REFUSALS

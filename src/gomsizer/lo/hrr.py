@@ -16,6 +16,7 @@ MIN_SAMPLES = 20
 DRAWS = 40000
 SEED = 1
 SLACK = 1e-9  # relative slack of the symmetry and eigenvalue checks
+FACTOR_DIAGONAL = 2 * SLACK  # added to the covariance before its factor, in parts of its trace
 STRUCTURE = "project"
 
 
@@ -117,12 +118,19 @@ def quad_sigmas(covariance):
 
 
 def factor(covariance):
-    """F with F F^T = covariance; a sampled covariance is singular, since each sample has its mean removed."""
-    try:
-        return np.linalg.cholesky(covariance)
-    except np.linalg.LinAlgError:
-        eigenvalues, vectors = np.linalg.eigh(covariance)
-        return vectors * np.sqrt(np.clip(eigenvalues, 0, None))
+    """Lower-triangular F with F F^T = covariance plus FACTOR_DIAGONAL of its trace on the diagonal.
+
+    A sampled covariance is singular, since each sample has its mean removed, and so is the corrector model's.
+    Cholesky of a singular matrix succeeds or fails by rounding, and the eigenvectors of the repeated eigenvalues
+    of a circulant covariance are the LAPACK kernel's choice, so without the diagonal the same seed drew other
+    samples on another processor. With it the matrix is positive definite, where the factor is unique. The
+    diagonal exceeds the negative eigenvalue that check_covariance lets through, and adds 1.6e-8 of the mean line
+    variance to each line's variance.
+    """
+    trace = float(np.trace(covariance))
+    if trace <= 0:
+        return np.zeros_like(covariance)
+    return np.linalg.cholesky(covariance + FACTOR_DIAGONAL * trace * np.eye(len(covariance)))
 
 
 # SYSTEMATIC RESIDUAL

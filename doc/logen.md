@@ -120,7 +120,7 @@ The rows above are the trade-off that the candidates span (each is beaten by no 
 | ff_cold | 432 MHz | 3 | 0.613° | 0.507° | 33.17 dB | 32.88 dB | 0.071° | 0.59 |
 | ff_cold | 864 MHz | 0 | 0.468° | 0.339° | 36.16 dB | 35.94 dB | 0.043° | 0.60 |
 
-The drivers carry 59 to 91 % of the line variance, and the last stage nearly all of the rest (9 to 38 %); stages 1 and 2 carry under 1 %. With the drivers' own error left out, the same model gives the correctors alone 38.48 dB at their worst point (ff_cold, 432 MHz) for four 1 µm stages and 39.77 dB with a 2 µm last stage (33.35 mW), so band tracking brings the corrector chain to the HRR measure and the drivers keep the LO from it. The drivers' figures in the model come from the line-driver study, which ran them behind the corrector stages of the first design, without a band bank. The chain check below compares them with the present chain at one point.
+The drivers carry 59 to 91 % of the line variance, and the last stage nearly all of the rest (9 to 38 %); stages 1 and 2 carry under 1 %. With the drivers' own error left out, the same model gives the correctors alone 38.44 dB at their worst point (ff_cold, 432 MHz) for four 1 µm stages and 39.74 dB with a 2 µm last stage (33.35 mW), so band tracking brings the corrector chain to the HRR measure and the drivers keep the LO from it. The drivers' figures in the model come from the line-driver study, which ran them behind the corrector stages of the first design, without a band bank. The chain check below compares them with the present chain at one point.
 
 The LO power misses by a factor of three. At ff_cold and 864 MHz each 1 µm stage draws 4.51 mW, most of it in the contention of its L-type and S-type inverters, which does not fall with frequency (the free-running pair above drew 8.80 mW in every band), and the drivers draw 10.53 mW. Four stages and the drivers alone take 28.59 mW of the 9.27 mW that the block's 20 mW leaves after the 9.73 mW of the paths. This is the second of the three recorded attempts that the plan asks for before a row may stand unmet. Its best figures are an HRR measure of 31.94 dB against 39 dB and 28.59 mW against 9.27 mW (model), with the residual met at the six points.
 

@@ -16,7 +16,7 @@ We judge every LO design by its effect on HRR, not by a phase error per line. Th
 
 Records are grouped by (corner, freq_hz), and each group needs at least 20 samples. From each group we form the sample covariance and average it over the eight rotations of the lines, because the LO is rotation-symmetric and 20 to 40 samples leave each raw entry noisy. The report prints the raw and the averaged σ of every line, the correlation of line k with k + 4, and the resulting σ of each quad. A covariance given directly is used as it stands.
 
-A sampled covariance is singular, because the phase error of each line is taken against the mean of all eight, so the draws use an eigenvector factor wherever a Cholesky factor fails. A covariance is refused when it is not symmetric to 1e-9 of its largest entry or when its least eigenvalue is below -1e-9 times the largest.
+A sampled covariance is singular, because the phase error of each line is taken against the mean of all eight, and so is the corrector model's. The draws take the Cholesky factor of the covariance with 2e-9 of its trace added on the diagonal, which makes it positive definite, so that the factor is unique and the same seed draws the same samples whatever BLAS kernel the processor gets (tests/test_lohrr.py runs two forced OpenBLAS kernels); the diagonal adds 1.6e-8 of the mean line variance to each line's variance. A covariance is refused when it is not symmetric to 1e-9 of its largest entry or when its least eigenvalue is below -1e-9 times the largest.
 
 A single magnitude r puts the residual in the divider's duty-cycle pattern, with lines 0 and 4 at +r, lines 2 and 6 at -r and the odd lines at zero. When no residual is given the report says that it is taken as zero. The sample mean is printed for every group but enters the draws only with `--residual mean`, since the mean of 20 to 40 samples carries their random error as well.
 
